@@ -1,0 +1,58 @@
+VENV_PYTHON ?= python3
+PYTHON := .venv/bin/python
+GABLE := .venv/bin/gable-bias
+DESIGN := design/vth_extractor.toml
+VIEWS := build/views
+SIZING := $(VIEWS)/design/vth_extractor.sizing.toml
+NETLIST := $(VIEWS)/cells/sbcs.spice
+PREDICTIONS := $(VIEWS)/predictions/vth_extractor.csv
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+
+.PHONY: all size netlist predict check views layout signoff test clean
+
+all: signoff
+
+.venv/.installed: pyproject.toml
+	$(VENV_PYTHON) -m venv .venv
+	.venv/bin/pip install -q -e .
+	touch $@
+
+# sizing and calibration, rebuilt under build/ and compared with the committed views by signoff
+$(SIZING): $(DESIGN) .venv/.installed gable_bias/*.py
+	$(GABLE) size $(DESIGN) --into $(VIEWS)
+
+$(NETLIST): $(SIZING)
+	$(GABLE) netlist $(DESIGN) --into $(VIEWS)
+
+$(PREDICTIONS): $(SIZING)
+	$(GABLE) predict $(DESIGN) --into $(VIEWS)
+
+size: $(SIZING)
+netlist: $(NETLIST)
+predict: $(PREDICTIONS)
+
+# as-drawn sizes before any bench
+check: $(NETLIST) $(PREDICTIONS)
+	$(GABLE) check $(DESIGN)
+
+# after a design change: take the rebuilt views into the committed tree
+views: $(SIZING) $(NETLIST) $(PREDICTIONS)
+	cp $(SIZING) design/
+	cp $(NETLIST) cells/
+	cp $(PREDICTIONS) predictions/
+
+include layout/layout.mk
+
+layout: build/layout/sbcs.gds
+
+signoff: check layout
+	signoff run signoff/vth_extractor.toml
+
+test: .venv/.installed
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

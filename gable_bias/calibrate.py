@@ -1,0 +1,80 @@
+"""The kit calibration of SCM34: ngspice runs of the two sensor SCMs with ideal sinks.
+
+This characterisation deck lives inside the tool and is never part of a cell.
+"""
+from dataclasses import replace
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import kit, netlist, spice
+from .sbcs import loop_ratios
+
+SWEEP_POINTS = 1000
+
+
+class CalibrationError(RuntimeError):
+    pass
+
+
+def deck(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A"):
+    """Both SCMs, M5 and M6 taken as ideal sinks of I and K*I, the mirrors as N*I and J*I."""
+    n_ratio, j_ratio, k_ratio = loop_ratios(groups)
+    body = []
+    for name in ("M1", "M2"):
+        body += netlist.group_lines(groups[name])
+    for name in ("M3", "M4"):
+        body += netlist.group_lines(replace(groups[name], w=groups[name].w * k_scale))
+    low, high = 0.1 * current, 10.0 * current
+    step = (high - low) / SWEEP_POINTS
+    return "\n".join([
+        f"ideal-sink SCMs at {corner}, {temp} C",
+        f".lib {kit.model_library(kit_name)} {corner}",
+        f".temp {temp}",
+        ".option abstol=1e-15 reltol=1e-6",
+        f"vdd VDD 0 {vdd}",
+        "vsense VDD ref 0",
+        f"iref ref 0 {current:.6g}",
+        "f5 VX 0 vsense 1",
+        f"f2 VG 0 vsense {n_ratio:.6g}",
+        f"f6 VR 0 vsense {k_ratio:.6g}",
+        f"f4 G34 0 vsense {j_ratio:.6g}",
+        *body,
+        ".control",
+        "set num_threads=1",
+        f"dc iref {low:.6g} {high:.6g} {step:.6g}",
+        "write scm.raw v(VDD) v(VX) v(VR) v(VG) i(vsense)",
+        "quit",
+        ".endc",
+        ".end",
+        ""])
+
+
+def crossing(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A"):
+    """Loop current, VX - V(NWS) and VSG1 where VX = VR."""
+    folder = spice.run(deck(groups, current, corner, temp, vdd, k_scale, kit_name), "scm")
+    t = spice.traces(folder / "scm.raw", ["v(vdd)", "v(vx)", "v(vr)", "v(vg)", "i(vsense)"])
+    spice.remove(folder)
+    diff = t["v(vx)"] - t["v(vr)"]
+    changes = np.nonzero(np.sign(diff[:-1]) != np.sign(diff[1:]))[0]
+    if len(changes) == 0:
+        raise CalibrationError(f"VX and VR do not cross between 0.1 and 10 times I at {corner}, {temp} C "
+                               f"(VX - VR from {diff[0] * 1e3:.2f} to {diff[-1] * 1e3:.2f} mV)")
+    j = changes[0]
+    f = diff[j] / (diff[j] - diff[j + 1])
+
+    def at(x):
+        return float(x[j] + f * (x[j + 1] - x[j]))
+    vdd_v = at(t["v(vdd)"])
+    return {"current": at(t["i(vsense)"]), "vx": at(t["v(vx)"]) - vdd_v, "vo": vdd_v - at(t["v(vg)"])}
+
+
+def find_k(groups, current, vth, corner, temp, kit_name="sky130A", low=0.7, high=1.8, tolerance_v=1e-4):
+    """The one factor on S3 and S4 that puts VSG1 = VTH at the crossing."""
+    def error(k):
+        return crossing(groups, current, corner, temp, k_scale=k, kit_name=kit_name)["vo"] - vth
+    e_low, e_high = error(low), error(high)
+    if e_low * e_high > 0:
+        raise CalibrationError(f"VO - VTH keeps one sign for k in [{low}, {high}]: "
+                               f"{e_low * 1e3:.1f} and {e_high * 1e3:.1f} mV")
+    return brentq(error, low, high, xtol=1e-4, maxiter=30)

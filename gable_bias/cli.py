@@ -1,0 +1,102 @@
+"""gable-bias: extract, size, netlist, predict, check."""
+import argparse
+import sys
+from pathlib import Path
+
+from . import (calibrate, check, design, extract, kit, netlist, predict, sbcs, sizing_file, spice)
+
+ERRORS = (design.DesignError, kit.KitError, extract.ExtractionError, sbcs.SizingError,
+          calibrate.CalibrationError, netlist.NetlistError, sizing_file.SizingFileError,
+          spice.SimulationError, FileNotFoundError, ValueError, KeyError)
+
+
+def paths(design_path, into="."):
+    name, root = Path(design_path).stem, Path(into)
+    return (root / "design" / f"{name}.sizing.toml", root / "cells" / "sbcs.spice",
+            root / "predictions" / f"{name}.csv")
+
+
+def command_extract(args):
+    p = extract.extract(args.device, args.w, args.l, args.corner, args.temp, args.kit)
+    print(f"{p.device} W={p.w:g} L={p.l:g} {p.corner} {p.temp:g} C: VTH = {p.vth:.4f} V, "
+          f"ISH = {p.ish * 1e9:.3f} nA, n = {p.n:.4f}")
+
+
+def command_size(args):
+    d = design.load(args.design)
+    kit.model_library(d["process"]["kit"])
+    first = sbcs.size(d, 1.0)
+    m1 = first.groups["M1"]
+    p = extract.extract(m1.model, m1.w, m1.l, d["process"]["corner"], d["process"]["temp"], d["process"]["kit"])
+    k = calibrate.find_k(first.groups, first.current, p.vth, d["process"]["corner"], d["process"]["temp"],
+                         d["process"]["kit"])
+    final = sbcs.size(d, k)
+    final.notes["vth_design"] = p.vth
+    sizing_path = paths(args.design, args.into)[0]
+    sizing_path.parent.mkdir(parents=True, exist_ok=True)
+    sizing_file.write(final, sizing_path, args.design)
+    print(f"k = {k:.4f} on S3, S4 puts VSG1 = VTH = {p.vth:.4f} V at the ideal-sink crossing")
+    for g in final.groups.values():
+        print(f"{g.name:5s} {g.model:30s} W={g.w:<7g} L={g.l:<7g} levels={g.levels} units={g.units}")
+    print(f"wrote {sizing_path}")
+
+
+def command_netlist(args):
+    sizing_path, netlist_path, _ = paths(args.design, args.into)
+    netlist.write(sizing_file.read(sizing_path), netlist_path, "sbcs", paths(args.design)[0].as_posix())
+    print(f"wrote {netlist_path}")
+
+
+def command_predict(args):
+    sizing_path, _, predictions_path = paths(args.design, args.into)
+    sizing = sizing_file.read(sizing_path)
+    frame = predict.table(sizing, design.load(args.design)["process"]["kit"])
+    predict.write(frame, predictions_path, paths(args.design)[0].as_posix())
+    print(frame[["corner", "temp", "vth", "i_cal_na", "vo_cal", "vo_cal_error_mv", "vo_uicm"]].to_string(index=False))
+    print(f"wrote {predictions_path}")
+
+
+def command_check(args):
+    sizing_path, netlist_path, _ = paths(args.design, args.into)
+    rows, failures = check.run(args.netlist or netlist_path, sizing_path, design.load(args.design)["process"]["kit"])
+    for corner, temp, error_mv, r12, r34, if1 in rows:
+        print(f"{corner} {temp:4g} C: VO - VTH = {error_mv:7.2f} mV, if1 = {if1:.3f}, R12 = {r12:.3f} > R34 = {r34:.3f}")
+    for line in failures:
+        print("FAIL", line)
+    if failures:
+        raise SystemExit(1)
+    print("check passed")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gable-bias")
+    sub = parser.add_subparsers(dest="command", required=True)
+    e = sub.add_parser("extract", help="VTH, ISH and n of one device by the gm/ID method")
+    e.add_argument("--device", required=True)
+    e.add_argument("--w", type=float, required=True)
+    e.add_argument("--l", type=float, required=True)
+    e.add_argument("--corner", default="tt")
+    e.add_argument("--temp", type=float, default=27.0)
+    e.add_argument("--kit", default="sky130A")
+    e.set_defaults(run=command_extract)
+    for name, run, text in (("size", command_size, "size every transistor, with the kit calibration"),
+                            ("netlist", command_netlist, "write the sized subcircuit"),
+                            ("predict", command_predict, "write the predictions at every corner and temperature"),
+                            ("check", command_check, "solve the as-drawn sizes and refuse what fails")):
+        p = sub.add_parser(name, help=text)
+        p.add_argument("design", help="design/NAME.toml")
+        p.add_argument("--into", default=".", help="folder that holds design/, cells/ and predictions/ (default .)")
+        if name == "check":
+            p.add_argument("--netlist", help="netlist to read back (default cells/sbcs.spice)")
+        p.set_defaults(run=run)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except ERRORS as error:
+        print(f"gable-bias {args.command}: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,229 @@
+"""Sizing and operating point of the self-biased current source (SBCS).
+
+Loop current I flows in M5 (the Wilson diode on the VX side); M6 carries K*I,
+the sinks N*I (VG) and J*I (G34). Mirror units each carry I.
+"""
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import acm, extract, kit, scm
+
+GRID_UM = 0.01
+SENSOR = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass
+class Group:
+    """A device group: m series levels of p parallel units of W/L, nets d, g, s, b."""
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    levels: int = 1
+    units: int = 1
+
+    @property
+    def aspect(self):
+        return self.units * self.w / (self.levels * self.l)
+
+    @property
+    def gate_area(self):
+        return self.units * self.levels * self.w * self.l
+
+
+@dataclass
+class Sizing:
+    name: str
+    groups: dict
+    current: float
+    k: float = 1.0
+    notes: dict = field(default_factory=dict)
+
+
+def snap(value):
+    return round(round(value / GRID_UM) * GRID_UM, 4)
+
+
+def split(name, model, nets, aspect, area, parallel=1, max_finger=None):
+    """A group of the given aspect ratio and gate area, in series levels below the model bins' length."""
+    w = math.sqrt(area * aspect)
+    l = math.sqrt(area / aspect)
+    levels = max(1, math.ceil(l / kit.LMAX_UM - 1e-9))
+    fingers = max(1, math.ceil(w / max_finger - 1e-9)) if max_finger else 1
+    return Group(name, model, *nets, w=snap(w / fingers), l=snap(l / levels),
+                 levels=levels, units=parallel * fingers)
+
+
+def pelgrom_area(device, sigma_mv, kit_name):
+    return (kit.avt_mv_um(device, kit_name) / sigma_mv) ** 2
+
+
+def sensor_aspects(design, current, ish):
+    """UICM sizes (S1, S2, S3, S4) and the design-point levels."""
+    loop = design["loop"]
+    n_ratio, j_ratio, k_ratio = loop["N"], loop["J"], loop["K"]
+    # S1 = S2, so alpha12 is fixed by N alone
+    alpha12 = 1.0 + (n_ratio + 1.0) / n_ratio
+    if2 = loop["if1"] / alpha12
+    s2 = n_ratio * current / (ish * if2)
+    s1 = s2
+    vx = scm.vx_over_phit(if2, alpha12)
+    s3, s4 = scm.sizes(current, ish, loop["if3"], vx, j_ratio, k_ratio)
+    return (s1, s2, s3, s4), {"alpha12": alpha12, "if2": if2, "vx_phit": vx,
+                              "alpha34": scm.alpha(s3, s4, j_ratio, k_ratio)}
+
+
+def size(design, k=1.0, cache=extract.CACHE):
+    """Every group of the SBCS from the design file; k scales S3 and S4 (the kit calibration)."""
+    kit_name = design["process"]["kit"]
+    corner = design["process"]["corner"]
+    temp = design["process"]["temp"]
+    loop = design["loop"]
+    current = loop["current_na"] * 1e-9
+    sensor = design["sensor"]
+    if sensor["device"] != SENSOR:
+        kit.device(sensor["device"])
+        raise SizingError(f"the sensors must be {SENSOR}, got {sensor['device']}")
+    area = pelgrom_area(sensor["device"], sensor["sigma_vth_mv"], kit_name)
+
+    # the sensor's ISH depends on its size: extract at the size it gets
+    ish = extract.extract(sensor["device"], 10.0, 10.0, corner, temp, kit_name, cache).ish
+    for _ in range(2):
+        aspects, levels = sensor_aspects(design, current, ish)
+        m1 = split("M1", sensor["device"], ("VX", "VG", "VDD", "VDD"), aspects[0], area)
+        ish = extract.extract(sensor["device"], m1.w, m1.l, corner, temp, kit_name, cache).ish
+    aspects, levels = sensor_aspects(design, current, ish)
+    s1, s2, s3, s4 = aspects
+    groups = {}
+    groups["M1"] = split("M1", SENSOR, ("VX", "VG", "VDD", "VDD"), s1, area)
+    groups["M2"] = split("M2", SENSOR, ("VG", "VG", "VX", "VDD"), s2, area)
+    m3 = split("M3", SENSOR, ("VR", "G34", "VDD", "VDD"), s3, area)
+    m4 = split("M4", SENSOR, ("G34", "G34", "VR", "VDD"), s4, area)
+    m3.w, m4.w = snap(m3.w * k), snap(m4.w * k)
+    groups["M3"], groups["M4"] = m3, m4
+
+    # wilson pair in weak inversion, M5 diode on the VX side
+    wilson = design["wilson"]
+    w_area = pelgrom_area(wilson["device"], wilson["sigma_vth_mv"], kit_name)
+    ish_w = extract.extract(wilson["device"], 10.0, 4.0, corner, temp, kit_name, cache).ish
+    for _ in range(2):
+        g5 = split("M5", wilson["device"], ("GW", "GW", "VX", "VDD"), current / (ish_w * wilson["if"]),
+                   w_area, 1, wilson["max_finger_um"])
+        ish_w = extract.extract(wilson["device"], g5.w, g5.l, corner, temp, kit_name, cache).ish
+    s5 = current / (ish_w * wilson["if"])
+    groups["M5"] = split("M5", wilson["device"], ("GW", "GW", "VX", "VDD"), s5, w_area, 1, wilson["max_finger_um"])
+    groups["M6"] = split("M6", wilson["device"], ("P6", "GW", "VR", "VDD"), s5, w_area,
+                         loop["K"], wilson["max_finger_um"])
+
+    # cascodes, diode-connected in the branch whose bottom they bias
+    cp, cn = design["cascode_p"], design["cascode_n"]
+    groups["MC5"] = Group("MC5", cp["device"], "Y5", "Y5", "GW", "VDD", cp["w"], cp["l"])
+    groups["MC6"] = Group("MC6", cp["device"], "Y6", "Y5", "P6", "VDD", cp["w"], cp["l"], units=loop["K"])
+    groups["MC7"] = Group("MC7", cn["device"], "Y5", "Y6", "N7", "VSS", cn["w"], cn["l"])
+    groups["MC8"] = Group("MC8", cn["device"], "Y6", "Y6", "GN", "VSS", cn["w"], cn["l"], units=loop["K"])
+    groups["MCN2"] = Group("MCN2", cn["device"], "VG", "Y6", "N2", "VSS", cn["w"], cn["l"], units=loop["N"])
+    groups["MCN4"] = Group("MCN4", cn["device"], "G34", "Y6", "N4", "VSS", cn["w"], cn["l"], units=loop["J"])
+
+    # nmos mirror: one unit carries I; M8 (diode) K units, sinks N and J units
+    mirror = design["mirror"]
+    m_area = pelgrom_area(mirror["device"], mirror["sigma_vth_mv"], kit_name)
+    ish_m = extract.extract(mirror["device"], 2.0, 8.0, corner, temp, kit_name, cache).ish
+    s7 = current / (ish_m * mirror["if"])
+    for name, nets, units in (("M7", ("N7", "GN", "VSS", "VSS"), 1), ("M8", ("GN", "GN", "VSS", "VSS"), loop["K"]),
+                              ("MN2", ("N2", "GN", "VSS", "VSS"), loop["N"]),
+                              ("MN4", ("N4", "GN", "VSS", "VSS"), loop["J"])):
+        groups[name] = split(name, mirror["device"], nets, s7, m_area, units)
+
+    start = design["startup"]
+    groups["MS"] = Group("MS", start["device"], "GN", "Y6", "G34", "VDD", start["w"], start["l"],
+                         levels=start["levels"])
+
+    notes = dict(levels, ish_sensor=ish, ish_wilson=ish_w, ish_mirror=ish_m,
+                 s1=s1, s2=s2, s3_uicm=s3, s4_uicm=s4)
+    return Sizing(design["name"], groups, current, k, notes)
+
+
+# ---- operating point of an as-drawn sizing, by the UICM ----
+
+@dataclass
+class OperatingPoint:
+    current: float
+    if1: float
+    if2: float
+    if3: float
+    if4: float
+    vx: float
+    vo: float
+    r12: float
+    r34: float
+
+
+def loop_ratios(groups):
+    """N, J, K as drawn: sink and M8 units over the M7 reference, by aspect ratio."""
+    ref = groups["M7"].aspect
+    return groups["MN2"].aspect / ref, groups["MN4"].aspect / ref, groups["M8"].aspect / ref
+
+
+def solve(groups, ish, n, vth, phi_t, k=1.0, wilson=None, offset=0.0):
+    """The nonzero operating point of the loop: VX(I) = VR(I) + Wilson offset.
+
+    S3 and S4 are divided by k, the kit calibration, to give their UICM equivalents.
+    wilson = (ish, n) of M5/M6 adds the offset their sizes give; offset (V) adds more.
+    """
+    n_ratio, j_ratio, k_ratio = loop_ratios(groups)
+    s1, s2 = groups["M1"].aspect, groups["M2"].aspect
+    s3, s4 = groups["M3"].aspect / k, groups["M4"].aspect / k
+    s5, s6 = groups["M5"].aspect, groups["M6"].aspect
+
+    def difference(log_i):
+        i = math.exp(log_i)
+        l12 = scm.levels(i, ish, s1, s2, n_ratio, 1.0)
+        l34 = scm.levels(i, ish, s3, s4, j_ratio, k_ratio)
+        shift = offset
+        if wilson:
+            ish_w, n_w = wilson
+            shift += n_w * phi_t * float(acm.F(i / (ish_w * s5)) - acm.F(k_ratio * i / (ish_w * s6)))
+        return phi_t * (l12.vx - l34.vx) - shift
+
+    grid = np.linspace(math.log(ish * 1e-4), math.log(ish * 1e4), 400)
+    values = np.array([difference(x) for x in grid])
+    changes = np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]
+    if len(changes) == 0:
+        raise SizingError(
+            f"no nonzero operating point: VX - VR keeps one sign from {values[0] * 1e3:.2f} mV to "
+            f"{values[-1] * 1e3:.2f} mV over I = 1e-4 to 1e4 ISH (S1={s1:.3g}, S2={s2:.3g}, "
+            f"S3={s3:.3g}, S4={s4:.3g}, N={n_ratio:.3g}, J={j_ratio:.3g})")
+    j = changes[0]
+    current = math.exp(brentq(difference, grid[j], grid[j + 1], xtol=1e-12))
+    l12 = scm.levels(current, ish, s1, s2, n_ratio, 1.0)
+    l34 = scm.levels(current, ish, s3, s4, j_ratio, k_ratio)
+    r12 = scm.resistance(current, ish, s1, s2, n_ratio, 1.0)
+    r34 = scm.resistance(current, ish, s3, s4, j_ratio, k_ratio)
+    return OperatingPoint(current, l12.if_odd, l12.if_even, l34.if_odd, l34.if_even,
+                          phi_t * l12.vx, float(acm.vo(vth, n, phi_t, l12.if_odd)), r12, r34)
+
+
+def require_stable(point):
+    """Refuse a sizing that breaks the Wilson follower's condition R12 > R34."""
+    if not point.r12 > point.r34:
+        raise SizingError(f"unstable: R12 = {point.r12:.3f} <= R34 = {point.r34:.3f} (phi_t/ISH); "
+                          "SCM12 must sit at lower inversion than SCM34")
+    return point
+
+
+def vo_gain(groups, ish, n, vth, phi_t, k=1.0, wilson=None, step=1e-4):
+    """dVO/d(VX - VR): how much a Wilson offset moves VO."""
+    up = solve(groups, ish, n, vth, phi_t, k, wilson, step).vo
+    down = solve(groups, ish, n, vth, phi_t, k, wilson, -step).vo
+    return (up - down) / (2 * step)

@@ -1,0 +1,5 @@
+[process]
+kit = "sky130A
+corner = tt
+[loop
+current_na = 40 nA

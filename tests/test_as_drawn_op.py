@@ -1,0 +1,45 @@
+from pathlib import Path
+
+import pytest
+
+import decks
+from gable_bias import acm, predict, sbcs, scm
+
+
+@pytest.fixture(scope="module")
+def op_deck(tmp_path_factory):
+    cell = Path("cells/sbcs.spice").resolve()
+    return decks.run("sbcs_op.sp", tmp_path_factory.mktemp("op"), [f".include {cell}"])
+
+
+@pytest.fixture(scope="module")
+def uicm(drawn, committed, sensor_tt27):
+    p = sensor_tt27
+    return sbcs.solve(drawn, p.ish, p.n, p.vth, acm.thermal_voltage(27), committed.k)
+
+
+def test_op_loop_current_within_10_percent_of_the_uicm(op_deck, uicm, figure):
+    simulated = op_deck["loop_current_na"] * 1e-9
+    figure(".op loop current", simulated * 1e9, "nA")
+    figure("UICM solve loop current (committed k)", uicm.current * 1e9, "nA")
+    assert simulated == pytest.approx(uicm.current, rel=0.10)
+
+
+def test_op_if1_within_0_3_of_the_uicm(op_deck, uicm, drawn, sensor_tt27, figure):
+    simulated = op_deck["loop_current_na"] * 1e-9
+    m1, m2 = drawn["M1"], drawn["M2"]
+    n_ratio = sbcs.loop_ratios(drawn)[0]
+    if1 = scm.levels(simulated, sensor_tt27.ish, m1.aspect, m2.aspect, n_ratio, 1.0).if_odd
+    figure("if1 from the .op current", if1)
+    figure("if1 of the UICM solve", uicm.if1)
+    assert if1 == pytest.approx(uicm.if1, abs=0.3)
+
+
+def test_op_loop_current_within_10_percent_of_the_ideal_sink_prediction(op_deck):
+    row = predict.lookup(predict.read("predictions/vth_extractor.csv"), "tt", 27)
+    assert op_deck["loop_current_na"] == pytest.approx(row["i_cal_na"], rel=0.10)
+
+
+def test_op_vo_within_2_mv_of_vth(op_deck, sensor_tt27, figure):
+    figure(".op VO - VTH, tt 27 C 3.3 V", (op_deck["vo_v"] - sensor_tt27.vth) * 1e3, "mV")
+    assert op_deck["vo_v"] == pytest.approx(sensor_tt27.vth, abs=2e-3)

@@ -1,0 +1,141 @@
+import numpy as np
+import pandas as pd
+import pytest
+
+import sizings
+from gable_bias import acm, cli, design, extract, kit, netlist, sbcs
+from gable_bias.sbcs import SENSOR, Sizing
+
+CASES = "tests/cases"
+DESIGN = "design/vth_extractor.toml"
+# a real device, of another kit on this machine
+FOREIGN_DEVICE = "sg13_lv_pmos"
+
+
+def falling_sweep(top=2.0):
+    """Square law only: gm/ID = 2/(VGS - 0.2) keeps falling, by more than 2% in 60 mV below VGS = 3.2 V."""
+    vgs = np.round(np.arange(0.3, top + 5e-4, 0.001), 6)
+    return vgs, 1e-6 * (vgs - 0.2) ** 2
+
+
+def swapped_netlist(tmp_path, drawn, swap):
+    path = tmp_path / "sbcs.spice"
+    netlist.write(Sizing("swapped", swap(drawn), 40e-9), path)
+    return path
+
+
+def test_scm_sizes_swapped_alone_have_no_operating_point():
+    groups = sizings.swapped_sizes(sizings.design_point(32e-9))
+    with pytest.raises(sbcs.SizingError, match="no nonzero operating point"):
+        sbcs.solve(groups, 32e-9, 1.3, 1.0, acm.thermal_voltage(27))
+
+
+def test_committed_netlist_sizes_swapped_alone_refused(drawn, committed, sensor_tt27):
+    p = sensor_tt27
+    with pytest.raises(sbcs.SizingError, match=r"no nonzero operating point: VX - VR keeps one sign"):
+        sbcs.solve(sizings.swapped_sizes(drawn), p.ish, p.n, p.vth, acm.thermal_voltage(27), committed.k)
+
+
+def test_unknown_device_refused():
+    with pytest.raises(kit.KitError, match=f"unknown device '{FOREIGN_DEVICE}'"):
+        kit.device(FOREIGN_DEVICE)
+    with pytest.raises(kit.KitError, match="unknown device"):
+        extract.extract(FOREIGN_DEVICE, 10, 10, "tt", 27)
+
+
+def test_unknown_corner_refused():
+    with pytest.raises(kit.KitError, match="unknown corner 'typical'"):
+        extract.extract(SENSOR, 10, 10, "typical", 27, cache=None)
+
+
+def test_made_up_kit_refused_by_root():
+    with pytest.raises(kit.KitError, match="no process kit named 'nokit'"):
+        kit.root("nokit")
+
+
+def test_made_up_kit_refused_by_extract_uncached():
+    with pytest.raises(kit.KitError, match="nokit"):
+        extract.extract(SENSOR, 10, 10, "tt", 27, kit_name="nokit", cache=None)
+
+
+def test_made_up_kit_refused_by_extract_after_a_cached_sweep(device_10_10):
+    with pytest.raises(kit.KitError, match="nokit"):
+        extract.extract(SENSOR, 10, 10, "tt", 27, kit_name="nokit")
+
+
+def test_garbled_design_file_refused():
+    with pytest.raises(design.DesignError, match="not a readable TOML file"):
+        design.load(f"{CASES}/garbled_design.toml")
+
+
+def test_missing_design_file_refused(tmp_path):
+    with pytest.raises(design.DesignError, match="no design file"):
+        design.load(tmp_path / "absent.toml")
+
+
+def test_design_file_with_boolean_ratio_refused(tmp_path):
+    path = tmp_path / "boolean.toml"
+    path.write_text(open(DESIGN).read().replace("N = 1", "N = true"))
+    with pytest.raises(design.DesignError, match="N must be a whole number"):
+        design.load(path)
+
+
+def test_sweep_without_plateau_refused():
+    vgs, current = falling_sweep()
+    with pytest.raises(extract.ExtractionError, match="no weak-inversion plateau flat within 2% over 60 mV"):
+        extract.parameters_from_sweep(vgs, current, 10, 10, 27)
+
+
+def test_square_law_sweep_to_3v3_refused_naming_the_plateau():
+    # above VGS - 0.2 = 3 V, 2/(VGS - 0.2) moves less than 2% in 60 mV, yet it is no weak-inversion plateau
+    vgs, current = falling_sweep(top=3.3)
+    with pytest.raises(extract.ExtractionError, match="no weak-inversion plateau"):
+        extract.parameters_from_sweep(vgs, current, 10, 10, 27)
+
+
+def test_garbled_netlist_refused():
+    with pytest.raises(netlist.NetlistError, match="cannot read instance line"):
+        netlist.read(f"{CASES}/garbled_netlist.spice")
+
+
+def test_missing_netlist_refused(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="no netlist"):
+        netlist.read(tmp_path / "absent.spice")
+
+
+def test_netlist_with_a_unit_on_another_net_refused(tmp_path):
+    text = open("cells/sbcs.spice").read().replace("XMN4_1_8 N4 GN", "XMN4_1_8 N2 GN")
+    (tmp_path / "rewired.spice").write_text(text)
+    with pytest.raises(netlist.NetlistError, match="MN4"):
+        netlist.read(tmp_path / "rewired.spice")
+
+
+@pytest.mark.parametrize("args", [
+    ["extract", "--device", FOREIGN_DEVICE, "--w", "10", "--l", "10"],
+    ["size", f"{CASES}/garbled_design.toml"],
+    ["size", f"{CASES}/absent.toml"],
+    ["check", DESIGN, "--netlist", f"{CASES}/garbled_netlist.spice"],
+    ["check", DESIGN, "--netlist", f"{CASES}/absent.spice"],
+], ids=["unknown-device", "garbled-design", "missing-design", "garbled-netlist", "missing-netlist"])
+def test_cli_refuses_with_nonzero_status(args, capsys):
+    assert cli.main(args) != 0
+    assert capsys.readouterr().err.startswith(f"gable-bias {args[0]}: ")
+
+
+def test_cli_refuses_made_up_kit(device_10_10):
+    assert cli.main(["extract", "--device", SENSOR, "--w", "10", "--l", "10", "--kit", "nokit"]) != 0
+
+
+@pytest.mark.parametrize("swap, message", [(sizings.swapped_sizes, "no nonzero operating point"),
+                                           (sizings.swapped_whole, "unstable: R12 = ")],
+                         ids=["sizes-alone", "whole"])
+def test_cli_check_refuses_swapped_scms(tmp_path, drawn, swap, message, capsys):
+    assert cli.main(["check", DESIGN, "--netlist", str(swapped_netlist(tmp_path, drawn, swap))]) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_cli_refuses_sweep_without_plateau(monkeypatch, capsys):
+    vgs, current = falling_sweep()
+    monkeypatch.setattr(extract, "sweep", lambda *args, **kwargs: pd.DataFrame({"vgs": vgs, "id": current}))
+    assert cli.main(["extract", "--device", SENSOR, "--w", "10", "--l", "10"]) != 0
+    assert "no weak-inversion plateau" in capsys.readouterr().err

@@ -1,0 +1,44 @@
+# gable-bias
+
+gable-bias sizes MOSFET circuits from the all-region (UICM/ACM) model and inversion levels. It is proved on the threshold-voltage extractor of a wireless MOSFET dosimeter on SKY130 (sky130A, models `libs.tech/combined/sky130.lib.spice`): the tool extracts VTH, ISH and n of each device by the gm/ID method in ngspice, sizes the self-biased current source, calibrates it against the kit, writes its SPICE netlist and predictions, and the cell is drawn in Magic and signed off after extraction.
+
+## Set-up and use
+
+Two commands do everything on a fresh machine, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make` | makes the Python venv, sizes and calibrates the cell, writes its netlist and predictions under build/views, runs `gable-bias check`, draws the layout in Magic and runs the whole sign-off |
+| `make test` | makes the venv and runs the tests (pytest) |
+
+`make views` copies the rebuilt sizing, netlist and predictions over the committed ones after a change of the design file. `.ci/run` is the CI job: it installs what it uses, runs `make test`, then `make`, and prints signoff/pending.
+
+Tools the project needs, on PATH: `signoff` (the sign-off command installed on the machine, read `signoff help`), ngspice 45, Magic 8.3, netgen, KLayout, Python 3.11, and the kit sky130A under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, spicelib, matplotlib, pytest) come from PyPI into `.venv`.
+
+Sign-off is `signoff run signoff/vth_extractor.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not yet built or met.
+
+## The tool
+
+```
+gable-bias extract --device sky130_fd_pr__pfet_g5v0d10v5 --w 10 --l 10 --corner tt --temp 27
+gable-bias size design/vth_extractor.toml       # W/L of every transistor, calibration k
+gable-bias netlist design/vth_extractor.toml    # cells/sbcs.spice
+gable-bias predict design/vth_extractor.toml    # predictions/vth_extractor.csv
+gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by the UICM
+```
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| gable_bias/ | the tool |
+| design/ | the design file and the generated sizing |
+| cells/ | generated subcircuits (the LVS schematics) |
+| layout/ | Magic Tcl that draws each cell |
+| benches/ | ngspice decks and their post steps |
+| predictions/ | generated predictions |
+| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| docs/ | review table, CI times, datasheet |
+| tests/ | pytest, own cases in tests/cases/, planted faults in tests/faults/ |
+
+The locked specification is copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
