@@ -11,12 +11,12 @@ from . import acm
 
 
 def alpha(s_odd, s_even, ratio, tap=1.0):
-    """if_odd / if_even for the two aspect ratios (thesis eq. 9)."""
+    """if_odd / if_even for the two aspect ratios ("Readout Circuit of an Ionizing-Radiation Dosimeter", eq. 9)."""
     return 1.0 + (s_even / s_odd) * (ratio + tap) / ratio
 
 
 def vx_over_phit(if_even, alpha_value):
-    """Middle-node voltage over phi_t (thesis eq. 13)."""
+    """Middle-node voltage over phi_t ("Readout Circuit of an Ionizing-Radiation Dosimeter", eq. 13)."""
     return float(acm.F(if_even) - acm.F(alpha_value * if_even))
 
 

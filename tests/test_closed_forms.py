@@ -17,7 +17,7 @@ IF_ODD, IF_EVEN, S_ODD, S_EVEN, RATIO, TAP, CURRENT, ISH, ALPHA = sp.symbols(
 
 
 def scm_closed_forms():
-    """Thesis eqs. 9-13 from the UICM, PMOS form mirrored: potentials below the well in phi_t, well at 0."""
+    """Eqs. 9-13 of "Readout Circuit of an Ionizing-Radiation Dosimeter" (section 7.1) from the UICM, PMOS form mirrored: potentials below the well in phi_t, well at 0."""
     vp, x = sp.symbols("v_P x", real=True)
     # odd device: source at the well, drain on x, in the linear region with ir_odd = if_even
     ir_odd = IF_EVEN
@@ -61,7 +61,7 @@ def test_levels_are_eqs_10_to_12_and_match_scm():
 
 
 def test_sizes_invert_the_levels():
-    # thesis eq. 14: S_odd = (N + T) I / (ISH (if_odd - if_even)), S_even = N I / (ISH if_even)
+    # eq. 14 of the same work: S_odd = (N + T) I / (ISH (if_odd - if_even)), S_even = N I / (ISH if_even)
     vx = scm.vx_over_phit(1.0, 3.0)
     s_odd, s_even = scm.sizes(40e-9, 32e-9, 70.0, vx, 8, 1)
     lv = scm.levels(40e-9, 32e-9, s_odd, s_even, 8, 1)

@@ -1,6 +1,6 @@
 # Review table
 
-One row for each finding of the design review of the plan (R1 to R16), with the test or run that covers it in this project. "Pending" names the step that will cover it and the row of signoff/pending that holds it open.
+One row for each finding of the design review of the plan ("Design review of the plan", R1 to R16), with the test or run that covers it in this project. "Pending" names the step that will cover it and the row of signoff/pending that holds it open.
 
 | # | finding | covered by | status |
 |---|---|---|---|
