@@ -20,7 +20,7 @@ DOSE_TOLERANCE_V = 1e-9
 RAMP_S = 10e-6
 GUARD_SHARE = 0.5
 INSTANCE = "xdut VDD VSS NWS VG VG G34 G34 VX VR VDD sbcs"
-LOADS = {"sink": "1n", "source": "-1n"}
+LOADS = {"sink": 1e-9, "source": -1e-9}
 ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
                "SIGNOFF_TEMP")
 
@@ -232,7 +232,7 @@ def deck(title, header, netlist, supply, load, control):
              "vss VSS 0 0",
              "vnws VDD NWS 0",
              INSTANCE,
-             f"iload VG VSS dc {LOADS[load]}",
+             f"iload VG VSS dc {LOADS[load]:g}",
              ".control",
              "set num_threads=1",
              "set numdgt=12",
@@ -267,11 +267,12 @@ def check_dose(found, sensor_devices, shift=DOSE_V):
                              f"not {fresh:.12g} {shift:+g} V")
 
 
-def op_lines(tag):
+def op_lines(tag, load):
+    """VO, VX - VR and the loop current I: the NWS current, less the load at VG, over N + 1 + J + K = 11."""
     return ["op",
             f"let vo_{tag} = v(VDD) - v(VG)",
             f"let vx_vr_{tag} = v(VX) - v(VR)",
-            f"let loop_{tag} = i(vnws) / 11",
+            f"let loop_{tag} = (i(vnws) - ({LOADS[load]:g})) / 11",
             f"print vo_{tag} vx_vr_{tag} loop_{tag}"]
 
 

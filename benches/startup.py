@@ -37,7 +37,7 @@ def simulate(signoff, state, supply, sensors):
     if state == "dosed":
         control += cellnet.dose_lines(sensors)
         expected += cellnet.dose_figures(sensors)
-    control += cellnet.op_lines("static")
+    control += cellnet.op_lines("static", "sink")
     control += [f"tran 1u {STOP_S:g} 0 1u",
                 "let vo_wave = v(VDD) - v(VG)",
                 "let powerup_end = time[length(time) - 1]",

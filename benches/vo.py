@@ -47,7 +47,7 @@ def simulate(signoff, state, supply, load, sensors, stacks, powerup):
     if state == "dosed":
         control += cellnet.dose_lines(sensors)
         expected += cellnet.dose_figures(sensors)
-    control += cellnet.op_lines("static")
+    control += cellnet.op_lines("static", load)
     if stacks:
         control += headroom_lines(stacks)
         expected += headroom_figures(stacks)
@@ -77,8 +77,6 @@ def errors_mv(vo, vth):
 def measure(schematic=cellnet.SCHEMATIC, predictions=PREDICTIONS, groups=HEADROOM_GROUPS):
     signoff = cellnet.environment()
     predicted = predict.lookup(predict.read(predictions), signoff.corner, signoff.temp)
-    if "vth_dosed" not in predicted.index:
-        raise cellnet.BenchError(f"{predictions} has no column vth_dosed")
     vth = {"fresh": float(predicted["vth"]), "dosed": float(predicted["vth_dosed"])}
     current = float(predicted["i_cal_na"]) * 1e-9
 

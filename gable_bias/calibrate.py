@@ -89,7 +89,9 @@ def crossing(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky1
 def find_k(groups, current, vth, corner, temp, kit_name="sky130A", low=0.7, high=1.8, tolerance_v=1e-4):
     """The one factor on S3 and S4 that puts VSG1 = VTH at the crossing."""
     def error(k):
-        return crossing(groups, current, corner, temp, k_scale=k, kit_name=kit_name)["vo"] - vth
+        value = crossing(groups, current, corner, temp, k_scale=k, kit_name=kit_name)["vo"] - vth
+        print(f"calibration at {corner} {temp:g} C: k = {k:.5f} gives VO - VTH = {value * 1e3:+.3f} mV", flush=True)
+        return value
     e_low, e_high = error(low), error(high)
     if e_low * e_high > 0:
         raise CalibrationError(f"VO - VTH keeps one sign for k in [{low}, {high}]: "

@@ -1,6 +1,7 @@
 """Predictions of M1's VTH and the loop at every corner and temperature."""
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from . import acm, calibrate, extract, kit, sbcs
@@ -71,7 +72,10 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no predictions at {path}")
-    frame = pd.read_csv(path, comment="#")
+    try:
+        frame = pd.read_csv(path, comment="#")
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path} is not a predictions table: {error}") from None
     missing = set(COLUMNS) - set(frame.columns)
     if missing:
         raise ValueError(f"{path} lacks columns {sorted(missing)}")
@@ -79,7 +83,19 @@ def read(path):
 
 
 def lookup(frame, corner, temp):
-    rows = frame[(frame["corner"] == corner) & (frame["temp"].astype(float) == float(temp))]
+    """The one row of a corner and temperature, every figure in it a finite number."""
+    try:
+        temps = pd.to_numeric(frame["temp"], errors="raise").astype(float)
+    except (ValueError, TypeError):
+        raise ValueError("predictions hold a temperature that is not a number") from None
+    rows = frame[(frame["corner"] == corner) & (temps == float(temp))]
     if len(rows) != 1:
         raise KeyError(f"predictions hold {len(rows)} rows for {corner}, {temp} C")
-    return rows.iloc[0]
+    row = rows.iloc[0]
+    for name in frame.columns:
+        if name == "corner":
+            continue
+        value = pd.to_numeric(row[name], errors="coerce")
+        if pd.isna(value) or not np.isfinite(value):
+            raise ValueError(f"predictions for {corner}, {temp} C hold {name} = {row[name]!r}, not a number")
+    return row

@@ -36,11 +36,26 @@ def test_op_if1_within_0_3_of_the_uicm(op_deck, uicm, drawn, sensor_tt27, figure
     assert if1 == pytest.approx(uicm.if1, abs=0.3)
 
 
-def test_op_loop_current_within_10_percent_of_the_ideal_sink_prediction(op_deck):
-    row = predict.lookup(predict.read("predictions/vth_extractor.csv"), "tt", 27)
-    assert op_deck["loop_current_na"] == pytest.approx(row["i_cal_na"], rel=0.10)
-
-
 def test_op_vo_within_2_mv_of_vth(op_deck, sensor_tt27, figure):
     figure(".op VO - VTH, tt 27 C 3.3 V", (op_deck["vo_v"] - sensor_tt27.vth) * 1e3, "mV")
     assert op_deck["vo_v"] == pytest.approx(sensor_tt27.vth, abs=2e-3)
+
+
+def within(measured, predicted, rel):
+    return abs(measured - predicted) <= rel * abs(predicted)
+
+
+@pytest.mark.parametrize("column, rel", [("vx_cal_mv", 0.05), ("vx_uicm_mv", 0.30)])
+def test_predicted_vx_against_the_op(op_deck, column, rel, figure):
+    predicted = predict.lookup(predict.read("predictions/vth_extractor.csv"), "tt", 27)[column]
+    figure(f"{column}, tt 27 C", predicted, "mV")
+    figure(".op VX - V(NWS), tt 27 C", op_deck["vx_mv"], "mV")
+    assert within(op_deck["vx_mv"], predicted, rel)
+    # the criterion must catch a reversed sign and a factor 2 either way
+    assert not any(within(op_deck["vx_mv"], wrong, rel) for wrong in (-predicted, 2 * predicted, predicted / 2))
+
+
+def test_op_loop_current_within_10_percent_of_the_ideal_sink_prediction(op_deck):
+    predicted = predict.lookup(predict.read("predictions/vth_extractor.csv"), "tt", 27)["i_cal_na"]
+    assert within(op_deck["loop_current_na"], predicted, 0.10)
+    assert not any(within(op_deck["loop_current_na"], wrong, 0.10) for wrong in (-predicted, 2 * predicted, predicted / 2))

@@ -6,7 +6,7 @@ import pandas as pd
 import pytest
 
 import decks
-from gable_bias import calibrate, extract, headroom, predict, spice
+from gable_bias import acm, calibrate, extract, headroom, kit, predict, spice
 from gable_bias.sbcs import SENSOR
 
 CELL = Path("cells/sbcs.spice").resolve()
@@ -76,6 +76,29 @@ def test_sweep_cache_misses_when_the_deck_changes(tmp_path):
     files = sorted(tmp_path.glob("*.csv"))
     assert len(files) == 2
     assert not list(tmp_path.glob("*.part"))
+
+
+def test_sweep_cache_misses_when_vds_changes(tmp_path, monkeypatch):
+    first = extract.sweep(SENSOR, 10.0, 10.0, "tt", 27, cache=tmp_path)
+    own = extract.sweep_deck
+
+    def saturated(*args, **kwargs):
+        text = own(*args, **kwargs)
+        line = next(line for line in text.splitlines() if line.startswith("vd d 0 "))
+        return text.replace(line, "vd d 0 -0.5")
+    monkeypatch.setattr(extract, "sweep_deck", saturated)
+    second = extract.sweep(SENSOR, 10.0, 10.0, "tt", 27, cache=tmp_path)
+    assert len(list(tmp_path.glob("*.csv"))) == 2
+    assert second["id"].iloc[-1] > 2 * first["id"].iloc[-1]
+
+
+@pytest.mark.parametrize("device, sign", [(SENSOR, -1), ("sky130_fd_pr__nfet_g5v0d10v5", 1)])
+@pytest.mark.parametrize("temp", [-40, 27, 100])
+def test_sweep_deck_holds_vds_at_half_phi_t_and_the_model_path(device, sign, temp):
+    text = extract.sweep_deck(device, 10.0, 10.0, "tt", temp)
+    line = next(line for line in text.splitlines() if line.startswith("vd d 0 "))
+    assert float(line.split()[3]) == pytest.approx(sign * acm.thermal_voltage(temp) / 2, rel=1e-5)
+    assert f".lib {kit.model_library()} tt" in text
 
 
 # ---- headroom: the tool against the whole cell's .op ----
