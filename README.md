@@ -39,7 +39,7 @@ gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by t
 | benches/ | command benches (vo, startup) and the module they share for reading the netlist and running ngspice |
 | predictions/ | generated predictions |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| docs/ | review table, CI times, datasheet |
-| tests/ | pytest, own cases in tests/cases/, planted faults in tests/faults/ |
+| docs/ | the sbcs datasheet (sbcs.md), the review tables (review.md, plan-review.md), CI times (ci-time.md) |
+| tests/ | pytest, own cases in tests/cases/, listed misses in tests/misses.txt |
 
 The locked specification is copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
