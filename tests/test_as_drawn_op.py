@@ -59,3 +59,12 @@ def test_op_loop_current_within_10_percent_of_the_ideal_sink_prediction(op_deck)
     predicted = predict.lookup(predict.read("predictions/vth_extractor.csv"), "tt", 27)["i_cal_na"]
     assert within(op_deck["loop_current_na"], predicted, 0.10)
     assert not any(within(op_deck["loop_current_na"], wrong, 0.10) for wrong in (-predicted, 2 * predicted, predicted / 2))
+
+
+def test_predicted_dosed_vo_against_the_op_at_3v0(tmp_path, figure):
+    cell = Path("cells/sbcs.spice").resolve()
+    found = decks.run("sbcs_op.sp", tmp_path, [f".include {cell}", ".temp 27", ".param vdd_v = 3.0",
+                                               f".csparam dose = {predict.DOSE_V}"])
+    predicted = predict.lookup(predict.read("predictions/vth_extractor.csv"), "tt", 27)["vo_cal_dosed"]
+    figure("vo_cal_dosed - .op VO, dosed, tt 27 C 3.0 V", (predicted - found["vo_v"]) * 1e3, "mV")
+    assert found["vo_v"] == pytest.approx(predicted, abs=2e-3)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from gable_bias import kit, predict
+from gable_bias import acm, kit, predict, sbcs
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -148,3 +148,31 @@ def test_loop_current_leaves_the_load_out(loaded_runs, load, figure):
     assert found["nws_over_11"] - found["loop_static"] == pytest.approx(cellnet.LOADS[load] / 11, rel=1e-6)
     # the load is 0.18% of 11*I at 50 nA: a wrong sign would put the figure 0.36% off M5's current
     assert found["loop_static"] == pytest.approx(found["m5_current"], rel=0.0015)
+
+
+# ---- hand values of the UICM columns (the file holds six significant figures) ----
+
+@pytest.fixture(scope="module")
+def table():
+    return predict.read(PREDICTIONS)
+
+
+def test_uicm_levels_follow_eq_9_with_the_drawn_sizes(table, drawn, committed):
+    n_ratio, j_ratio, k_ratio = sbcs.loop_ratios(drawn)
+    s1, s2 = drawn["M1"].aspect, drawn["M2"].aspect
+    s3, s4 = drawn["M3"].aspect / committed.k, drawn["M4"].aspect / committed.k
+    alpha12 = 1 + (s2 / s1) * (n_ratio + 1) / n_ratio
+    alpha34 = 1 + (s4 / s3) * (j_ratio + k_ratio) / j_ratio
+    for _, row in table.iterrows():
+        assert row["if1"] == pytest.approx(alpha12 * row["if2"], rel=1e-4)
+        assert row["if3"] == pytest.approx(alpha34 * row["if4"], rel=1e-4)
+        assert row["if2"] == pytest.approx(n_ratio * row["i_uicm_na"] * 1e-9 / (row["ish"] * s2), rel=1e-4)
+
+
+def test_vo_columns_against_the_hand_formula(table):
+    for _, row in table.iterrows():
+        phi_t = acm.thermal_voltage(row["temp"])
+        assert row["vo_uicm"] == pytest.approx(row["vth"] + row["n"] * phi_t * float(acm.F(row["if1"])), abs=1e-5)
+        assert row["vo_cal_error_mv"] == pytest.approx((row["vo_cal"] - row["vth"]) * 1e3, abs=0.015)
+        assert row["vo_cal_dosed_error_mv"] == pytest.approx((row["vo_cal_dosed"] - row["vth_dosed"]) * 1e3, abs=0.015)
+        assert row["vth_dosed"] - row["vth"] == pytest.approx(-predict.DOSE_V, abs=0.02)
