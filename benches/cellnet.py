@@ -1,14 +1,11 @@
 """The sbcs netlist as signoff hands it to a command bench, and the ngspice runs made on it."""
-import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gable_bias import predict
+from gable_bias import predict, spice
 
 SCHEMATIC = Path("cells/sbcs.spice")
 SENSOR_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -24,7 +21,6 @@ LOADS = {"sink": "1n", "source": "-1n"}
 ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
                "SIGNOFF_TEMP")
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SCHEMATIC_NAME = re.compile(r"^X([A-Z0-9]+)_(\d+)_(\d+)$", re.I)
 SIZE = re.compile(r"^([a-z]+)=(\S+)$", re.I)
 
@@ -281,42 +277,15 @@ def op_figures(tag):
 
 # runs
 
-def figures(text):
-    found = {}
-    for line in re.split(r"[\r\n]+", text):
-        match = FIGURE.match(line)
-        if match:
-            value = float(match.group(2))
-            if math.isfinite(value):
-                found[match.group(1).lower()] = value
-    return found
-
-
-def failures(log):
-    bad = []
-    for line in re.split(r"[\r\n]+", log):
-        text = line.strip().lower()
-        if text.startswith("error") or "no convergence" in text:
-            bad.append(line.strip())
-    return bad
-
-
-def run(deck_text, folder, expected):
+def run(deck_text, folder, expected, bound=spice.BOUND_S):
     """Run one deck with ngspice -b in its own folder and return the figures it printed."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} in {folder}")
-    bad = failures(log)
-    if bad:
-        raise BenchError(f"ngspice failed in {folder}: {bad[:3]}")
-    found = figures(result.stdout)
+    try:
+        found = spice.figures(spice.batch(folder, "deck.sp", "run.log", bound))
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
     missing = [name for name in expected if name.lower() not in found]
     if missing:
         raise BenchError(f"the run in {folder} printed no {', '.join(missing[:5])}")

@@ -1,35 +1,111 @@
 """Runs ngspice decks in their own folders and reads what they write."""
+import contextlib
+import math
+import os
+import re
 import shutil
+import signal
 import subprocess
 import tempfile
 from pathlib import Path
 
-from spicelib import RawRead
+from spicelib import RawRead, SpiceReadException
+
+# hang guard only: a run past it is killed and fails
+BOUND_S = 900
+ERROR_MARKS = ("no convergence", "could not find a valid modelname", "unknown subckt", "unknown model")
+TAIL_LINES = 5
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf))\s*$", re.I)
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, name="deck", keep=None):
-    """Run a deck with ngspice -b in a fresh folder; return the folder.
+def tail(log):
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    return " | ".join(lines[-TAIL_LINES:]) or "(empty)"
 
-    The deck must quit on its own; any 'error' line in the log fails the run.
-    """
+
+def error_lines(log):
+    bad = []
+    for line in log.splitlines():
+        text = line.strip().lower()
+        if text.startswith(("error", "fatal")) or any(mark in text for mark in ERROR_MARKS):
+            bad.append(line.strip())
+    return bad
+
+
+def end(process):
+    with contextlib.suppress(ProcessLookupError):
+        os.killpg(process.pid, signal.SIGKILL)
+
+
+def batch(folder, deck_name, log_name, bound=BOUND_S):
+    """Run ngspice -b on FOLDER/DECK_NAME, keep stdout and stderr in FOLDER/LOG_NAME and return them."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    where = folder / deck_name
+
+    # own process group, so a time-out also ends whatever ngspice started
+    try:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, errors="replace", start_new_session=True)
+    except OSError as error:
+        raise SimulationError(f"cannot start ngspice on {where}: {error}") from None
+    try:
+        stdout, stderr = process.communicate(timeout=bound)
+    except subprocess.TimeoutExpired:
+        end(process)
+        stdout, stderr = process.communicate()
+        (folder / log_name).write_text(stdout + stderr)
+        raise SimulationError(f"ngspice ran past {bound:g} s on {where} and was killed; "
+                              f"log ends: {tail(stdout + stderr)}") from None
+    except BaseException:
+        # a terminal's Ctrl-C does not reach the group, so end it here
+        end(process)
+        raise
+    log = stdout + stderr
+    (folder / log_name).write_text(log)
+
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with status {process.returncode} on {where}; log ends: {tail(log)}")
+    bad = error_lines(log)
+    if bad:
+        raise SimulationError(f"ngspice reported errors on {where}: {' | '.join(bad[:3])}")
+    return log
+
+
+def figures(log):
+    """Values of the 'name = value' lines of a log by lower-case name; NaN or inf fails."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise SimulationError(f"the run printed {match.group(1)} = {match.group(2)}, not a finite number")
+            found[match.group(1).lower()] = value
+    return found
+
+
+def run(deck, name="deck", keep=None, bound=BOUND_S):
+    """Run a deck with ngspice -b in a fresh folder (or KEEP) and return the folder.
+
+    The deck must quit on its own. A failed run removes its fresh folder and puts the
+    end of its log in the error message.
+    """
     folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="gable-"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.out").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "no convergence" in line.lower()
-           or "could not find a valid modelname" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed in {folder}: {bad[:3] or log[-400:]}")
+    try:
+        batch(folder, f"{name}.sp", f"{name}.out", bound)
+    except SimulationError as error:
+        if keep:
+            raise
+        remove(folder)
+        raise SimulationError(f"{error} (run folder removed)") from None
     return folder
 
 
@@ -38,15 +114,14 @@ def traces(raw_path, names):
     raw_path = Path(raw_path)
     if not raw_path.is_file():
         raise SimulationError(f"no raw file at {raw_path}")
-    raw = RawRead(str(raw_path), verbose=False)
-    out = {}
-    for name in names:
-        out[name] = raw.get_trace(name).get_wave(0)
-    return out
+    try:
+        raw = RawRead(str(raw_path), verbose=False)
+        return {name: raw.get_trace(name).get_wave(0) for name in names}
+    except (SpiceReadException, IndexError, ValueError, RuntimeError) as error:
+        raise SimulationError(f"cannot read {', '.join(names)} from {raw_path}: {error}") from None
 
 
 def remove(folder):
-    """Drop a finished run's folder; a failed run's folder stays for its log."""
     shutil.rmtree(folder, ignore_errors=True)
 
 
