@@ -1,5 +1,7 @@
 """VTH, ISH and n of one device by the gm/ID method, from an ngspice sweep."""
 import hashlib
+import math
+import numbers
 import os
 from dataclasses import dataclass, asdict
 from pathlib import Path
@@ -59,8 +61,15 @@ quit
 """
 
 
+def check_size(device, w, l):
+    for name, value in (("W", w), ("L", l)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not (math.isfinite(value) and value > 0):
+            raise ExtractionError(f"{name} of {device} must be a finite number of um above 0, got {value}")
+
+
 def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0):
     """|VGS| and |ID| at the source; cached in build/ under a hash of the whole deck."""
+    check_size(device, w, l)
     kit.model_library(kit_name)
     kit.device(device)
     kit.corner(corner)
@@ -71,10 +80,12 @@ def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.
     if path and path.is_file():
         return pd.read_csv(path)
     folder = spice.run(deck, "sweep")
-    if delvto:
-        spice.check_dose((folder / "sweep.out").read_text(), 1, delvto)
-    data = spice.traces(folder / "sweep.raw", ["v(g)", "i(vs)"])
-    spice.remove(folder)
+    try:
+        if delvto:
+            spice.check_dose((folder / "sweep.out").read_text(), 1, delvto)
+        data = spice.traces(folder / "sweep.raw", ["v(g)", "i(vs)"])
+    finally:
+        spice.remove(folder)
     table = pd.DataFrame({"vgs": np.abs(data["v(g)"]), "id": np.abs(data["i(vs)"])})
     if path:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -140,6 +151,7 @@ def parameters_from_sweep(vgs, current, w, l, temp):
 
 
 def extract(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0):
+    check_size(device, w, l)
     table = sweep(device, w, l, corner, temp, kit_name, cache, delvto)
     vth, ish, n, gmid_max = parameters_from_sweep(table["vgs"].to_numpy(), table["id"].to_numpy(), w, l, temp)
     return Parameters(device, w, l, corner, temp, vth, ish, n, gmid_max)

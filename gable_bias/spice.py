@@ -118,7 +118,8 @@ def traces(raw_path, names):
         raw = RawRead(str(raw_path), verbose=False)
         return {name: raw.get_trace(name).get_wave(0) for name in names}
     except (SpiceReadException, IndexError, ValueError, RuntimeError) as error:
-        raise SimulationError(f"cannot read {', '.join(names)} from {raw_path}: {error}") from None
+        reason = " ".join(str(error).split())
+        raise SimulationError(f"cannot read {', '.join(names)} from {raw_path}: {reason}") from None
 
 
 def remove(folder):

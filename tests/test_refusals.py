@@ -2,8 +2,9 @@ import numpy as np
 import pandas as pd
 import pytest
 
+import decks
 import sizings
-from gable_bias import acm, cli, design, extract, kit, netlist, sbcs
+from gable_bias import acm, cli, design, extract, kit, netlist, sbcs, spice
 from gable_bias.sbcs import SENSOR, Sizing
 
 CASES = "tests/cases"
@@ -61,6 +62,59 @@ def test_made_up_kit_refused_by_extract_uncached():
 def test_made_up_kit_refused_by_extract_after_a_cached_sweep(device_10_10):
     with pytest.raises(kit.KitError, match="nokit"):
         extract.extract(SENSOR, 10, 10, "tt", 27, kit_name="nokit")
+
+
+# device sizes and failed sweeps
+
+def no_run(*args, **kwargs):
+    raise AssertionError("ngspice was started")
+
+
+@pytest.mark.parametrize("option, value", [("--w", "0"), ("--w", "-1"), ("--l", "0"), ("--l", "-0.5"),
+                                           ("--w", "nan"), ("--l", "inf")])
+def test_cli_refuses_a_size_not_above_zero_before_any_run(option, value, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "batch", no_run)
+    sizes = {"--w": "10", "--l": "10", option: value}
+    before = decks.tool_folders()
+    assert cli.main(["extract", "--device", SENSOR, "--w", sizes["--w"], "--l", sizes["--l"]]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(f"gable-bias extract: {option[2:].upper()} of {SENSOR} must be a finite number of um "
+                            f"above 0, got {float(value)}")
+    assert error.count("\n") == 1
+    assert decks.tool_folders() == before
+
+
+@pytest.mark.parametrize("w, l, refused", [(1e-3, 1e-3, False), (0.0, 1e-3, True), (1e-3, 0.0, True),
+                                           (True, 10.0, True), ("10", 10.0, True)])
+def test_size_check_sits_at_zero(w, l, refused):
+    if refused:
+        with pytest.raises(extract.ExtractionError, match="must be a finite number of um above 0"):
+            extract.check_size(SENSOR, w, l)
+    else:
+        extract.check_size(SENSOR, w, l)
+
+
+@pytest.mark.parametrize("script, message", [
+    ('echo "stub ngspice gave up"\nexit 1\n', "exited with status 1"),
+    ("exit 0\n", "no raw file"),
+    ("echo garbage > sweep.raw\n", "cannot read v\\(g\\), i\\(vs\\)"),
+], ids=["ngspice-fails", "no-raw-file", "garbled-raw-file"])
+def test_failed_sweep_leaves_no_folder(script, message, tmp_path, monkeypatch):
+    decks.stub_ngspice(tmp_path / "bin", monkeypatch, script)
+    before = decks.tool_folders()
+    with pytest.raises(spice.SimulationError, match=message):
+        extract.sweep(SENSOR, 10, 10, "tt", 27, cache=None)
+    assert decks.tool_folders() == before
+
+
+def test_cli_failed_sweep_exits_nonzero_and_leaves_no_folder(tmp_path, monkeypatch, capsys):
+    decks.stub_ngspice(tmp_path / "bin", monkeypatch, 'echo "stub ngspice gave up"\nexit 1\n')
+    before = decks.tool_folders()
+    assert cli.main(["extract", "--device", SENSOR, "--w", "10", "--l", "10", "--temp", "26.5"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("gable-bias extract: ngspice exited with status 1 ")
+    assert error.count("\n") == 1
+    assert decks.tool_folders() == before
 
 
 def test_garbled_design_file_refused():

@@ -1,7 +1,5 @@
 import inspect
-import os
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -31,20 +29,7 @@ MESSAGES = {
 
 
 def use_stub(tmp_path, monkeypatch, case, script=None):
-    """Put a stub ngspice first on PATH, or leave none on it for 'absent'."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    if case == "absent":
-        monkeypatch.setenv("PATH", str(folder))
-        return
-    stub = folder / "ngspice"
-    stub.write_text("#!/bin/sh\n" + (script or STUBS[case]))
-    stub.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-
-def tool_folders():
-    return set(os.listdir(tempfile.gettempdir()))
+    decks.stub_ngspice(tmp_path / "bin", monkeypatch, None if case == "absent" else script or STUBS[case])
 
 
 # failures of spice.run and of the bench runner
@@ -52,12 +37,12 @@ def tool_folders():
 @pytest.mark.parametrize("case", MESSAGES)
 def test_spice_run_fails_and_removes_its_folder(case, tmp_path, monkeypatch):
     use_stub(tmp_path, monkeypatch, case)
-    before = tool_folders()
+    before = decks.tool_folders()
     start = time.monotonic()
     with pytest.raises(spice.SimulationError, match=MESSAGES[case]):
         spice.run(DIVIDER, "divider", bound=BOUND_S)
     assert time.monotonic() - start < BOUND_S + 5
-    assert tool_folders() == before
+    assert decks.tool_folders() == before
 
 
 @pytest.mark.parametrize("case", MESSAGES)
@@ -109,7 +94,9 @@ def test_error_line_fails_the_run(line, stream, tmp_path, monkeypatch):
 
 
 def test_log_without_an_error_line_passes(tmp_path, monkeypatch):
-    script = 'echo "Note: No compatibility mode selected!"\necho "Warning: vd: no DC value, transient time 0 value used"\necho "half = 5.000000e-01"\n'
+    script = ('echo "Note: No compatibility mode selected!"\n'
+              'echo "Warning: vd: no DC value, transient time 0 value used"\n'
+              'echo "half = 5.000000e-01"\n')
     use_stub(tmp_path, monkeypatch, "clean", script)
     assert spice.figures(spice.batch(tmp_path, "deck.sp", "run.log", BOUND_S)) == {"half": 0.5}
 
