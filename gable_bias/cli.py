@@ -105,6 +105,8 @@ def main(argv=None):
         p.set_defaults(run=run)
     args = parser.parse_args(argv)
     try:
+        if args.command != "extract":
+            design.load(args.design)
         args.run(args)
     except ERRORS as error:
         print(f"gable-bias {args.command}: {error}", file=sys.stderr)

@@ -1,6 +1,9 @@
 """Reads and checks a design file (design/NAME.toml)."""
+import math
 import tomllib
 from pathlib import Path
+
+from . import kit
 
 REQUIRED = {
     "process": ("kit", "corner", "temp"),
@@ -13,10 +16,37 @@ REQUIRED = {
     "bias": ("device", "w", "l", "levels"),
     "startup": ("device", "w", "l", "levels", "reset_w", "reset_l", "hold_device", "hold_w", "hold_l"),
 }
+POSITIVE = ("current_na", "if1", "if3", "sigma_vth_mv", "if", "max_finger_um", "w", "l", "reset_w", "reset_l",
+            "hold_w", "hold_l")
+WHOLE = ("N", "J", "K", "levels")
+DEVICES = ("device", "hold_device")
 
 
 class DesignError(ValueError):
     pass
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_value(where, key, value):
+    """Type and range of one field; WHERE names the file and table."""
+    if key in WHOLE and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
+        raise DesignError(f"{where} {key} must be a whole number of at least 1, got {value!r}")
+    if key in POSITIVE and not (is_number(value) and value > 0):
+        raise DesignError(f"{where} {key} must be a finite number above 0, got {value!r}")
+    if key == "temp" and not is_number(value):
+        raise DesignError(f"{where} {key} must be a temperature in degrees C, got {value!r}")
+    if key in DEVICES + ("corner", "kit") and not isinstance(value, str):
+        raise DesignError(f"{where} {key} must be a name in quotes, got {value!r}")
+    try:
+        if key in DEVICES:
+            kit.device(value)
+        if key == "corner":
+            kit.corner(value)
+    except kit.KitError as error:
+        raise DesignError(f"{where} {key} = {value!r}: {error}") from None
 
 
 def load(path):
@@ -28,18 +58,14 @@ def load(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path} is not a readable TOML file: {error}") from None
     for table, keys in REQUIRED.items():
-        if table not in data:
+        if not isinstance(data.get(table), dict):
             raise DesignError(f"{path} has no [{table}] table")
         for key in keys:
             if key not in data[table]:
                 raise DesignError(f"{path} [{table}] has no {key}")
+        for key, value in data[table].items():
+            check_value(f"{path} [{table}]", key, value)
     loop = data["loop"]
-    for key in ("N", "J", "K"):
-        if isinstance(loop[key], bool) or not isinstance(loop[key], int) or loop[key] < 1:
-            raise DesignError(f"{path} [loop] {key} must be a whole number of mirror units, got {loop[key]!r}")
-    for key in ("current_na", "if1", "if3"):
-        if isinstance(loop[key], bool) or not isinstance(loop[key], (int, float)) or loop[key] <= 0:
-            raise DesignError(f"{path} [loop] {key} must be a positive number, got {loop[key]!r}")
     if loop["if3"] <= loop["if1"]:
         raise DesignError(f"{path} [loop] if3 = {loop['if3']} must exceed if1 = {loop['if1']} for R12 > R34")
     data["name"] = path.stem

@@ -1,3 +1,7 @@
+import re
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pandas as pd
 import pytest
@@ -132,6 +136,80 @@ def test_design_file_with_boolean_ratio_refused(tmp_path):
     path.write_text(open(DESIGN).read().replace("N = 1", "N = true"))
     with pytest.raises(design.DesignError, match="N must be a whole number"):
         design.load(path)
+
+
+# design file fields
+
+def edited_design(tmp_path, old, new):
+    """design/vth_extractor.toml with exactly one OLD replaced by NEW, in TMP_PATH."""
+    text = Path(DESIGN).read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "vth_extractor.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+BAD_FIELDS = {
+    "cascode-n-w-0": ("w = 2\nl = 2", "w = 0\nl = 2", "[cascode_n] w must be a finite number above 0, got 0"),
+    "bias-levels-0": ("levels = 5", "levels = 0", "[bias] levels must be a whole number of at least 1, got 0"),
+    "hold-l-negative": ("hold_l = 10", "hold_l = -1", "[startup] hold_l must be a finite number above 0, got -1"),
+    "temp-text": ("temp = 27", 'temp = "abc"', "[process] temp must be a temperature in degrees C, got 'abc'"),
+    "temp-boolean": ("temp = 27", "temp = true", "[process] temp must be a temperature in degrees C, got True"),
+    "corner-typical": ('corner = "tt"', 'corner = "typical"',
+                       "[process] corner = 'typical': unknown corner 'typical'"),
+    "levels-fraction": ("levels = 5", "levels = 1.5", "[bias] levels must be a whole number of at least 1, got 1.5"),
+    "device-number": ('device = "sky130_fd_pr__nfet_01v8"', "device = 7",
+                      "[mirror] device must be a name in quotes, got 7"),
+    "device-of-another-kit": ('hold_device = "sky130_fd_pr__nfet_g5v0d10v5"', f'hold_device = "{FOREIGN_DEVICE}"',
+                              f"[startup] hold_device = '{FOREIGN_DEVICE}': unknown device"),
+    "kit-number": ('kit = "sky130A"', "kit = 130", "[process] kit must be a name in quotes, got 130"),
+    "if-infinite": ("if = 4", "if = inf", "[mirror] if must be a finite number above 0, got inf"),
+    "sigma-zero": ("sigma_vth_mv = 0.7", "sigma_vth_mv = 0.0",
+                   "[sensor] sigma_vth_mv must be a finite number above 0, got 0.0"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_FIELDS)
+def test_design_field_refused(case, tmp_path):
+    old, new, message = BAD_FIELDS[case]
+    path = edited_design(tmp_path, old, new)
+    with pytest.raises(design.DesignError, match=f"^{re.escape(f'{path} {message}')}"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("old, new", [("levels = 5", "levels = 1"), ("w = 2\nl = 2", "w = 0.001\nl = 2"),
+                                      ("temp = 27", "temp = -40")],
+                         ids=["one-level", "small-cascode", "cold"])
+def test_design_field_just_inside_its_range_loads(old, new, tmp_path):
+    design.load(edited_design(tmp_path, old, new))
+
+
+def views(tmp_path):
+    """A folder with the committed sizing, so every command finds what it reads."""
+    into = tmp_path / "views"
+    (into / "design").mkdir(parents=True)
+    shutil.copy("design/vth_extractor.sizing.toml", into / "design")
+    return into
+
+
+@pytest.mark.parametrize("command", ["size", "netlist", "predict", "check"])
+def test_cli_refuses_a_design_field_before_any_work(command, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "batch", no_run)
+    path = edited_design(tmp_path, "w = 2\nl = 2", "w = 0\nl = 2")
+    into = views(tmp_path)
+    assert cli.main([command, str(path), "--into", str(into)]) == 2
+    error = capsys.readouterr().err
+    assert error == f"gable-bias {command}: {path} {BAD_FIELDS['cascode-n-w-0'][2]}\n"
+    assert sorted(item.name for item in into.rglob("*")) == ["design", "vth_extractor.sizing.toml"]
+
+
+def test_cli_netlist_refuses_a_garbled_design_file(tmp_path, capsys):
+    path = tmp_path / "vth_extractor.toml"
+    shutil.copy(f"{CASES}/garbled_design.toml", path)
+    into = views(tmp_path)
+    assert cli.main(["netlist", str(path), "--into", str(into)]) != 0
+    assert capsys.readouterr().err.startswith(f"gable-bias netlist: {path} is not a readable TOML file")
+    assert not (into / "cells").exists()
 
 
 def test_sweep_without_plateau_refused():
