@@ -64,7 +64,7 @@ quit
 def check_size(device, w, l):
     for name, value in (("W", w), ("L", l)):
         if isinstance(value, bool) or not isinstance(value, numbers.Real) or not (math.isfinite(value) and value > 0):
-            raise ExtractionError(f"{name} of {device} must be a finite number of um above 0, got {value}")
+            raise ExtractionError(f"{name} of {device} must be a finite number of um above 0, got {value!r}")
 
 
 def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0):

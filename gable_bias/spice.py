@@ -15,7 +15,7 @@ from spicelib import RawRead, SpiceReadException
 BOUND_S = 900
 ERROR_MARKS = ("no convergence", "could not find a valid modelname", "unknown subckt", "unknown model")
 TAIL_LINES = 5
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf))\s*$", re.I)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf(?:inity)?))\s*$", re.I)
 
 
 class SimulationError(RuntimeError):

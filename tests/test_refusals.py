@@ -158,6 +158,8 @@ BAD_FIELDS = {
     "corner-typical": ('corner = "tt"', 'corner = "typical"',
                        "[process] corner = 'typical': unknown corner 'typical'"),
     "levels-fraction": ("levels = 5", "levels = 1.5", "[bias] levels must be a whole number of at least 1, got 1.5"),
+    "levels-boolean": ("levels = 2", "levels = true",
+                       "[startup] levels must be a whole number of at least 1, got True"),
     "device-number": ('device = "sky130_fd_pr__nfet_01v8"', "device = 7",
                       "[mirror] device must be a name in quotes, got 7"),
     "device-of-another-kit": ('hold_device = "sky130_fd_pr__nfet_g5v0d10v5"', f'hold_device = "{FOREIGN_DEVICE}"',

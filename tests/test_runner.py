@@ -108,7 +108,7 @@ def test_figures_by_lower_case_name():
     assert spice.figures(log) == {"half": 0.5, "vo_static": -1.2, "loop_static": 0.25}
 
 
-@pytest.mark.parametrize("value", ["nan", "-nan", "inf", "-inf", "1e999"])
+@pytest.mark.parametrize("value", ["nan", "-nan", "NaN", "inf", "-inf", "Infinity", "1e999"])
 def test_figure_that_is_not_finite_is_refused(value):
     with pytest.raises(spice.SimulationError, match=f"printed half = {value}, not a finite number"):
         spice.figures(f"quarter = 0.25\nhalf = {value}\n")
