@@ -84,14 +84,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="gable-bias")
     sub = parser.add_subparsers(dest="command", required=True)
     e = sub.add_parser("extract", help="VTH, ISH and n of one device by the gm/ID method")
-    e.add_argument("--device", required=True)
-    e.add_argument("--w", type=float, required=True)
-    e.add_argument("--l", type=float, required=True)
-    e.add_argument("--corner", default="tt")
-    e.add_argument("--temp", type=float, default=27.0)
-    e.add_argument("--kit", default="sky130A")
+    e.add_argument("--device", required=True, help=f"device model, one of {', '.join(kit.DEVICES)}")
+    e.add_argument("--w", type=float, required=True, help="gate width W in um")
+    e.add_argument("--l", type=float, required=True, help="gate length L in um")
+    e.add_argument("--corner", default="tt",
+                   help=f"process corner, one of {', '.join(kit.CORNERS)} (default %(default)s)")
+    e.add_argument("--temp", type=float, default=27.0, help="temperature in degrees C (default %(default)g C)")
+    e.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default %(default)s)")
     e.add_argument("--delvto", type=float, default=0.0,
-                   help="added to the device's own delvto, V (default 0; -0.4 is a dosed sensor)")
+                   help="added to the device's own delvto, in V (default %(default)g, -0.4 for a dosed sensor)")
     e.set_defaults(run=command_extract)
     for name, run, text in (("size", command_size, "size every transistor, with the kit calibration"),
                             ("netlist", command_netlist, "write the sized subcircuit"),

@@ -273,3 +273,16 @@ def test_cli_refuses_sweep_without_plateau(monkeypatch, capsys):
     monkeypatch.setattr(extract, "sweep", lambda *args, **kwargs: pd.DataFrame({"vgs": vgs, "id": current}))
     assert cli.main(["extract", "--device", SENSOR, "--w", "10", "--l", "10"]) != 0
     assert "no weak-inversion plateau" in capsys.readouterr().err
+
+
+def test_extract_help_gives_units_and_defaults(monkeypatch, capsys):
+    monkeypatch.setenv("COLUMNS", "200")
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["extract", "--help"])
+    assert stop.value.code == 0
+    lines = {line.split()[0]: line for line in capsys.readouterr().out.splitlines() if line.startswith("  --")}
+    assert "in um" in lines["--w"] and "in um" in lines["--l"]
+    assert "(default tt)" in lines["--corner"]
+    assert "degrees C (default 27 C)" in lines["--temp"]
+    assert "(default sky130A)" in lines["--kit"]
+    assert "in V (default 0," in lines["--delvto"]
