@@ -1,9 +1,14 @@
+import re
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pandas as pd
 import pytest
 
+import decks
 import sizings
-from gable_bias import acm, cli, design, extract, kit, netlist, sbcs
+from gable_bias import acm, cli, design, extract, kit, netlist, sbcs, spice
 from gable_bias.sbcs import SENSOR, Sizing
 
 CASES = "tests/cases"
@@ -63,6 +68,59 @@ def test_made_up_kit_refused_by_extract_after_a_cached_sweep(device_10_10):
         extract.extract(SENSOR, 10, 10, "tt", 27, kit_name="nokit")
 
 
+# device sizes and failed sweeps
+
+def no_run(*args, **kwargs):
+    raise AssertionError("ngspice was started")
+
+
+@pytest.mark.parametrize("option, value", [("--w", "0"), ("--w", "-1"), ("--l", "0"), ("--l", "-0.5"),
+                                           ("--w", "nan"), ("--l", "inf")])
+def test_cli_refuses_a_size_not_above_zero_before_any_run(option, value, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "batch", no_run)
+    sizes = {"--w": "10", "--l": "10", option: value}
+    before = decks.tool_folders()
+    assert cli.main(["extract", "--device", SENSOR, "--w", sizes["--w"], "--l", sizes["--l"]]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(f"gable-bias extract: {option[2:].upper()} of {SENSOR} must be a finite number of um "
+                            f"above 0, got {float(value)}")
+    assert error.count("\n") == 1
+    assert decks.tool_folders() == before
+
+
+@pytest.mark.parametrize("w, l, refused", [(1e-3, 1e-3, False), (0.0, 1e-3, True), (1e-3, 0.0, True),
+                                           (True, 10.0, True), ("10", 10.0, True)])
+def test_size_check_sits_at_zero(w, l, refused):
+    if refused:
+        with pytest.raises(extract.ExtractionError, match="must be a finite number of um above 0"):
+            extract.check_size(SENSOR, w, l)
+    else:
+        extract.check_size(SENSOR, w, l)
+
+
+@pytest.mark.parametrize("script, message", [
+    ('echo "stub ngspice gave up"\nexit 1\n', "exited with status 1"),
+    ("exit 0\n", "no raw file"),
+    ("echo garbage > sweep.raw\n", "cannot read v\\(g\\), i\\(vs\\)"),
+], ids=["ngspice-fails", "no-raw-file", "garbled-raw-file"])
+def test_failed_sweep_leaves_no_folder(script, message, tmp_path, monkeypatch):
+    decks.stub_ngspice(tmp_path / "bin", monkeypatch, script)
+    before = decks.tool_folders()
+    with pytest.raises(spice.SimulationError, match=message):
+        extract.sweep(SENSOR, 10, 10, "tt", 27, cache=None)
+    assert decks.tool_folders() == before
+
+
+def test_cli_failed_sweep_exits_nonzero_and_leaves_no_folder(tmp_path, monkeypatch, capsys):
+    decks.stub_ngspice(tmp_path / "bin", monkeypatch, 'echo "stub ngspice gave up"\nexit 1\n')
+    before = decks.tool_folders()
+    assert cli.main(["extract", "--device", SENSOR, "--w", "10", "--l", "10", "--temp", "26.5"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("gable-bias extract: ngspice exited with status 1 ")
+    assert error.count("\n") == 1
+    assert decks.tool_folders() == before
+
+
 def test_garbled_design_file_refused():
     with pytest.raises(design.DesignError, match="not a readable TOML file"):
         design.load(f"{CASES}/garbled_design.toml")
@@ -78,6 +136,82 @@ def test_design_file_with_boolean_ratio_refused(tmp_path):
     path.write_text(open(DESIGN).read().replace("N = 1", "N = true"))
     with pytest.raises(design.DesignError, match="N must be a whole number"):
         design.load(path)
+
+
+# design file fields
+
+def edited_design(tmp_path, old, new):
+    """design/vth_extractor.toml with exactly one OLD replaced by NEW, in TMP_PATH."""
+    text = Path(DESIGN).read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "vth_extractor.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+BAD_FIELDS = {
+    "cascode-n-w-0": ("w = 2\nl = 2", "w = 0\nl = 2", "[cascode_n] w must be a finite number above 0, got 0"),
+    "bias-levels-0": ("levels = 5", "levels = 0", "[bias] levels must be a whole number of at least 1, got 0"),
+    "hold-l-negative": ("hold_l = 10", "hold_l = -1", "[startup] hold_l must be a finite number above 0, got -1"),
+    "temp-text": ("temp = 27", 'temp = "abc"', "[process] temp must be a temperature in degrees C, got 'abc'"),
+    "temp-boolean": ("temp = 27", "temp = true", "[process] temp must be a temperature in degrees C, got True"),
+    "corner-typical": ('corner = "tt"', 'corner = "typical"',
+                       "[process] corner = 'typical': unknown corner 'typical'"),
+    "levels-fraction": ("levels = 5", "levels = 1.5", "[bias] levels must be a whole number of at least 1, got 1.5"),
+    "levels-boolean": ("levels = 2", "levels = true",
+                       "[startup] levels must be a whole number of at least 1, got True"),
+    "device-number": ('device = "sky130_fd_pr__nfet_01v8"', "device = 7",
+                      "[mirror] device must be a name in quotes, got 7"),
+    "device-of-another-kit": ('hold_device = "sky130_fd_pr__nfet_g5v0d10v5"', f'hold_device = "{FOREIGN_DEVICE}"',
+                              f"[startup] hold_device = '{FOREIGN_DEVICE}': unknown device"),
+    "kit-number": ('kit = "sky130A"', "kit = 130", "[process] kit must be a name in quotes, got 130"),
+    "if-infinite": ("if = 4", "if = inf", "[mirror] if must be a finite number above 0, got inf"),
+    "sigma-zero": ("sigma_vth_mv = 0.7", "sigma_vth_mv = 0.0",
+                   "[sensor] sigma_vth_mv must be a finite number above 0, got 0.0"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_FIELDS)
+def test_design_field_refused(case, tmp_path):
+    old, new, message = BAD_FIELDS[case]
+    path = edited_design(tmp_path, old, new)
+    with pytest.raises(design.DesignError, match=f"^{re.escape(f'{path} {message}')}"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("old, new", [("levels = 5", "levels = 1"), ("w = 2\nl = 2", "w = 0.001\nl = 2"),
+                                      ("temp = 27", "temp = -40")],
+                         ids=["one-level", "small-cascode", "cold"])
+def test_design_field_just_inside_its_range_loads(old, new, tmp_path):
+    design.load(edited_design(tmp_path, old, new))
+
+
+def views(tmp_path):
+    """A folder with the committed sizing, so every command finds what it reads."""
+    into = tmp_path / "views"
+    (into / "design").mkdir(parents=True)
+    shutil.copy("design/vth_extractor.sizing.toml", into / "design")
+    return into
+
+
+@pytest.mark.parametrize("command", ["size", "netlist", "predict", "check"])
+def test_cli_refuses_a_design_field_before_any_work(command, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "batch", no_run)
+    path = edited_design(tmp_path, "w = 2\nl = 2", "w = 0\nl = 2")
+    into = views(tmp_path)
+    assert cli.main([command, str(path), "--into", str(into)]) == 2
+    error = capsys.readouterr().err
+    assert error == f"gable-bias {command}: {path} {BAD_FIELDS['cascode-n-w-0'][2]}\n"
+    assert sorted(item.name for item in into.rglob("*")) == ["design", "vth_extractor.sizing.toml"]
+
+
+def test_cli_netlist_refuses_a_garbled_design_file(tmp_path, capsys):
+    path = tmp_path / "vth_extractor.toml"
+    shutil.copy(f"{CASES}/garbled_design.toml", path)
+    into = views(tmp_path)
+    assert cli.main(["netlist", str(path), "--into", str(into)]) != 0
+    assert capsys.readouterr().err.startswith(f"gable-bias netlist: {path} is not a readable TOML file")
+    assert not (into / "cells").exists()
 
 
 def test_sweep_without_plateau_refused():
@@ -139,3 +273,16 @@ def test_cli_refuses_sweep_without_plateau(monkeypatch, capsys):
     monkeypatch.setattr(extract, "sweep", lambda *args, **kwargs: pd.DataFrame({"vgs": vgs, "id": current}))
     assert cli.main(["extract", "--device", SENSOR, "--w", "10", "--l", "10"]) != 0
     assert "no weak-inversion plateau" in capsys.readouterr().err
+
+
+def test_extract_help_gives_units_and_defaults(monkeypatch, capsys):
+    monkeypatch.setenv("COLUMNS", "200")
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["extract", "--help"])
+    assert stop.value.code == 0
+    lines = {line.split()[0]: line for line in capsys.readouterr().out.splitlines() if line.startswith("  --")}
+    assert "in um" in lines["--w"] and "in um" in lines["--l"]
+    assert "(default tt)" in lines["--corner"]
+    assert "degrees C (default 27 C)" in lines["--temp"]
+    assert "(default sky130A)" in lines["--kit"]
+    assert "in V (default 0," in lines["--delvto"]
