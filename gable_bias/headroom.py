@@ -61,24 +61,14 @@ def deck(groups, point, corner, temp, vdd, kit_name="sky130A"):
         ""])
 
 
-def figures(log):
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            try:
-                found[words[0].lower()] = float(words[2])
-            except ValueError:
-                continue
-    return found
-
-
 def at_condition(groups, current, corner, temp, vdd, delvto, kit_name="sky130A"):
     """Rows of COLUMNS for one corner, temperature, supply and sensor dose."""
     point = calibrate.crossing(groups, current, corner, temp, vdd, kit_name=kit_name, delvto=delvto)
     folder = spice.run(deck(groups, point, corner, temp, vdd, kit_name), "headroom")
-    found = figures((folder / "headroom.out").read_text())
-    spice.remove(folder)
+    try:
+        found = spice.figures((folder / "headroom.out").read_text())
+    finally:
+        spice.remove(folder)
     rows = []
     for name in GROUPS:
         keys = (f"vds_{name.lower()}", f"vdsat_{name.lower()}")
