@@ -185,6 +185,7 @@ class OperatingPoint:
     vo: float
     r12: float
     r34: float
+    wilson: float = 0.0
 
 
 def loop_ratios(groups):
@@ -193,26 +194,40 @@ def loop_ratios(groups):
     return groups["MN2"].aspect / ref, groups["MN4"].aspect / ref, groups["M8"].aspect / ref
 
 
-def solve(groups, ish, n, vth, phi_t, k=1.0, wilson=None, offset=0.0):
-    """The nonzero operating point of the loop: VX(I) = VR(I) + Wilson offset.
+def wilson_offset(groups, current, ish, n, phi_t):
+    """V(VX) - V(VR) that the Wilson pair sets at loop current I: VSG5 - VSG6 = n5*phi_t*(F(if5) - F(if6)).
 
-    S3 and S4 are divided by k, the kit calibration, to give their UICM equivalents.
-    wilson = (ish, n) of M5/M6 adds the offset their sizes give; offset (V) adds more.
+    M5 carries I and M6 K*I under one gate GW and one bulk, and (ish, n) are M5's. The sources
+    move apart by n5*phi_t, not phi_t, per unit of F in the kit's pfet_01v8: with M6 at 2*K*S5
+    and 40 nA at tt, 27 C ngspice gives 22.7 mV against 22.6 mV here and 18.2 mV without n5.
+    """
+    k_ratio = loop_ratios(groups)[2]
+    if5 = current / (ish * groups["M5"].aspect)
+    if6 = k_ratio * current / (ish * groups["M6"].aspect)
+    return n * phi_t * float(acm.F(if5) - acm.F(if6))
+
+
+def solve(groups, ish, n, vth, phi_t, k=1.0, wilson=None, offset=0.0):
+    """The nonzero operating point of the loop, where V(VX) - V(VR) of the two SCMs equals the Wilson offset.
+
+    M5 (source VX) and M6 (source VR) share the gate GW, so the loop settles where
+    V(VX) - V(VR) = VSG5 - VSG6. wilson = (ish, n) of M5 adds that offset as the pair's
+    sizes give it (zero when S6 = K*S5), and offset (V) adds more in the same sense: a
+    positive offset holds VX above VR. S3 and S4 are divided by k, the kit calibration,
+    to give their UICM equivalents.
     """
     n_ratio, j_ratio, k_ratio = loop_ratios(groups)
     s1, s2 = groups["M1"].aspect, groups["M2"].aspect
     s3, s4 = groups["M3"].aspect / k, groups["M4"].aspect / k
-    s5, s6 = groups["M5"].aspect, groups["M6"].aspect
+
+    def pair(i):
+        return wilson_offset(groups, i, *wilson, phi_t) if wilson else 0.0
 
     def difference(log_i):
         i = math.exp(log_i)
         l12 = scm.levels(i, ish, s1, s2, n_ratio, 1.0)
         l34 = scm.levels(i, ish, s3, s4, j_ratio, k_ratio)
-        shift = offset
-        if wilson:
-            ish_w, n_w = wilson
-            shift += n_w * phi_t * float(acm.F(i / (ish_w * s5)) - acm.F(k_ratio * i / (ish_w * s6)))
-        return phi_t * (l12.vx - l34.vx) - shift
+        return phi_t * (l12.vx - l34.vx) - offset - pair(i)
 
     grid = np.linspace(math.log(ish * 1e-4), math.log(ish * 1e4), 400)
     values = np.array([difference(x) for x in grid])
@@ -229,7 +244,8 @@ def solve(groups, ish, n, vth, phi_t, k=1.0, wilson=None, offset=0.0):
     r12 = scm.resistance(current, ish, s1, s2, n_ratio, 1.0)
     r34 = scm.resistance(current, ish, s3, s4, j_ratio, k_ratio)
     return OperatingPoint(current, l12.if_odd, l12.if_even, l34.if_odd, l34.if_even,
-                          phi_t * l12.vx, float(acm.vo(vth, n, phi_t, l12.if_odd)), r12, r34)
+                          phi_t * l12.vx, float(acm.vo(vth, n, phi_t, l12.if_odd)), r12, r34,
+                          pair(current))
 
 
 def require_stable(point):
@@ -241,7 +257,7 @@ def require_stable(point):
 
 
 def vo_gain(groups, ish, n, vth, phi_t, k=1.0, wilson=None, step=1e-4):
-    """dVO/d(VX - VR): how much a Wilson offset moves VO."""
+    """dVO/d(VX - VR) at the operating point: how much an offset V(VX) - V(VR) moves VO."""
     up = solve(groups, ish, n, vth, phi_t, k, wilson, step).vo
     down = solve(groups, ish, n, vth, phi_t, k, wilson, -step).vo
     return (up - down) / (2 * step)

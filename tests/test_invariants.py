@@ -1,4 +1,6 @@
+import math
 import re
+from dataclasses import replace
 
 import pytest
 
@@ -65,3 +67,50 @@ def test_committed_netlist_swapped_whole_refused(drawn, committed, sensor_tt27):
         sbcs.require_stable(op)
     r12, r34 = map(float, re.search(r"R12 = ([\d.]+) <= R34 = ([\d.]+)", str(refusal.value)).groups())
     assert (r12, r34) == (pytest.approx(op.r12, abs=1e-3), pytest.approx(op.r34, abs=1e-3))
+
+
+# ---- offset and Wilson offset, both V(VX) - V(VR) ----
+
+def scm_difference(groups, current, ish, phi_t, k=1.0):
+    n_ratio, j_ratio, k_ratio = sbcs.loop_ratios(groups)
+    l12 = scm.levels(current, ish, groups["M1"].aspect, groups["M2"].aspect, n_ratio, 1.0)
+    l34 = scm.levels(current, ish, groups["M3"].aspect / k, groups["M4"].aspect / k, j_ratio, k_ratio)
+    return phi_t * (l12.vx - l34.vx)
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_offset_holds_vx_that_far_above_vr(offset):
+    groups, phi_t = sizings.design_point(ISH), acm.thermal_voltage(27)
+    op = sbcs.solve(groups, ISH, 1.3, 1.0, phi_t, offset=offset)
+    assert scm_difference(groups, op.current, ISH, phi_t) == pytest.approx(offset, abs=1e-9)
+
+
+def test_wilson_offset_deep_in_weak_inversion_is_n_phi_t_ln_2():
+    # M6 at twice K times M5's aspect, and an ISH that puts M5 below if5 = 1e-4
+    groups, phi_t, n5 = sizings.design_point(ISH), acm.thermal_voltage(27), 1.24
+    groups["M6"] = replace(groups["M6"], units=2 * groups["M6"].units)
+    op = sbcs.solve(groups, ISH, 1.3, 1.0, phi_t, wilson=(1e5 * ISH, n5))
+    assert op.current / (1e5 * ISH) < 1e-4
+    assert op.wilson == pytest.approx(n5 * phi_t * math.log(2), rel=1e-3)
+    assert scm_difference(groups, op.current, ISH, phi_t) == pytest.approx(op.wilson, abs=1e-9)
+
+
+def test_wilson_offset_is_zero_with_m6_k_times_m5():
+    groups, phi_t = sizings.design_point(ISH, k=2), acm.thermal_voltage(27)
+    plain = sbcs.solve(groups, ISH, 1.3, 1.0, phi_t)
+    paired = sbcs.solve(groups, ISH, 1.3, 1.0, phi_t, wilson=(0.1 * ISH, 1.24))
+    assert paired.wilson == 0.0 and paired.current == pytest.approx(plain.current, rel=1e-9)
+
+
+def test_vo_gain_is_the_ratio_of_the_slopes_in_loop_current(drawn, committed, sensor_tt27):
+    p, phi_t, k = sensor_tt27, acm.thermal_voltage(27), committed.k
+    op = sbcs.solve(drawn, p.ish, p.n, p.vth, phi_t, k)
+    n_ratio = sbcs.loop_ratios(drawn)[0]
+    step = 1e-4
+
+    def vo(current):
+        if1 = scm.levels(current, p.ish, drawn["M1"].aspect, drawn["M2"].aspect, n_ratio, 1.0).if_odd
+        return float(acm.vo(p.vth, p.n, phi_t, if1))
+    up, down = op.current * math.exp(step), op.current * math.exp(-step)
+    slope = (vo(up) - vo(down)) / (scm_difference(drawn, up, p.ish, phi_t, k) - scm_difference(drawn, down, p.ish, phi_t, k))
+    assert sbcs.vo_gain(drawn, p.ish, p.n, p.vth, phi_t, k) == pytest.approx(slope, rel=1e-3)
