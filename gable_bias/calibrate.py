@@ -63,19 +63,23 @@ def deck(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A"
         ""])
 
 
-def crossing(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A", delvto=0.0):
-    """Loop current, VX - V(NWS), VSG1 and VSG3 where VX = VR."""
+def crossing(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A", delvto=0.0, offset=0.0):
+    """Loop current, VX - V(NWS), VSG1 and VSG3 where V(VX) - V(VR) = offset (V).
+
+    A nonzero offset stands for the Wilson pair's VSG5 - VSG6, in the sense of sbcs.solve.
+    """
     text = deck(groups, current, corner, temp, vdd, k_scale, kit_name, delvto)
     folder = spice.run(text, "scm")
     if delvto:
         spice.check_dose((folder / "scm.out").read_text(), text.count("alter @m."), delvto)
     t = spice.traces(folder / "scm.raw", ["v(vdd)", "v(vx)", "v(vr)", "v(vg)", "v(g34)", "i(vsense)"])
     spice.remove(folder)
-    diff = t["v(vx)"] - t["v(vr)"]
+    diff = t["v(vx)"] - t["v(vr)"] - offset
     changes = np.nonzero(np.sign(diff[:-1]) != np.sign(diff[1:]))[0]
     if len(changes) == 0:
-        raise CalibrationError(f"VX and VR do not cross between 0.1 and 10 times I at {corner}, {temp} C "
-                               f"(VX - VR from {diff[0] * 1e3:.2f} to {diff[-1] * 1e3:.2f} mV)")
+        raise CalibrationError(f"VX - VR does not reach {offset * 1e3:g} mV between 0.1 and 10 times I at "
+                               f"{corner}, {temp} C (VX - VR from {(diff[0] + offset) * 1e3:.2f} to "
+                               f"{(diff[-1] + offset) * 1e3:.2f} mV)")
     j = changes[0]
     f = diff[j] / (diff[j] - diff[j + 1])
 
