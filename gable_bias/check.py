@@ -1,25 +1,81 @@
-"""The as-drawn check: read the sizes back from the netlist and solve the loop by the UICM."""
-from . import acm, extract, kit, netlist, sbcs, sizing_file
+"""The as-drawn check: the sizes read back from the netlist, solved by the UICM and by ideal-sink runs."""
+from dataclasses import dataclass
+
+from . import acm, calibrate, extract, kit, netlist, sbcs, sizing_file
 
 LIMIT_MV = 25.0
 
 
+@dataclass
+class Row:
+    corner: str
+    temp: float
+    vth: float
+    uicm_mv: float
+    ideal_sink_mv: float
+    if1: float
+    wilson_mv: float
+    r12: float
+    r34: float
+    current_uicm: float
+    current_ideal_sink: float
+
+    def figures(self):
+        return (("uicm", self.uicm_mv), ("ideal-sink", self.ideal_sink_mv))
+
+
+def uicm(groups, k, corner, temp, kit_name="sky130A", cache=extract.CACHE):
+    """M1's parameters and the UICM operating point at one corner and temperature.
+
+    M1 and M5 are both extracted at the point itself, M5 for the Wilson offset.
+    """
+    m1, m5 = groups["M1"], groups["M5"]
+    sensor = extract.extract(m1.model, m1.w, m1.l, corner, temp, kit_name, cache)
+    wilson = extract.extract(m5.model, m5.w, m5.l, corner, temp, kit_name, cache)
+    phi_t = acm.thermal_voltage(temp)
+    op = sbcs.solve(groups, sensor.ish, sensor.n, sensor.vth, phi_t, k, (wilson.ish, wilson.n))
+    return sensor, sbcs.require_stable(op)
+
+
+def point(groups, k, current, corner, temp, kit_name="sky130A", cache=extract.CACHE):
+    sensor, op = uicm(groups, k, corner, temp, kit_name, cache)
+
+    # the drawn M3 and M4 widths already hold k
+    cross = calibrate.crossing(groups, current, corner, temp, k_scale=1.0, kit_name=kit_name)
+    return Row(corner, temp, sensor.vth, (op.vo - sensor.vth) * 1e3, (cross["vo"] - sensor.vth) * 1e3,
+               op.if1, op.wilson * 1e3, op.r12, op.r34, op.current, cross["current"])
+
+
+def judge(rows, limit_mv=LIMIT_MV):
+    """One line for every figure past the limit; a figure that is not a number fails too."""
+    failures = []
+    for row in rows:
+        for model, error_mv in row.figures():
+            if not abs(error_mv) <= limit_mv:
+                failures.append(f"{row.corner}, {row.temp:g} C: VO - VTH by the {model} is {error_mv:+.2f} mV, "
+                                f"past {limit_mv:g} mV")
+    return failures
+
+
 def run(netlist_path, sizing_path, kit_name="sky130A", corners=kit.CORNERS, temps=kit.TEMPERATURES,
         limit_mv=LIMIT_MV, cache=extract.CACHE):
-    """Rows (corner, temp, VO - VTH in mV, R12, R34) and the failures; raises on a refused sizing."""
+    """Rows at every corner and temperature and the failures; raises on a refused sizing or a failed run."""
     groups = netlist.read(netlist_path)
-    k = sizing_file.read(sizing_path).k
-    m1, m5 = groups["M1"], groups["M5"]
-    wilson = extract.extract(m5.model, m5.w, m5.l, "tt", 27, kit_name, cache)
-    rows, failures = [], []
-    for corner in corners:
-        for temp in temps:
-            p = extract.extract(m1.model, m1.w, m1.l, corner, temp, kit_name, cache)
-            phi_t = acm.thermal_voltage(temp)
-            op = sbcs.require_stable(sbcs.solve(groups, p.ish, p.n, p.vth, phi_t, k, (wilson.ish, wilson.n)))
-            error_mv = (op.vo - p.vth) * 1e3
-            rows.append((corner, temp, error_mv, op.r12, op.r34, op.if1))
-            if abs(error_mv) > limit_mv:
-                failures.append(f"{corner}, {temp} C: predicted VO - VTH = {error_mv:.1f} mV "
-                                f"(if1 = {op.if1:.3f}) exceeds {limit_mv:g} mV")
-    return rows, failures
+    sizing = sizing_file.read(sizing_path)
+    rows = [point(groups, sizing.k, sizing.current, corner, temp, kit_name, cache)
+            for corner in corners for temp in temps]
+    return rows, judge(rows, limit_mv)
+
+
+def table(rows):
+    lines = ["VTH is the gm/ID-method threshold of M1 at each point. VO comes from the UICM solve with the "
+             "committed k and from ideal-sink ngspice runs of the drawn sensors.",
+             f"{'corner':6s} {'temp C':>6s} {'VTH V':>7s} {'vo-vth uicm mV':>14s} {'vo-vth ideal-sink mV':>20s} "
+             f"{'if1 uicm':>8s} {'I uicm nA':>9s} {'I ideal-sink nA':>15s} {'wilson uicm mV':>14s} "
+             f"{'R12':>6s} {'R34':>6s}"]
+    for row in rows:
+        lines.append(f"{row.corner:6s} {row.temp:6g} {row.vth:7.4f} {row.uicm_mv:14.2f} {row.ideal_sink_mv:20.2f} "
+                     f"{row.if1:8.3f} {row.current_uicm * 1e9:9.2f} {row.current_ideal_sink * 1e9:15.2f} "
+                     f"{row.wilson_mv:14.3f} {row.r12:6.3f} {row.r34:6.3f}")
+    lines.append("R12 and R34 are in phi_t/ISH, and every point holds R12 > R34.")
+    return lines

@@ -71,8 +71,8 @@ def command_predict(args):
 def command_check(args):
     sizing_path, netlist_path, _ = paths(args.design, args.into)
     rows, failures = check.run(args.netlist or netlist_path, sizing_path, design.load(args.design)["process"]["kit"])
-    for corner, temp, error_mv, r12, r34, if1 in rows:
-        print(f"{corner} {temp:4g} C: VO - VTH = {error_mv:7.2f} mV, if1 = {if1:.3f}, R12 = {r12:.3f} > R34 = {r34:.3f}")
+    for line in check.table(rows):
+        print(line)
     for line in failures:
         print("FAIL", line)
     if failures:

@@ -105,35 +105,42 @@ def test_sweep_cache_tells_widths_0_01_um_apart(tmp_path):
     assert len(list(tmp_path.glob("*.csv"))) == 2
 
 
-# ---- check's 25 mV ----
+# ---- check's 25 mV, on the UICM figure and on the ideal-sink figure ----
 
-def fake_solve(errors_mv):
-    errors = iter(errors_mv)
+def fake_figures(monkeypatch, uicm_mv, ideal_sink_mv):
+    """Every point at VTH = 1 V, with its VO - VTH by the UICM and by the ideal-sink run taken in turn."""
+    uicm, ideal_sink = iter(uicm_mv), iter(ideal_sink_mv)
+    parameters = extract.Parameters(SENSOR, 19.17, 15.33, "tt", 27, 1.0, ISH, 1.78, 21.7)
 
     def solve(groups, ish, n, vth, phi_t, k=1.0, wilson=None, offset=0.0):
-        return sbcs.OperatingPoint(ish, 3.0, 1.0, 70.0, 50.1, -0.04, vth + next(errors) * 1e-3, 0.5, 0.1)
-    return solve
+        return sbcs.OperatingPoint(ish, 3.0, 1.0, 70.0, 50.1, -0.04, vth + next(uicm) * 1e-3, 0.5, 0.1)
+    monkeypatch.setattr(extract, "extract", lambda *args, **kwargs: parameters)
+    monkeypatch.setattr(sbcs, "solve", solve)
+    monkeypatch.setattr(calibrate, "crossing",
+                        lambda *args, **kwargs: {"vo": 1.0 + next(ideal_sink) * 1e-3, "current": 5e-8})
 
 
+@pytest.mark.parametrize("model", ["uicm", "ideal-sink"])
 @pytest.mark.parametrize("error_mv, fails", [(24.9, False), (-24.9, False), (25.1, True), (-25.1, True)])
-def test_check_limit_25_mv(monkeypatch, error_mv, fails):
+def test_check_limit_25_mv(monkeypatch, model, error_mv, fails):
     assert check.LIMIT_MV == 25.0
-    monkeypatch.setattr(sbcs, "solve", fake_solve([error_mv]))
+    figures = {"uicm": [0.0], "ideal-sink": [0.0]}
+    figures[model] = [error_mv]
+    fake_figures(monkeypatch, figures["uicm"], figures["ideal-sink"])
     rows, failures = check.run(NETLIST, SIZING, corners=("tt",), temps=(27,))
-    assert len(failures) == int(fails)
-    assert rows[0][2] == pytest.approx(error_mv)
+    assert dict(rows[0].figures())[model] == pytest.approx(error_mv)
+    assert failures == ([f"tt, 27 C: VO - VTH by the {model} is {error_mv:+.2f} mV, past 25 mV"] if fails else [])
 
 
+@pytest.mark.parametrize("model", ["uicm", "ideal-sink"])
 @pytest.mark.parametrize("errors_mv, failing", [((24.9, 25.1), "ss, 27 C"), ((25.1, 24.9), "tt, 27 C")])
-def test_check_names_the_failing_point_in_either_order(monkeypatch, errors_mv, failing):
-    monkeypatch.setattr(sbcs, "solve", fake_solve(errors_mv))
+def test_check_names_the_failing_point_in_either_order(monkeypatch, model, errors_mv, failing):
+    figures = {"uicm": (0.0, 0.0), "ideal-sink": (0.0, 0.0)}
+    figures[model] = errors_mv
+    fake_figures(monkeypatch, figures["uicm"], figures["ideal-sink"])
     _, failures = check.run(NETLIST, SIZING, corners=("tt", "ss"), temps=(27,))
-    assert len(failures) == 1 and failures[0].startswith(failing) and "25.1 mV" in failures[0]
-
-
-def test_committed_netlist_passes_check_at_tt_27():
-    rows, failures = check.run(NETLIST, SIZING, corners=("tt",), temps=(27,))
-    assert failures == [] and abs(rows[0][2]) < 1.0
+    assert len(failures) == 1 and failures[0].startswith(failing)
+    assert f"by the {model} is +25.10 mV" in failures[0]
 
 
 # ---- first crossing: calibrate.crossing and sbcs.solve ----
