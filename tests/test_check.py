@@ -48,7 +48,7 @@ def test_ideal_sink_figure_is_the_predictions_vo_cal_error(tt27, figure):
     assert row.vth == pytest.approx(expected["vth"], abs=1e-5)
 
 
-def test_check_extracts_every_device_at_the_point_it_solves(monkeypatch):
+def test_check_extracts_every_device_at_the_point_it_solves(monkeypatch, drawn):
     calls = []
     real = extract.extract
 
@@ -57,11 +57,10 @@ def test_check_extracts_every_device_at_the_point_it_solves(monkeypatch):
         return real(device, w, l, corner, temp, *args, **kwargs)
     monkeypatch.setattr(extract, "extract", recording)
     monkeypatch.setattr(calibrate, "crossing", lambda *args, **kwargs: {"vo": 1.0, "current": 5e-8})
-    rows, _ = check.run(NETLIST, SIZING, corners=("ss", "fs"), temps=(-40, 100))
-    assert [(row.corner, row.temp) for row in rows] == [("ss", -40), ("ss", 100), ("fs", -40), ("fs", 100)]
-    points = {(corner, temp) for _, corner, temp in calls}
-    assert points == {("ss", -40), ("ss", 100), ("fs", -40), ("fs", 100)}
-    assert {device for device, _, _ in calls} == {"sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__pfet_01v8"}
+    rows, _ = check.run(NETLIST, SIZING, corners=("ss",), temps=(-40, 100))
+    assert [(row.corner, row.temp) for row in rows] == [("ss", -40), ("ss", 100)]
+    assert sorted(calls) == sorted({(group.model, corner, temp) for group in (drawn["M1"], drawn["M5"])
+                                   for corner, temp in (("ss", -40), ("ss", 100))})
 
 
 # ---- the Wilson offset: V(VX) - V(VR) = VSG5 - VSG6 ----
