@@ -70,10 +70,12 @@ def crossing(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky1
     """
     text = deck(groups, current, corner, temp, vdd, k_scale, kit_name, delvto)
     folder = spice.run(text, "scm")
-    if delvto:
-        spice.check_dose((folder / "scm.out").read_text(), text.count("alter @m."), delvto)
-    t = spice.traces(folder / "scm.raw", ["v(vdd)", "v(vx)", "v(vr)", "v(vg)", "v(g34)", "i(vsense)"])
-    spice.remove(folder)
+    try:
+        if delvto:
+            spice.check_dose((folder / "scm.out").read_text(), text.count("alter @m."), delvto)
+        t = spice.traces(folder / "scm.raw", ["v(vdd)", "v(vx)", "v(vr)", "v(vg)", "v(g34)", "i(vsense)"])
+    finally:
+        spice.remove(folder)
     diff = t["v(vx)"] - t["v(vr)"] - offset
     changes = np.nonzero(np.sign(diff[:-1]) != np.sign(diff[1:]))[0]
     if len(changes) == 0:

@@ -97,7 +97,8 @@ def main(argv=None):
     for name, run, text in (("size", command_size, "size every transistor, with the kit calibration"),
                             ("netlist", command_netlist, "write the sized subcircuit"),
                             ("predict", command_predict, "write the predictions at every corner and temperature"),
-                            ("check", command_check, "solve the as-drawn sizes and refuse what fails")):
+                            ("check", command_check, "solve the as-drawn sizes by the UICM and by ideal-sink runs at every "
+                             "corner and temperature, and refuse what fails")):
         p = sub.add_parser(name, help=text)
         p.add_argument("design", help="design/NAME.toml")
         p.add_argument("--into", default=".", help="folder that holds design/, cells/ and predictions/ (default .)")

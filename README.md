@@ -25,7 +25,7 @@ gable-bias extract --device sky130_fd_pr__pfet_g5v0d10v5 --w 10 --l 10 --delvto 
 gable-bias size design/vth_extractor.toml       # W/L of every transistor, calibration k
 gable-bias netlist design/vth_extractor.toml    # cells/sbcs.spice
 gable-bias predict design/vth_extractor.toml    # predictions/vth_extractor.csv and .headroom.csv
-gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by the UICM
+gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by the UICM and by ideal-sink runs
 ```
 
 ## Layout of the repository
