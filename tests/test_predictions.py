@@ -176,3 +176,10 @@ def test_vo_columns_against_the_hand_formula(table):
         assert row["vo_cal_error_mv"] == pytest.approx((row["vo_cal"] - row["vth"]) * 1e3, abs=0.015)
         assert row["vo_cal_dosed_error_mv"] == pytest.approx((row["vo_cal_dosed"] - row["vth_dosed"]) * 1e3, abs=0.015)
         assert row["vth_dosed"] - row["vth"] == pytest.approx(-predict.DOSE_V, abs=0.02)
+
+
+def test_predict_point_reproduces_the_committed_row(table, committed):
+    rebuilt = predict.point(committed.groups, committed.k, committed.current, "tt", 27)
+    row = predict.lookup(table, "tt", 27)
+    for column in predict.COLUMNS[2:]:
+        assert rebuilt[column] == pytest.approx(row[column], rel=1e-5, abs=1e-12), column
