@@ -5,7 +5,7 @@ One row for each finding of the design review of the plan ("Design review of the
 | # | finding | covered by | status |
 |---|---|---|---|
 | R1 | M2, M4 diode-connected cannot take the irradiation bias | D2 and D4 are ports of sbcs, apart from G12 (VG) and G34, and the benches join them by wires until the mode switches exist; supply and soa benches in both phases | pending, step 3 (vth_extractor:cell:mode_switches, spec:supply_current, spec:thin_oxide_voltage) |
-| R2 | VO has a gain of about 5.6 on VX - VR; the Wilson is unbalanced | both Wilson branches are cascoded alike, with diode stacks that put M5/M6 drains and M7/M8 drains at equal voltages; `sbcs.vo_gain` predicts dVO/d(VX - VR) (column vo_gain, 7.7 with the kit's n = 1.78); the vo bench prints vx_vr_mv at every point | covered (vo bench in the signoff run) |
+| R2 | VO has a gain of about 5.6 on VX - VR; the Wilson is unbalanced | both Wilson branches are cascoded alike, with diode stacks that put M5/M6 drains and M7/M8 drains at equal voltages; `sbcs.vo_gain` predicts dVO/d(VX - VR) (column vo_gain, 7.71 at tt, 27 C with the kit's n = 1.78), and the ideal-sink runs with VX - VR held at +-2 mV give 4.74, so the UICM figure is 1.6 times too large (tests/test_check.py, a listed miss); `gable-bias check` adds the Wilson offset that unequal M5 and M6 would give (tests/test_check.py, tests/test_invariants.py); the vo bench prints vx_vr_mv at every point | covered (vo bench in the signoff run); the UICM gain is a listed miss |
 | R3 | fault 2 as written cannot be caught; "no operating point" must be a named refusal | tests/test_refusals.py: SCM sizes swapped without their sink ratios are refused by `sbcs.solve` ("no nonzero operating point"); SCMs swapped whole are refused by `sbcs.require_stable` naming R12 and R34 | refusals covered; the fault entries are pending, step 2 (vth_extractor:fault:scm_swapped_whole) |
 | R4 | sign of VO reversed | tests/test_second_simulation.py: VSG(if = 10) - VSG(if = 0.3) of a diode-connected pfet_g5v0d10v5 from ngspice against n*phi_t*(F(10) - F(0.3)), within 15% | covered |
 | R5 | VDD-NWS switch drop lands in VO | NWS is a port of sbcs, joined to VDD by a wire in the benches; the switch does not exist yet | pending, step 3 (vth_extractor:cell:mode_switches) |
@@ -13,7 +13,7 @@ One row for each finding of the design review of the plan ("Design review of the
 | R7 | the 1.95 V protection collapses in PGI | every 1.8 V device of sbcs sits between VDD and a g5v0d10v5 cascode or between VSS and one; the soa bench and the parking in irradiation come with the switches | pending, step 3 (spec:thin_oxide_voltage, spec:junction_forward) |
 | R8 | delvto and mulu0 cannot reach the sensors in the extracted netlist | track and mob command benches | pending, step 2 (spec:vo_track, spec:vo_mobility) |
 | R9 | PGI is never measured | clocked benches for POL = 0 and 1 | pending, step 3 (spec:vo_error/clocked) |
-| R10 | a dead loop passes line, track and mob | the vo bench fails when the loop current of any .op (the NWS current over 11) is below half the predicted I (`guard` in benches/cellnet.py, held at 0.49 and 0.51 of I by tests/test_benches.py) | covered for vo; line, track and mob get the same guard with their benches (step 2) |
+| R10 | a dead loop passes line, track and mob | the vo bench fails when the loop current of any .op (the NWS current less the 1 nA load, over 11, with either load) is below half the predicted I (`guard` in benches/cellnet.py, held at 0.49 and 0.51 of I by tests/test_benches.py, and on each load by tests/test_predictions.py) | covered for vo; line, track and mob get the same guard with their benches (step 2) |
 | R11 | the start-up row cannot fail from a phase | final value from the static .op of the same instance | pending, step 3 (spec:startup) |
 | R12 | CI and issue budgets unsized | docs/ci-time.md: wall time of one static run, of one 6 ms transient of the extracted sbcs and of the whole CI run | covered |
 | R13 | the noise row reads through noise-negative devices | the noise bench | pending, step 2 (spec:output_noise) |
@@ -23,3 +23,34 @@ One row for each finding of the design review of the plan ("Design review of the
 | R17 | the start-up does not start the loop | the start-up feeds the mirror gate Y6 and the cascode bias VBN, so its current passes through the cascodes; the vo bench judges VO 1 ms after a power-up from the deck's own initial state as well as at the .op (benches/vo.py, 15 points on the extracted layout); the startup bench measures settle_ms at 3.0, 3.3 and 3.6 V with fresh and dosed sensors; tests/test_benches.py runs the vo bench on the first core (tests/cases/first_core.spice) at ss, -40 C and holds its dead start past 25 mV | covered for power-up; the phase form is pending, step 3 (design:stretch:startup) |
 | R18 | no headroom left for the step-3 switches | the nmos cascodes take their gates from the wide-swing bias VBN (MPB, MCPB, MBN) and the mirror gates sit on the cascode drain Y6; `gable-bias predict` writes the headroom of every cascode and mirror group (predictions/vth_extractor.headroom.csv), held against the .op of the drawn cell by tests/test_bias_and_startup.py; the vo bench prints headroom_mv, held by the project's row headroom, min 100 mV | covered |
 | R19 | the core's wiring blocks the mode switches | sbcs has the ports NWS, D2, D4 and EN; no start-up current is drawn from a sensor gate (MS and MS2 take it from EN) | covered; the switches are pending, step 3 (design:cell:mode_switches) |
+| R22 | the gm/ID sweep cache ignores the deck | the cache key is a hash of the whole sweep deck, which holds the model library's path, VDS, W, L, corner, temperature and any delvto step; the file is written under a temporary name and renamed; tests/test_bias_and_startup.py: test_sweep_cache_misses_when_the_deck_changes (delvto), test_sweep_cache_misses_when_vds_changes, test_sweep_deck_holds_vds_at_half_phi_t_and_the_model_path | covered |
+| R23 | figures with no second check | each column of predictions/vth_extractor.csv is held once against an .op of the drawn cell, a second deck or a hand value: vx_cal_mv and vx_uicm_mv against the .op's VX - V(NWS) (test_as_drawn_op.py, within 5% and 30%), i_cal_na against the .op's loop current (within 10%), vo_cal_dosed against the .op with dosed sensors at 3.0 V (within 2 mV), if1 to if4, vo_uicm and the error columns against eqs. 9 and 13 (test_predictions.py), vo_gain against ideal-sink runs at an offset (test_check.py, a listed miss, 7.71 against 4.74); each criterion is shown to reject a flipped sign and a factor of 2; a rebuilt tt, 27 C row must equal the committed one; `predict.lookup` is tested with unequal rows in both orders, a missing or doubled point, and NaN, empty, infinite and text figures, each of which fails | covered, with the vo_gain miss |
+| R24 | `gable-bias check` cannot see corners or temperature | check solves the drawn sizes at all 15 points by the UICM and by the ideal-sink runs of the drawn sensors, with M1 and M5 extracted at each point, and fails where either gives abs(VO - VTH) above 25 mV; tests/test_limits.py holds 24.9 and 25.1 mV of both signs for each model, tests/test_check.py holds the ideal-sink figure to the predictions and the extraction to the point solved | covered; the UICM figure stays at -0.05 to -0.08 mV at every point because it depends on I/ISH alone, so only the ideal-sink figure sees the temperature slope (R26) |
+| R25 | bad sizes reach ngspice, and ngspice can hang the tool | W or L not above 0 is refused before any run; every field of the design file is checked for type and range, and every command loads it first; the runner fails when ngspice is missing, exits non-zero, prints an error line or runs past 900 s (a hang guard, killed with its process group), and a failed run's temporary folder is removed; tests/test_refusals.py and tests/test_runner.py, with stub ngspice scripts on PATH | covered |
+
+## Mutations of the tool
+
+Each row is a one-line change made to a copy of commit e2af5a4 and run against the whole test suite on a warm sweep cache. Every one fails at least one test. The copies were removed after their runs.
+
+| mutation | failed tests | one of them |
+|---|---|---|
+| gm/ID sweep at VDS = 0.5 V instead of phi_t/2 | 18 | test_as_drawn_op.py::test_op_vo_within_2_mv_of_vth |
+| `predict.lookup` returns the corner's first row | 22 | test_predictions.py::test_lookup_takes_the_row_of_its_temperature_in_either_order |
+| `vo_gain` divided by `step` instead of `2*step` | 4 | test_invariants.py::test_vo_gain_is_the_ratio_of_the_slopes_in_loop_current |
+| sign of vx_cal_mv | 1 | test_predictions.py::test_predict_point_reproduces_the_committed_row |
+| sign of vx_uicm_mv | 1 | test_predictions.py::test_predict_point_reproduces_the_committed_row |
+| sign of the Wilson offset in `sbcs.solve` | 2 | test_invariants.py::test_wilson_offset_deep_in_weak_inversion_is_n_phi_t_ln_2 |
+| check extracts M1 as the Wilson device | 2 | test_check.py::test_check_extracts_every_device_at_the_point_it_solves |
+| netlist read without the shared gate and bulk check | 3 | test_netlist.py::test_netlist_group_off_its_shared_gate_or_bulk_refused |
+| runner ignores ngspice's exit status | 5 | test_runner.py::test_spice_run_fails_and_removes_its_folder |
+| runner ignores error lines | 18 | test_runner.py::test_error_line_fails_the_run |
+| runner without its bound | 2 | test_runner.py::test_bench_run_fails |
+| `predict.lookup` takes a NaN or empty figure | 12 | test_predictions.py::test_lookup_refuses_a_figure_that_is_not_a_number |
+| extract takes W or L not above 0 | 10 | test_refusals.py::test_cli_refuses_a_size_not_above_zero_before_any_run |
+| design file sizes not above 0 taken | 9 | test_refusals.py::test_design_field_refused |
+| design file `temp = "abc"` taken | 2 | test_refusals.py::test_design_field_refused |
+| `netlist` and the other commands skip the design file | 2 | test_refusals.py::test_cli_netlist_refuses_a_garbled_design_file |
+| check judges the UICM figure only | 8 | test_limits.py::test_check_limit_25_mv |
+| check extracts M1 at tt, 27 C at every point | 1 | test_check.py::test_check_extracts_every_device_at_the_point_it_solves |
+| loop current counts the 1 nA load with the wrong sign | 2 | test_predictions.py::test_loop_current_leaves_the_load_out |
+| vo bench guards the loop of the sink load only | 1 | test_predictions.py::test_vo_bench_guards_the_loop_of_each_load |
