@@ -29,11 +29,23 @@ Y5, Y6, GW, VBN, SG, N7 and N8 are labelled in the layout for probing. The large
 
 `gable-bias size design/vth_extractor.toml` writes design/vth_extractor.sizing.toml. The target current is 40 nA at tt, 27 C, with if1 = 3, N = 1, if3 = 70, J = 8 and K = 1. Gate areas follow the kit's Pelgrom coefficients, and lengths beyond 20 um become series levels. The kit calibration k = 1.276 on S3 and S4 puts VSG1 = VTH at the ideal-sink crossing at tt, 27 C, where the loop then runs at 50.5 nA. The bias and start-up sizes come from the [bias] and [startup] tables of the design file, and MPB and MPS copy M5's finger.
 
+`gable-bias check` reads the sizes back from cells/sbcs.spice and solves the loop at every corner and temperature in two ways: by the UICM with the committed k, and by ideal-sink ngspice runs of the drawn sensors. M1 and M5 are extracted at each point. A point fails where either gives abs(VO - VTH) above 25 mV, and the check refuses a sizing with R12 <= R34. In the CI run of commit e521946 it gave:
+
+| corner | VO - VTH, UICM, -40 / 27 / 100 C (mV) | VO - VTH, ideal-sink, -40 / 27 / 100 C (mV) |
+|---|---|---|
+| tt | -0.05 / -0.06 / -0.08 | +15.86 / -0.06 / -13.44 |
+| ss | -0.05 / -0.06 / -0.08 | +15.99 / +0.09 / -13.23 |
+| ff | -0.05 / -0.06 / -0.08 | +15.73 / -0.21 / -13.67 |
+| sf | -0.05 / -0.06 / -0.08 | +15.99 / +0.09 / -13.19 |
+| fs | -0.05 / -0.06 / -0.08 | +15.73 / -0.23 / -13.76 |
+
+The UICM figure depends on I/ISH alone, so it stays at if1 = 2.997 and cannot see the temperature slope of the kit's sensor pairs. The ideal-sink figure does, and it lies within 0.3 mV of the extracted .op at the points of the table below. The Wilson offset is zero at every point because M6 is drawn at exactly K times M5.
+
 `gable-bias predict` also writes predictions/vth_extractor.headroom.csv. For each cascode and mirror group it gives vds and the model's vdsat of the group's top device (the level whose drain is the group's drain) at 3.0 V, ss and sf, -40 C, with fresh sensors and with delvto -0.4 V added to each sensor. The run opens the loop at the ideal-sink crossing: VX, VR, D2 and D4 are held at the crossing's voltages and the VX branch ends in an ideal sink of I. `gable-bias extract --delvto` gives the VTH of a dosed device, and the predictions carry the dosed VTH of M1 at every corner and temperature.
 
 ## Results
 
-All figures in this section come from the signoff run of `.ci/run` on a clean clone of main at commit 6b99331, on the extracted layout (Magic, parasitic capacitance), unless a row names another run.
+All figures in this section come from the signoff run of `.ci/run` on a clean clone of main at commit e521946, on the extracted layout (Magic, parasitic capacitance), unless a row names another run.
 
 ### VO against VTH
 
@@ -47,7 +59,7 @@ vo_error_mv is the worst abs(VO - VTH) over eight runs at each point: the .op an
 | sf | 18.53 | 2.71 | 13.45 |
 | fs | 18.30 | 2.46 | 14.01 |
 
-The worst point is ss, -40 C, where the dosed runs give 18.54 mV. There the fresh .op gives 16.18 mV and the power-up 16.17 mV. At every point the power-up figure lies within 0.02 mV of the .op figure. VX - VR stays within 11.3 uV. The least loop current over the .op runs of a point runs from 45.4 nA (sf, -40 C, dosed sensors at 3.0 V with the load sunk, against 48.7 nA predicted for fresh sensors at 3.3 V) to 50.9 nA (fs, 100 C).
+The worst point is ss, -40 C, where the dosed runs give 18.54 mV. There the fresh .op gives 16.18 mV and the power-up 16.17 mV. At every point the power-up figure lies within 0.02 mV of the .op figure. VX - VR stays within 11.3 uV. The loop current is the NWS current less the 1 nA load, over 11. Its least value over the .op runs of a point runs from 45.3 nA (sf, -40 C, dosed sensors at 3.0 V, 0.930 of the 48.75 nA predicted for fresh sensors at 3.3 V) to 50.9 nA (fs, 100 C).
 
 | point | tool, ideal-sink crossing (VO - VTH) | extracted .op, abs(VO - VTH) | tool, dosed at 3.0 V | extracted, dosed at 3.0 V |
 |---|---|---|---|---|
