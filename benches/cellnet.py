@@ -1,4 +1,5 @@
 """The sbcs netlist as signoff hands it to a command bench, and the ngspice runs made on it."""
+import math
 import os
 import re
 import sys
@@ -8,6 +9,7 @@ from pathlib import Path
 from gable_bias import predict, spice
 
 SCHEMATIC = Path("cells/sbcs.spice")
+PREDICTIONS = Path("predictions/vth_extractor.csv")
 SENSOR_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
 SENSOR_GROUPS = ("M1", "M2", "M3", "M4")
 SENSOR_GATES = ("vg", "g34")
@@ -15,7 +17,6 @@ SENSOR_BULK = "nws"
 DOSE_V = predict.DOSE_V
 DOSE_TOLERANCE_V = 1e-9
 RAMP_S = 10e-6
-GUARD_SHARE = 0.5
 INSTANCE = "xdut VDD VSS NWS VG VG G34 G34 VX VR VDD sbcs"
 LOADS = {"sink": 1e-9, "source": -1e-9}
 ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
@@ -300,13 +301,18 @@ def check_end(found, name, stop):
 
 # judging
 
-def guard(loop_current, predicted):
-    """Share of the predicted loop current; a dead or starved loop fails the bench."""
-    ratio = loop_current / predicted
-    if not ratio >= GUARD_SHARE:
-        raise BenchError(f"loop current {loop_current * 1e9:.4g} nA is below half the predicted "
-                         f"{predicted * 1e9:.4g} nA: the loop is dead or starved")
-    return ratio
+def loop_figures(currents, predicted):
+    """Least loop current of a bench's .op runs and its share of the tool's prediction.
+
+    A dead or starved loop is judged by the project's row on loop_current_ratio (min 0.5 of the
+    prediction), so the bench still prints every figure of such a loop.
+    """
+    if not currents:
+        raise BenchError("no .op run gave a loop current")
+    if not (math.isfinite(predicted) and predicted > 0):
+        raise BenchError(f"the predicted loop current {predicted!r} is not a positive number")
+    least = min(currents)
+    return {"loop_current_na": least * 1e9, "loop_current_ratio": least / predicted}
 
 
 def worst(values):

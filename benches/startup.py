@@ -2,6 +2,7 @@
 import numpy as np
 
 import cellnet
+from gable_bias import predict
 
 SUPPLIES = (3.0, 3.3, 3.6)
 STATES = ("fresh", "dosed")
@@ -52,19 +53,23 @@ def simulate(signoff, state, supply, sensors):
         cellnet.check_dose(found, sensors)
     cellnet.check_end(found, "powerup_end", STOP_S)
     time, vo = read_wave(folder / WAVE)
-    return settle_ms(time, vo, found["vo_static"])
+    return settle_ms(time, vo, found["vo_static"]), found["loop_static"]
 
 
-def measure(schematic=cellnet.SCHEMATIC):
+def measure(schematic=cellnet.SCHEMATIC, predictions=cellnet.PREDICTIONS):
     signoff = cellnet.environment()
+    predicted = predict.lookup(predict.read(predictions), signoff.corner, signoff.temp)
     cell = cellnet.read_cell(signoff.netlist)
     sensors = cellnet.sensors(cell, cellnet.read_cell(schematic))
 
-    cases = {}
+    cases, currents = {}, []
     for supply in SUPPLIES:
         for state in STATES:
-            cases[f"settle_{cellnet.volts(supply)}_{state}_ms"] = simulate(signoff, state, supply, sensors)
-    return {"settle_ms": cellnet.worst(cases)[1], **cases}
+            settle, current = simulate(signoff, state, supply, sensors)
+            cases[f"settle_{cellnet.volts(supply)}_{state}_ms"] = settle
+            currents.append(current)
+    return {"settle_ms": cellnet.worst(cases)[1], **cases,
+            **cellnet.loop_figures(currents, float(predicted["i_cal_na"]) * 1e-9)}
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 import cellnet
 from gable_bias import headroom, predict
 
-PREDICTIONS = Path("predictions/vth_extractor.csv")
+PREDICTIONS = cellnet.PREDICTIONS
 HEADROOM_GROUPS = headroom.GROUPS
 DOSED_VDD = predict.DOSED_VDD
 HEADROOM_VDD = predict.DOSED_VDD
@@ -90,7 +90,6 @@ def measure(schematic=cellnet.SCHEMATIC, predictions=PREDICTIONS, groups=HEADROO
         for load in ("sink", "source"):
             probed = stacks if supply == HEADROOM_VDD and load == "sink" else {}
             found = simulate(signoff, state, supply, load, sensors, probed, powerup=True)
-            cellnet.guard(found["loop_static"], current)
             currents.append(found["loop_static"])
             vo[state, "static", load] = found["vo_static"]
             vo[state, "powerup", load] = found["vo_powerup"]
@@ -101,19 +100,16 @@ def measure(schematic=cellnet.SCHEMATIC, predictions=PREDICTIONS, groups=HEADROO
     # fresh headroom at 3.0 V when signoff runs the bench at another supply
     if "fresh" not in headroom:
         found = simulate(signoff, "fresh", HEADROOM_VDD, "sink", sensors, stacks, powerup=False)
-        cellnet.guard(found["loop_static"], current)
         currents.append(found["loop_static"])
         headroom["fresh"] = headroom_mv(found, stacks)
 
     error, parts = errors_mv(vo, vth)
-    least_current = min(currents)
     measured = {"vo_error_mv": error,
                 "vo_static_mv": parts["static"],
                 "vo_powerup_mv": parts["powerup"],
                 "vo_dosed_mv": parts["dosed"],
                 "vx_vr_mv": max(offsets),
-                "loop_current_na": least_current * 1e9,
-                "loop_current_ratio": least_current / current}
+                **cellnet.loop_figures(currents, current)}
     if stacks:
         least = {name: min(headroom[state][name] for state in headroom) for name in stacks}
         measured["headroom_mv"] = min(least.values())

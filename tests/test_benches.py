@@ -72,13 +72,19 @@ def test_vo_error_is_the_worst_run(place, part):
     assert min(parts.values()) == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("share, dead", [(0.49, True), (0.51, False)])
-def test_dead_loop_guard_at_half_the_predicted_current(share, dead):
-    if dead:
-        with pytest.raises(cellnet.BenchError, match="below half the predicted"):
-            cellnet.guard(share * 50e-9, 50e-9)
-    else:
-        assert cellnet.guard(share * 50e-9, 50e-9) == pytest.approx(share)
+@pytest.mark.parametrize("currents, least", [((49e-9, 24.5e-9), 24.5e-9), ((24.5e-9, 49e-9), 24.5e-9)],
+                         ids=["last-least", "first-least"])
+def test_loop_figures_take_the_least_run(currents, least):
+    found = cellnet.loop_figures(list(currents), 50e-9)
+    assert found["loop_current_na"] == pytest.approx(least * 1e9)
+    assert found["loop_current_ratio"] == pytest.approx(least / 50e-9)
+
+
+@pytest.mark.parametrize("currents, predicted", [([], 50e-9), ([49e-9], 0.0), ([49e-9], float("nan"))],
+                         ids=["no-run", "zero-prediction", "nan-prediction"])
+def test_loop_figures_refuse_a_missing_run_or_prediction(currents, predicted):
+    with pytest.raises(cellnet.BenchError):
+        cellnet.loop_figures(currents, predicted)
 
 
 # netlist reading

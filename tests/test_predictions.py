@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pandas as pd
@@ -100,25 +101,32 @@ def bench_environment(monkeypatch, tmp_path, netlist, corner="tt", temp=27):
 
 
 @pytest.mark.parametrize("dead_load", ["sink", "source"])
-def test_vo_bench_guards_the_loop_of_each_load(monkeypatch, tmp_path, dead_load):
+def test_vo_bench_reports_the_starved_loop_of_either_load(monkeypatch, tmp_path, dead_load):
     bench_environment(monkeypatch, tmp_path, ROOT / "cells" / "sbcs.spice")
     predicted = predict.lookup(predict.read(PREDICTIONS), "tt", 27)
-    calls = []
 
     def fake(signoff, state, supply, load, sensors, stacks, powerup):
-        calls.append(load)
-        current = 0.49 if load == dead_load else 1.0
-        found = {"vo_static": predicted["vth"], "vo_powerup": predicted["vth"], "vx_vr_static": 0.0,
-                 "loop_static": current * predicted["i_cal_na"] * 1e-9}
-        if stacks:
-            found.update({f"{kind}_{item.instance}": 1.0 if kind == "vds" else 0.5
-                          for items in stacks.values() for item in items for kind in ("vds", "vdsat")})
+        share = 0.49 if (load == dead_load and state == "dosed") else 0.93
+        vth = predicted["vth_dosed" if state == "dosed" else "vth"]
+        found = {"vo_static": vth, "vo_powerup": vth, "vx_vr_static": 0.0,
+                 "loop_static": share * predicted["i_cal_na"] * 1e-9}
+        found.update({f"{kind}_{item.instance}": 1.0 if kind == "vds" else 0.5
+                      for items in stacks.values() for item in items for kind in ("vds", "vdsat")})
         return found
 
     monkeypatch.setattr(vo, "simulate", fake)
-    with pytest.raises(cellnet.BenchError, match="dead or starved"):
-        vo.measure()
-    assert calls[-1] == dead_load
+    measured = vo.measure()
+    assert measured["loop_current_ratio"] == pytest.approx(0.49)
+    assert measured["vo_error_mv"] == pytest.approx(0.0)
+
+
+def test_every_bench_has_a_loop_row_at_half_the_prediction():
+    config = tomllib.loads((ROOT / "signoff" / "vth_extractor.toml").read_text())
+    rows = {row["figure"]: row for row in config["spec"]}
+    for bench in config["bench"]:
+        row = rows.get(f"{bench['name']}.loop_current_ratio")
+        assert row is not None, bench["name"]
+        assert row["min"] == 0.5 and "max" not in row and not row.get("stretch", False)
 
 
 M5_UNITS = [f"@m.xdut.xm5_1_{unit}.msky130_fd_pr__pfet_01v8[id]" for unit in range(1, 10)]
