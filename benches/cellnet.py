@@ -331,6 +331,6 @@ def report(measured):
 def main(measure):
     try:
         report(measure())
-    except (BenchError, KeyError, ValueError, OSError) as error:
+    except (BenchError, spice.SimulationError, KeyError, ValueError, OSError) as error:
         print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
         sys.exit(1)
