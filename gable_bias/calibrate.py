@@ -21,11 +21,11 @@ TIES = {"NWS": "VDD", "D2": "VG", "D4": "G34"}
 SENSORS = ("M1", "M2", "M3", "M4")
 
 
-def deck(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A", delvto=0.0):
+def deck(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A", delvto=0.0, mulu0=None):
     """Both SCMs, M5 and M6 taken as ideal sinks of I and K*I, the mirrors as N*I and J*I.
 
     NWS, D2 and D4 are tied to VDD, VG and G34 as in the extraction mode; delvto (V) is added to
-    every sensor's own value.
+    every sensor's own value, and mulu0 replaces every sensor's mobility multiplier of 1.
     """
     n_ratio, j_ratio, k_ratio = loop_ratios(groups)
     sensors = []
@@ -36,7 +36,10 @@ def deck(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A"
         group = replace(group, d=TIES.get(group.d, group.d), s=TIES.get(group.s, group.s), b=TIES.get(group.b, group.b))
         sensors.append(group)
     body = [line for group in sensors for line in netlist.group_lines(group)]
-    dose = spice.dose_lines([f"@m.{line.split()[0].lower()}.m{SENSOR_MODEL}" for line in body], delvto) if delvto else []
+    inner = [f"@m.{line.split()[0].lower()}.m{SENSOR_MODEL}" for line in body]
+    dose = spice.dose_lines(inner, delvto) if delvto else []
+    if mulu0 is not None:
+        dose += spice.mobility_lines(inner, mulu0)
     low, high = 0.1 * current, 10.0 * current
     step = (high - low) / SWEEP_POINTS
     return "\n".join([
@@ -63,16 +66,19 @@ def deck(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A"
         ""])
 
 
-def crossing(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A", delvto=0.0, offset=0.0):
+def crossing(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A", delvto=0.0, offset=0.0,
+             mulu0=None):
     """Loop current, VX - V(NWS), VSG1 and VSG3 where V(VX) - V(VR) = offset (V).
 
     A nonzero offset stands for the Wilson pair's VSG5 - VSG6, in the sense of sbcs.solve.
     """
-    text = deck(groups, current, corner, temp, vdd, k_scale, kit_name, delvto)
+    text = deck(groups, current, corner, temp, vdd, k_scale, kit_name, delvto, mulu0)
     folder = spice.run(text, "scm")
     try:
         if delvto:
-            spice.check_dose((folder / "scm.out").read_text(), text.count("alter @m."), delvto)
+            spice.check_dose((folder / "scm.out").read_text(), text.count("[delvto] ="), delvto)
+        if mulu0 is not None:
+            spice.check_mobility((folder / "scm.out").read_text(), text.count("[mulu0] ="), mulu0)
         t = spice.traces(folder / "scm.raw", ["v(vdd)", "v(vx)", "v(vr)", "v(vg)", "v(g34)", "i(vsense)"])
     finally:
         spice.remove(folder)

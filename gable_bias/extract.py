@@ -3,6 +3,7 @@ import hashlib
 import math
 import numbers
 import os
+import threading
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
@@ -89,7 +90,7 @@ def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.
     table = pd.DataFrame({"vgs": np.abs(data["v(g)"]), "id": np.abs(data["i(vs)"])})
     if path:
         path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_name(path.name + f".{os.getpid()}.part")
+        partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part")
         table.to_csv(partial, index=False)
         os.replace(partial, path)
     return table

@@ -1,4 +1,5 @@
 """Predictions of M1's VTH and the loop at every corner and temperature."""
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,9 +9,14 @@ from . import acm, calibrate, extract, kit, sbcs
 
 COLUMNS = ["corner", "temp", "vth", "ish", "n", "i_uicm_na", "if1", "if2", "if3", "if4", "vx_uicm_mv",
            "vo_uicm", "r12", "r34", "vo_gain", "i_cal_na", "vx_cal_mv", "vo_cal", "vo_cal_error_mv",
-           "vth_dosed", "vo_cal_dosed", "vo_cal_dosed_error_mv", "i_startup_live_fa"]
+           "vth_dosed", "vo_cal_dosed", "vo_cal_dosed_error_mv", "i_startup_live_fa",
+           "track_slope_least", "track_slope_greatest", "mob_shift_pct", "mob_current_pct", "line_pct"]
 DOSE_V = -0.4
 DOSED_VDD = 3.0
+TRACK_STEPS_V = (0.0, -0.1, -0.2, -0.3, -0.4)
+MOBILITY = 0.9
+LINE_VDD = (3.0, 3.6)
+WORKERS = 2
 
 
 def point(groups, k, current, corner, temp, kit_name="sky130A", cache=extract.CACHE):
@@ -28,7 +34,26 @@ def point(groups, k, current, corner, temp, kit_name="sky130A", cache=extract.CA
             "i_cal_na": cross["current"] * 1e9, "vx_cal_mv": cross["vx"] * 1e3, "vo_cal": cross["vo"],
             "vo_cal_error_mv": (cross["vo"] - p.vth) * 1e3, "vth_dosed": dosed.vth,
             "vo_cal_dosed": cross_dosed["vo"], "vo_cal_dosed_error_mv": (cross_dosed["vo"] - dosed.vth) * 1e3,
-            "i_startup_live_fa": startup_live_current(groups, corner, temp, kit_name, cache) * 1e15}
+            "i_startup_live_fa": startup_live_current(groups, corner, temp, kit_name, cache) * 1e15,
+            **ideal_sink_figures(groups, current, corner, temp, cross, kit_name)}
+
+
+def slopes(vo, steps=TRACK_STEPS_V):
+    """dVO/d|delvto| over each step, in the order of the steps."""
+    return [(vo[i + 1] - vo[i]) / (abs(steps[i + 1]) - abs(steps[i])) for i in range(len(steps) - 1)]
+
+
+def ideal_sink_figures(groups, current, corner, temp, cross, kit_name="sky130A"):
+    """Tracking, mobility and line figures from ideal-sink crossings, as the benches step them."""
+    vo = [cross["vo"]] + [calibrate.crossing(groups, current, corner, temp, kit_name=kit_name, delvto=step)["vo"]
+                          for step in TRACK_STEPS_V[1:]]
+    track = slopes(vo)
+    mob = calibrate.crossing(groups, current, corner, temp, kit_name=kit_name, mulu0=MOBILITY)
+    line = [calibrate.crossing(groups, current, corner, temp, vdd=vdd, kit_name=kit_name)["vo"] for vdd in LINE_VDD]
+    return {"track_slope_least": min(track), "track_slope_greatest": max(track),
+            "mob_shift_pct": abs(mob["vo"] - cross["vo"]) / cross["vo"] * 100,
+            "mob_current_pct": (mob["current"] / cross["current"] - 1) * 100,
+            "line_pct": (max(line) - min(line)) / cross["vo"] * 100}
 
 
 def startup_live_current(groups, corner, temp, kit_name="sky130A", cache=extract.CACHE):
@@ -46,12 +71,14 @@ def startup_live_current(groups, corner, temp, kit_name="sky130A", cache=extract
     return total
 
 
-def table(sizing, kit_name="sky130A", corners=kit.CORNERS, temps=kit.TEMPERATURES):
-    rows = []
-    for c in corners:
-        for t in temps:
-            rows.append(point(sizing.groups, sizing.k, sizing.current, c, t, kit_name))
-            print(f"predicted {c} {t:g} C", flush=True)
+def table(sizing, kit_name="sky130A", corners=kit.CORNERS, temps=kit.TEMPERATURES, workers=WORKERS):
+    """Every point, WORKERS at a time, each in its own ngspice folders, rows in corner and temperature order."""
+    def one(where):
+        row = point(sizing.groups, sizing.k, sizing.current, *where, kit_name)
+        print(f"predicted {where[0]} {where[1]:g} C", flush=True)
+        return row
+    with ThreadPoolExecutor(workers) as pool:
+        rows = list(pool.map(one, [(c, t) for c in corners for t in temps]))
     return pd.DataFrame(rows, columns=COLUMNS)
 
 

@@ -150,3 +150,28 @@ def check_dose(log, count, delvto):
         if abs(done - own - delvto) > 1e-9:
             raise SimulationError(f"delvto of device {index} read back as {done:.12g} V, "
                                   f"expected {own:.12g} + ({delvto:g}) V")
+
+
+def mobility_lines(instances, mulu0):
+    """Control lines that set each inner device's mulu0 and print its own and its new value.
+
+    An instance reads mulu0 = 0 until the first analysis sets the model's default up, so an .op runs first.
+    """
+    lines = ["set numdgt=12", "op"]
+    for index, inner in enumerate(instances):
+        probe = f"{inner}[mulu0]"
+        lines += [f"let mulu0_own_{index} = {probe}", f"alter {probe} = {mulu0:.6g}",
+                  f"let mulu0_set_{index} = {probe}", f"print mulu0_own_{index} mulu0_set_{index}"]
+    return lines
+
+
+def check_mobility(log, count, mulu0):
+    """Every device must start at mulu0 = 1 and read back the new value."""
+    values = figures(log)
+    for index in range(count):
+        own, done = values.get(f"mulu0_own_{index}"), values.get(f"mulu0_set_{index}")
+        if own is None or done is None:
+            raise SimulationError(f"the run printed no mulu0 read-back for device {index}")
+        if abs(own - 1.0) > 1e-9 or abs(done - mulu0) > 1e-9:
+            raise SimulationError(f"mulu0 of device {index} read back as {own:.12g} then {done:.12g}, "
+                                  f"expected 1 then {mulu0:g}")
