@@ -41,5 +41,6 @@ gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by t
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | docs/ | the sbcs datasheet (sbcs.md), the review tables (review.md, plan-review.md), CI times (ci-time.md) |
 | tests/ | pytest, own cases in tests/cases/, listed misses in tests/misses.txt |
+| tests/faults/ | deliberate test bugs as patches, which the [[fault]] entries of signoff/vth_extractor.toml plant in a copy of the project |
 
 The locked specification is copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
