@@ -36,7 +36,7 @@ gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by t
 | design/ | the design file and the generated sizing |
 | cells/ | generated subcircuits (the LVS schematics) |
 | layout/ | Magic Tcl that draws each cell |
-| benches/ | command benches (vo, startup) and the module they share for reading the netlist and running ngspice |
+| benches/ | the plain decks line.sp and noise.sp with their post step loop_post.py, the command benches vo, startup, track and mob, and the module they share for reading the netlist and running ngspice |
 | predictions/ | generated predictions |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | docs/ | the sbcs datasheet (sbcs.md), the review tables (review.md, plan-review.md), CI times (ci-time.md) |
