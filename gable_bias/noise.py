@@ -1,0 +1,261 @@
+"""Output noise of VO from 1 Hz to 1 kHz by hand, from UICM conductances and the kit's flicker coefficients.
+
+Each device that adds to VO carries a noise current across its channel: a thermal part from the ACM
+inversion charge and a flicker part, gm^2 times the gate-referred density KF/(area f^EF). KF and EF
+come from a one-device .noise run of the device's unit at the group's inversion level. The cascodes,
+the VBN bias and the start-up are left out because a cascode's noise mostly returns to its own
+source node. In ngspice each of them stays below 1e-4 of the total at tt, 27 C.
+"""
+import hashlib
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import acm, extract, kit, sbcs, spice
+
+LOW_HZ = 1.0
+HIGH_HZ = 1e3
+CACHE = Path("build/noise")
+DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "MN2", "MN4")
+MIRROR = ("M7", "M8", "MN2", "MN4")
+FLICKER_FIGURES = ("gm", "flicker_low", "flicker_high")
+
+
+class NoiseError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Flicker:
+    kf: float
+    ef: float
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    current: float
+    i_f: float
+    i_r: float
+    gms: float
+    gmd: float
+    gm: float
+
+
+@dataclass
+class Result:
+    total_uvrms: float
+    thermal_uvrms: float
+    flicker_uvrms: float
+    table: pd.DataFrame
+
+
+# kit flicker
+
+def flicker_deck(device, w, l, current, corner, temp, kit_name="sky130A"):
+    """One diode-connected device fed by a current source, whose input-referred noise is the drain current's."""
+    info = kit.device(device)
+    feed = f"ib 0 d dc {current:.6g} ac 1" if info["polarity"] == "n" else f"ib d 0 dc {current:.6g} ac 1"
+    inner = f"m.xm.m{device}"
+    return f"""flicker noise of {device} W={w:.6g} L={l:.6g} at {current:.6g} A, {corner}, {temp} C
+.lib {kit.model_library(kit_name)} {corner}
+.temp {temp}
+vs s 0 0
+{feed}
+xm d d s s {device} w={w:.6g} l={l:.6g}
+.control
+set num_threads=1
+set numdgt=12
+set sqrnoise
+op
+let gm = @{inner}[gm]
+print gm
+noise v(d) ib dec 1 {LOW_HZ:g} {HIGH_HZ:g} 1
+setplot noise1
+let gain = onoise_spectrum / inoise_spectrum
+let flicker = onoise.{inner}.1overf / gain
+let flicker_low = flicker[0]
+let flicker_high = flicker[length(flicker) - 1]
+print flicker_low flicker_high
+quit
+.endc
+.end
+"""
+
+
+def flicker_from_run(found, w, l):
+    """KF (V^2 um^2 at 1 Hz) and EF from a run's gm and drain flicker densities at 1 Hz and 1 kHz."""
+    missing = [name for name in FLICKER_FIGURES if name not in found]
+    if missing:
+        raise NoiseError(f"the flicker run printed no {', '.join(missing)}")
+    gm, low, high = (found[name] for name in FLICKER_FIGURES)
+    if not (gm > 0 and low > 0 and high > 0):
+        raise NoiseError(f"the flicker run gave gm = {gm:g} S and densities {low:g}, {high:g} A^2/Hz; "
+                         "each must be above zero")
+    return Flicker(low / gm ** 2 * w * l, math.log10(low / high) / math.log10(HIGH_HZ / LOW_HZ))
+
+
+def read_cached(path):
+    try:
+        row = pd.read_csv(path).iloc[0]
+        kf, ef = float(row["kf"]), float(row["ef"])
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, KeyError, IndexError, TypeError, ValueError):
+        raise NoiseError(f"{path} holds no KF and EF; remove it to run the flicker deck again") from None
+    if not (math.isfinite(kf) and kf > 0 and math.isfinite(ef)):
+        raise NoiseError(f"{path} holds KF = {kf!r} and EF = {ef!r}; remove it to run the flicker deck again")
+    return Flicker(kf, ef)
+
+
+def flicker(device, w, l, current, corner, temp, kit_name="sky130A", cache=CACHE):
+    """KF and EF of a device, cached in build/ under a hash of the whole deck like the gm/ID sweeps."""
+    extract.check_size(device, w, l)
+    if not (math.isfinite(current) and current > 0):
+        raise NoiseError(f"the flicker run needs a current above zero, got {current!r} A")
+    deck = flicker_deck(device, w, l, current, corner, temp, kit_name)
+    digest = hashlib.sha256(deck.encode()).hexdigest()[:16]
+    key = f"{kit_name}_{device}_w{w:.6g}_l{l:.6g}_i{current:.4g}_{corner}_{temp:g}_{digest}.csv"
+    path = Path(cache) / key if cache else None
+    if path and path.is_file():
+        return read_cached(path)
+    folder = spice.run(deck, "flicker")
+    try:
+        found = spice.figures((folder / "flicker.out").read_text())
+    finally:
+        spice.remove(folder)
+    result = flicker_from_run(found, w, l)
+    if path:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_name(path.name + f".{os.getpid()}.part")
+        pd.DataFrame([{"kf": result.kf, "ef": result.ef}]).to_csv(partial, index=False, float_format="%.8g")
+        os.replace(partial, path)
+    return result
+
+
+def flicker_band(ef, low=LOW_HZ, high=HIGH_HZ):
+    """Integral of f^-EF from low to high."""
+    if abs(ef - 1.0) < 1e-9:
+        return math.log(high / low)
+    return (high ** (1.0 - ef) - low ** (1.0 - ef)) / (1.0 - ef)
+
+
+# operating point
+
+def currents(groups, current):
+    n_ratio, j_ratio, k_ratio = sbcs.loop_ratios(groups)
+    return {"M1": (n_ratio + 1.0) * current, "M2": n_ratio * current, "M3": (j_ratio + k_ratio) * current,
+            "M4": j_ratio * current, "M5": current, "M6": k_ratio * current, "M7": current,
+            "M8": k_ratio * current, "MN2": n_ratio * current, "MN4": j_ratio * current}
+
+
+def specific_current(group, parameters, k=1.0):
+    """ISH times the group's aspect, with S3 and S4 divided by the kit calibration k as sbcs.solve does."""
+    return parameters.ish * group.aspect / (k if group.name in ("M3", "M4") else 1.0)
+
+
+def devices(groups, current, parameters, phi_t, k=1.0):
+    """UICM levels and conductances of every device at loop current I.
+
+    M1 and M3 sit below their pair's diode, so each one's reverse level is its diode's forward
+    level. Every other device is saturated.
+    """
+    flows = currents(groups, current)
+    found = {}
+    for name in ("M2", "M4", "M5", "M6", *MIRROR, "M1", "M3"):
+        group, p = groups[name], parameters[name]
+        i_s = specific_current(group, p, k)
+        i_r = found["M2" if name == "M1" else "M4"].i_f if name in ("M1", "M3") else 0.0
+        i_f = flows[name] / i_s + i_r
+        gms = float(acm.gms(i_s, i_f, phi_t))
+        gmd = float(acm.gms(i_s, i_r, phi_t)) if i_r else 0.0
+        found[name] = Device(name, flows[name], i_f, i_r, gms, gmd, (gms - gmd) / p.n)
+    return found
+
+
+def thermal_density(i_s, i_f, i_r, temp):
+    """Channel thermal noise (A^2/Hz) from the ACM inversion charge, 4kT mu Q_I / L^2.
+
+    With q = sqrt(1 + i) - 1 at source and drain it is 4kT (4 IS/phi_t) [q^3/3 + q^2/2] / [q^2 + 2q],
+    both brackets taken from the drain to the source: 2qI in weak and (2/3) 4kT gms in strong inversion.
+    """
+    phi_t = acm.thermal_voltage(temp)
+    q_s, q_d = math.sqrt(1.0 + i_f) - 1.0, math.sqrt(1.0 + i_r) - 1.0
+    charge = (q_s ** 3 / 3 + q_s ** 2 / 2) - (q_d ** 3 / 3 + q_d ** 2 / 2)
+    flow = (q_s ** 2 + 2 * q_s) - (q_d ** 2 + 2 * q_d)
+    return 4.0 * acm.BOLTZMANN * (temp + 273.15) * 4.0 * i_s / phi_t * charge / flow
+
+
+# gains
+
+def gains(found):
+    """dVO/di (V/A) of a noise current i added to each device's own current.
+
+    Small-signal voltages are taken from VDD (NWS), and each current flows in its device's own
+    direction (source to drain in the pmos devices). Nodes g, x, r, t, w, y are VG, VX, VR, G34,
+    GW and Y6, gm is (gms - gmd)/n, and VO = -g:
+        M1  -gmd1 x - gm1 g      M2  gms2 x - gm2 g      M5  gms5 x - gm5 w
+        M3  -gmd3 r - gm3 t      M4  gms4 r - gm4 t      M6  gms6 r - gm6 w
+        M7, M8, MN2, MN4  gm y
+    KCL at VX, VG, VR and G34 gives i1 = i2 + i5, i2 = iN2, i3 = i4 + i6, i4 = iN4, and the
+    cascodes pass i5 = i7 and i6 = i8.
+    """
+    g, x, r, t, w, y = range(6)
+    d = found
+    terms = {"M1": {x: -d["M1"].gmd, g: -d["M1"].gm}, "M2": {x: d["M2"].gms, g: -d["M2"].gm},
+             "M3": {r: -d["M3"].gmd, t: -d["M3"].gm}, "M4": {r: d["M4"].gms, t: -d["M4"].gm},
+             "M5": {x: d["M5"].gms, w: -d["M5"].gm}, "M6": {r: d["M6"].gms, w: -d["M6"].gm},
+             **{name: {y: d[name].gm} for name in MIRROR}}
+    balances = (("M1", ("M2", "M5")), ("M2", ("MN2",)), ("M3", ("M4", "M6")), ("M4", ("MN4",)),
+                ("M5", ("M7",)), ("M6", ("M8",)))
+    matrix = np.zeros((6, 6))
+    sources = np.zeros((6, len(DEVICES)))
+    for row, (into, out) in enumerate(balances):
+        for name, sign in ((into, 1.0), *((name, -1.0) for name in out)):
+            for node, value in terms[name].items():
+                matrix[row, node] += sign * value
+            sources[row, DEVICES.index(name)] -= sign
+    voltages = np.linalg.solve(matrix, sources)
+    return dict(zip(DEVICES, -voltages[g]))
+
+
+# total
+
+def vo_noise(groups, current, corner, temp, kit_name="sky130A", k=1.0, cache=extract.CACHE, noise_cache=CACHE):
+    """VO noise from 1 Hz to 1 kHz at loop current I (A): total, thermal and flicker parts in uVrms.
+
+    k is the sizing's kit calibration. The table holds each device's gain, its thermal and flicker
+    parts at VO (V^2) and its share of the total.
+    """
+    if not (math.isfinite(current) and current > 0):
+        raise NoiseError(f"the loop current must be above zero, got {current!r} A")
+    missing = [name for name in DEVICES if name not in groups]
+    if missing:
+        raise NoiseError(f"the sizing has no group {', '.join(missing)}")
+    phi_t = acm.thermal_voltage(temp)
+    parameters = {name: extract.extract(groups[name].model, groups[name].w, groups[name].l, corner, temp,
+                                        kit_name, cache) for name in DEVICES}
+    found = devices(groups, current, parameters, phi_t, k)
+    gain = gains(found)
+
+    rows = []
+    for name in DEVICES:
+        group, item = groups[name], found[name]
+
+        # a lone unit at the group's current density
+        unit_current = item.current * group.levels / group.units
+        kit_flicker = flicker(group.model, group.w, group.l, unit_current, corner, temp, kit_name, noise_cache)
+        area = group.units * group.levels * group.w * group.l
+        thermal = thermal_density(specific_current(group, parameters[name], k), item.i_f, item.i_r, temp)
+        thermal *= HIGH_HZ - LOW_HZ
+        flick = item.gm ** 2 * kit_flicker.kf / area * flicker_band(kit_flicker.ef)
+        rows.append({"device": name, "i_f": item.i_f, "i_r": item.i_r, "gm_s": item.gm,
+                     "gain_v_per_a": gain[name], "kf_v2um2": kit_flicker.kf, "ef": kit_flicker.ef,
+                     "thermal_v2": gain[name] ** 2 * thermal, "flicker_v2": gain[name] ** 2 * flick})
+    table = pd.DataFrame(rows)
+    table["share"] = (table["thermal_v2"] + table["flicker_v2"]) / (table["thermal_v2"] + table["flicker_v2"]).sum()
+    table = table.sort_values("share", ascending=False, ignore_index=True)
+    thermal, flick = table["thermal_v2"].sum(), table["flicker_v2"].sum()
+    return Result(math.sqrt(thermal + flick) * 1e6, math.sqrt(thermal) * 1e6, math.sqrt(flick) * 1e6, table)
