@@ -11,12 +11,13 @@ op
 let loop_static = (i(vnws) - 1e-9) / 11
 print loop_static
 
-* densities in V^2/Hz keep their sign; the kit gives a fully-on short nfet_g5v0d10v5 negative thermal noise
+* sqrnoise keeps every density in V^2/Hz with its sign, because the kit gives a fully-on short
+* nfet_g5v0d10v5 negative thermal noise
 set sqrnoise
 noise v(VDD,VG) vdd dec 20 1 1k 1
 setplot noise1
 
-* least and mean of every density, device by device; a NaN anywhere makes its mean NaN
+* least and mean of every vector of the plot, as vecmin can step over a NaN and a mean cannot
 compose least_each values vecmin(all)
 compose mean_each values mean(all)
 let least_density = vecmin(least_each)
