@@ -58,7 +58,7 @@ def command_predict(args):
     frame = predict.table(sizing, design.load(args.design)["process"]["kit"])
     predict.write(frame, predictions_path, paths(args.design)[0].as_posix())
     print(frame[["corner", "temp", "vth", "i_cal_na", "vo_cal", "vo_cal_error_mv", "vth_dosed",
-                 "vo_cal_dosed_error_mv", "i_startup_live_fa"]].to_string(index=False))
+                 "vo_cal_dosed_error_mv", "i_startup_live_fa", "noise_uvrms"]].to_string(index=False))
     print(f"wrote {predictions_path}")
     rows = headroom.table(sizing, design.load(args.design)["process"]["kit"])
     headroom.write(rows, headroom_path(args.design, args.into), paths(args.design)[0].as_posix())

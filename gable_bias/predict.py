@@ -5,12 +5,13 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import acm, calibrate, extract, kit, sbcs
+from . import acm, calibrate, extract, kit, noise, sbcs
 
 COLUMNS = ["corner", "temp", "vth", "ish", "n", "i_uicm_na", "if1", "if2", "if3", "if4", "vx_uicm_mv",
            "vo_uicm", "r12", "r34", "vo_gain", "i_cal_na", "vx_cal_mv", "vo_cal", "vo_cal_error_mv",
            "vth_dosed", "vo_cal_dosed", "vo_cal_dosed_error_mv", "i_startup_live_fa",
-           "track_slope_least", "track_slope_greatest", "mob_shift_pct", "mob_current_pct", "line_pct"]
+           "track_slope_least", "track_slope_greatest", "mob_shift_pct", "mob_current_pct", "line_pct",
+           "noise_uvrms", "noise_thermal_uvrms", "noise_flicker_uvrms"]
 DOSE_V = -0.4
 DOSED_VDD = 3.0
 TRACK_STEPS_V = (0.0, -0.1, -0.2, -0.3, -0.4)
@@ -35,7 +36,15 @@ def point(groups, k, current, corner, temp, kit_name="sky130A", cache=extract.CA
             "vo_cal_error_mv": (cross["vo"] - p.vth) * 1e3, "vth_dosed": dosed.vth,
             "vo_cal_dosed": cross_dosed["vo"], "vo_cal_dosed_error_mv": (cross_dosed["vo"] - dosed.vth) * 1e3,
             "i_startup_live_fa": startup_live_current(groups, corner, temp, kit_name, cache) * 1e15,
-            **ideal_sink_figures(groups, current, corner, temp, cross, kit_name)}
+            **ideal_sink_figures(groups, current, corner, temp, cross, kit_name),
+            **noise_figures(groups, k, cross["current"], corner, temp, kit_name, cache)}
+
+
+def noise_figures(groups, k, current, corner, temp, kit_name="sky130A", cache=extract.CACHE):
+    """VO noise from 1 Hz to 1 kHz by the hand model, at the ideal-sink loop current."""
+    result = noise.vo_noise(groups, current, corner, temp, kit_name, k=k, cache=cache)
+    return {"noise_uvrms": result.total_uvrms, "noise_thermal_uvrms": result.thermal_uvrms,
+            "noise_flicker_uvrms": result.flicker_uvrms}
 
 
 def slopes(vo, steps=TRACK_STEPS_V):

@@ -6,17 +6,17 @@ One row for each finding of the design review of the plan ("Design review of the
 |---|---|---|---|
 | R1 | M2, M4 diode-connected cannot take the irradiation bias | D2 and D4 are ports of sbcs, apart from G12 (VG) and G34, and the benches join them by wires until the mode switches exist; supply and soa benches in both phases | pending, step 3 (vth_extractor:cell:mode_switches, spec:supply_current, spec:thin_oxide_voltage) |
 | R2 | VO has a gain of about 5.6 on VX - VR; the Wilson is unbalanced | both Wilson branches are cascoded alike, with diode stacks that put M5/M6 drains and M7/M8 drains at equal voltages; `sbcs.vo_gain` predicts dVO/d(VX - VR) (column vo_gain, 7.71 at tt, 27 C with the kit's n = 1.78), and the ideal-sink runs with VX - VR held at +-2 mV give 4.74, so the UICM figure is 1.6 times too large (tests/test_check.py, a listed miss); `gable-bias check` adds the Wilson offset that unequal M5 and M6 would give (tests/test_check.py, tests/test_invariants.py); the vo bench prints vx_vr_mv at every point | covered (vo bench in the signoff run); the UICM gain is a listed miss |
-| R3 | fault 2 as written cannot be caught; "no operating point" must be a named refusal | tests/test_refusals.py: SCM sizes swapped without their sink ratios are refused by `sbcs.solve` ("no nonzero operating point"); SCMs swapped whole are refused by `sbcs.require_stable` naming R12 and R34 | refusals covered; the fault entries are pending, step 2 (vth_extractor:fault:scm_swapped_whole) |
+| R3 | fault 2 as written cannot be caught; "no operating point" must be a named refusal | tests/test_refusals.py: SCM sizes swapped without their sink ratios are refused by `sbcs.solve` ("no nonzero operating point"); SCMs swapped whole are refused by `sbcs.require_stable` naming R12 and R34; the [[fault]] entry scm_swapped_whole plants tests/faults/scm_swapped_whole.patch and `make check` refuses it with "unstable: R12 = 0.058 <= R34 = 0.250" (tests/test_faults.py, signoff's fault check) | covered |
 | R4 | sign of VO reversed | tests/test_second_simulation.py: VSG(if = 10) - VSG(if = 0.3) of a diode-connected pfet_g5v0d10v5 from ngspice against n*phi_t*(F(10) - F(0.3)), within 15% | covered |
 | R5 | VDD-NWS switch drop lands in VO | NWS is a port of sbcs, joined to VDD by a wire in the benches; the switch does not exist yet | pending, step 3 (vth_extractor:cell:mode_switches) |
 | R6 | start-up draws current through every irradiation phase | the start-up sources MS and MS2 take their current from EN, so EN low disarms them; once the loop runs, the copy MPS holds SG at VDD and the sources sit at VSG = 0 (6.9 fA at ff, 100 C, 3.6 V, tests/test_bias_and_startup.py); the clock that drives EN comes with step 3 | pending, step 3 (vth_extractor:spec:supply_current, spec:startup) |
 | R7 | the 1.95 V protection collapses in PGI | every 1.8 V device of sbcs sits between VDD and a g5v0d10v5 cascode or between VSS and one; the soa bench and the parking in irradiation come with the switches | pending, step 3 (spec:thin_oxide_voltage, spec:junction_forward) |
-| R8 | delvto and mulu0 cannot reach the sensors in the extracted netlist | track and mob command benches | pending, step 2 (spec:vo_track, spec:vo_mobility) |
+| R8 | delvto and mulu0 cannot reach the sensors in the extracted netlist | the track and mob command benches find the sensors in the extracted netlist as the pfet_g5v0d10v5 devices on bulk NWS with gate VG or G34, count them against the schematic's M1 to M4, and read back every step; mob also fails unless the loop current falls by 5 to 15% (tests/test_line_track_mob.py) | covered (track and mob benches in the signoff run) |
 | R9 | PGI is never measured | clocked benches for POL = 0 and 1 | pending, step 3 (spec:vo_error/clocked) |
-| R10 | a dead loop passes line, track and mob | the vo bench fails when the loop current of any .op (the NWS current less the 1 nA load, over 11, with either load) is below half the predicted I (`guard` in benches/cellnet.py, held at 0.49 and 0.51 of I by tests/test_benches.py, and on each load by tests/test_predictions.py) | covered for vo; line, track and mob get the same guard with their benches (step 2) |
+| R10 | a dead loop passes line, track and mob | every bench prints loop_current_ratio, the least loop current of its .op runs (the NWS current less the 1 nA load, over 11) over the tool's i_cal_na, and a row of the project's configuration for each bench (vo_loop, startup_loop, line_loop, track_loop, mob_loop, noise_loop) holds it at 0.5 or more; the plain decks get it from benches/loop_post.py; tests/test_benches.py, tests/test_predictions.py and tests/test_line_track_mob.py hold the least-run choice in both orders, both loads of the vo bench and a row for every bench | covered |
 | R11 | the start-up row cannot fail from a phase | final value from the static .op of the same instance | pending, step 3 (spec:startup) |
 | R12 | CI and issue budgets unsized | docs/ci-time.md: wall time of one static run, of one 6 ms transient of the extracted sbcs and of the whole CI run | covered |
-| R13 | the noise row reads through noise-negative devices | the noise bench | pending, step 2 (spec:output_noise) |
+| R13 | the noise row reads through noise-negative devices | the noise deck sets sqrnoise, so each device's density keeps its sign, and prints an error line when any density is negative or NaN, which fails the run (tests/test_noise.py with planted cells); MCS, the only fully-on nfet_g5v0d10v5, sits at VDS = 0 and gives a positive density | covered |
 | R14 | matching sets area; long devices exceed the model bins | `sbcs.size` takes each matched device's gate area from the kit's Pelgrom coefficient (read from models_global.spice) and a sigma per device from the design file, and writes series levels where L would pass 20 um (M3, M4 in two levels, M7, M8 and the sinks in three) | sizing covered; the pair row is pending, step 4 (spec:pair_mismatch) |
 | R15 | loop current budget | I is a design input (40 nA target); the calibrated loop runs at 50.5 nA at tt, 27 C and 55.1 nA at fs, 100 C (predictions/vth_extractor.csv), below the 130 nA budget; 11*I = 0.61 uA at most | covered by the predictions; the supply row is pending, step 3 |
 | R16 | UICM sizing alone misses the vo row | `calibrate.find_k` scales S3 and S4 by one factor so that the ideal-sink crossing puts VSG1 = VTH at tt, 27 C; tests/test_calibration.py holds the UICM-only error and the calibrated crossing within 2 mV | covered |
