@@ -110,10 +110,79 @@ In the live state the start-up sources sit at VSG = 0. At ff, 100 C, 3.6 V the t
 
 The first core's start-up is kept as tests/cases/first_core.spice. The vo bench on it at ss, -40 C gives 16.14 mV at the .op and 1523 mV 1 ms after power-up, so the power-up judgement catches its dead start (tests/test_benches.py).
 
+### Supply line
+
+vo_line_pct is the larger spread of VO over two .dc sweeps of VDD, 3.0 to 3.6 V and back, as a share of VO at 3.3 V (benches/line.sp, 1 nA sunk at VG). The limit is 1%. The tool's figure is the spread of the ideal-sink crossings at 3.0 and 3.6 V. Figures from the signoff run of `.ci/run` at commit 55276ee, in percent.
+
+| corner | -40 C | 27 C | 100 C | tool, -40 / 27 / 100 C |
+|---|---|---|---|---|
+| tt | 0.00229 | 0.00188 | 0.00194 | 3.7e-05 / 5.8e-05 / 8.1e-05 |
+| ss | 0.00222 | 0.00181 | 0.00185 | 3.6e-05 / 5.7e-05 / 7.9e-05 |
+| ff | 0.00237 | 0.00197 | 0.00205 | 3.9e-06 / 5.9e-05 / 8.3e-05 |
+| sf | 0.00241 | 0.00185 | 0.00182 | 3.6e-05 / 5.6e-05 / 7.7e-05 |
+| fs | 0.00225 | 0.00195 | 0.00211 | 5.6e-09 / 6.1e-05 / 4.5e-07 |
+
+The worst point is sf, -40 C. The two sweeps agree within 0.00004%, so VO shows no hysteresis. The ideal sinks have no output conductance, so the tool's figure holds only the sensors' own supply dependence and lies 30 times or more below the bench (tests/misses.txt). Both are far below the limit.
+
+### Tracking
+
+The track bench finds the sensors in the extracted netlist (pfet_g5v0d10v5 on bulk NWS, gate VG or G34), steps every sensor's delvto by 0, -0.1, -0.2, -0.3 and -0.4 V added to its own value, reads each value back and runs an .op at each step. slope is the one of the four 100 mV slopes dVO/d|delvto| that lies farthest from 1, which the limits 0.97 and 1.03 judge first. The bench runs at 3.3 V for the specification's row and at 3.0 V for the project's row vo_track_3v0. Figures from the same run.
+
+| corner | -40 C | 27 C | 100 C | tool, -40 / 27 / 100 C |
+|---|---|---|---|---|
+| tt | 1.0064 | 1.0068 | 1.0081 | 1.0063 / 1.0068 / 1.0081 |
+| ss | 1.0063 | 1.0068 | 1.0080 | 1.0063 / 1.0067 / 1.0080 |
+| ff | 1.0064 | 1.0069 | 1.0082 | 1.0063 / 1.0068 / 1.0082 |
+| sf | 1.0063 | 1.0067 | 1.0079 | 1.0062 / 1.0067 / 1.0079 |
+| fs | 1.0064 | 1.0069 | 1.0083 | 1.0064 / 1.0069 / 1.0083 |
+
+The slopes run from 1.0060 (sf, -40 C, last step) to 1.0083 (fs, 100 C, first step). At 3.0 V they equal the 3.3 V slopes to the fourth decimal. The tool's column is the greatest slope of its ideal-sink crossings with the same delvto steps, and it lies within 0.0001 of the bench at every point.
+
+### Mobility
+
+The mob bench sets mulu0 = 0.9 on every sensor, reads it back (1 before, 0.9 after) and prints vo_shift_pct, the VO shift as a share of VO. The run fails unless the loop current falls by 5 to 15%, because ISH follows mobility. It fell by 10.06 to 10.08% at every point. The limit is 0.5%. Figures from the same run, in percent.
+
+| corner | -40 C | 27 C | 100 C | tool, -40 / 27 / 100 C |
+|---|---|---|---|---|
+| tt | 0.00359 | 0.00426 | 0.00439 | 0.00172 / 0.00177 / 0.00188 |
+| ss | 0.00344 | 0.00409 | 0.00418 | 0.00163 / 0.00172 / 0.00178 |
+| ff | 0.00375 | 0.00445 | 0.00461 | 0.00180 / 0.00185 / 0.00198 |
+| sf | 0.00331 | 0.00392 | 0.00400 | 0.00156 / 0.00164 / 0.00176 |
+| fs | 0.00390 | 0.00465 | 0.00485 | 0.00189 / 0.00196 / 0.00210 |
+
+The worst point is fs, 100 C (0.052 mV). The tool predicts the loop current's fall within 1% (-9.97% against -10.07% at tt, 27 C) but the VO shift only to a factor of about 2.4 with the same sign, because its ideal sinks hold the mirror ratios exact while the current falls (tests/misses.txt).
+
+### Noise
+
+vo_noise_uvrms is the noise of V(VDD) - V(VG) integrated from 1 Hz to 1 kHz by .noise at tt, 27 C (benches/noise.sp). The deck keeps every device's density squared with its sign and fails on a negative or NaN density. The limit is 300 uV.
+
+| figure | uVrms | source |
+|---|---|---|
+| bench, extracted layout | 39.64 | signoff run at commit 55276ee |
+| tool, total | 51.73 | predictions/vth_extractor.csv, tt, 27 C |
+| tool, thermal part | 40.40 | same |
+| tool, flicker part | 32.31 | same |
+
+The tool's hand model gives each of M1 to M8, MN2 and MN4 a UICM gm, an ACM thermal term and a flicker term with the kit's KF and EF from a one-device .noise run, and sums them through the small-signal gains of the loop. The largest shares are M7 (37%), M8 (18%), M5 and M6 (14% each). It reads 31% above the bench, mostly because its gains run 1.2 to 1.4 times those of an ac run of the cell (tests/test_noise.py, with M4's gain as a listed miss). MCS, the only fully-on nfet_g5v0d10v5, sits at VDS = 0 and gives a positive density.
+
+### Loop current in every bench
+
+Every bench prints loop_current_ratio, the least loop current of its .op runs (the NWS current less the 1 nA load, over 11) over the tool's i_cal_na, and a row of the project's configuration holds each at 0.5 or more. In the same run the least was 0.890 (mob, sf, -40 C, with mulu0 = 0.9) and 0.923 among the benches that keep the sensors' mobility (fs, 100 C).
+
+### Planted faults
+
+The fault check of the same signoff run plants each patch of tests/faults/ in a copy of the project and its build.
+
+| fault | entry | caught by |
+|---|---|---|
+| M1 twice as wide (W = 38.34 um) | m1_twice_wide, layout redrawn | spec:vo_error, 86.1 to 164.1 mV at all 15 points (fs, 100 C worst) |
+| M1 twice as wide | m1_twice_wide_check, `make check` | the check's own failure, "past 25 mV" (-121.95 mV by the UICM at tt, 27 C) |
+| SCM12 and SCM34 swapped whole, with N and J | scm_swapped_whole, `make check` | the refusal "unstable: R12 = 0.058 <= R34 = 0.250" |
+
 ### Layout
 
 The layout is drawn by layout/sbcs.tcl from cells/sbcs.spice and is clean in DRC (Magic full rules and the kit's KLayout deck) and LVS (85 devices, 10 ports). Its area is 29,238 um2. The sensors share one NWS well, about 17 um from the nearest VDD well.
 
 ## Not run
 
-Line, track, mobility, noise, supply, soa and mismatch benches, and the clocked forms of vo and startup, are not built (signoff/pending). A loop that dies while EN stays high is not restarted until EN falls and rises again, and no bench exercises that case yet.
+The supply, soa and mismatch benches and the clocked forms of vo and startup are not built (signoff/pending). A loop that dies while EN stays high is not restarted until EN falls and rises again, and no bench exercises that case yet.
