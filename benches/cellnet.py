@@ -45,8 +45,12 @@ class Device:
     def instance(self):
         return self.name.lower()
 
+    @property
+    def inner(self):
+        return f"@m.xdut.{self.instance}.m{self.model.lower()}"
+
     def probe(self, parameter):
-        return f"@m.xdut.{self.instance}.m{self.model.lower()}[{parameter}]"
+        return f"{self.inner}[{parameter}]"
 
 
 @dataclass(frozen=True)

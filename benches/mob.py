@@ -1,39 +1,21 @@
 """VO when the sensors' mobility multiplier mulu0 goes from 1 to 0.9."""
 import cellnet
-from gable_bias import predict
+from gable_bias import predict, spice
 
 MOBILITY = predict.MOBILITY
 CURRENT_SHIFT_PCT = (5.0, 15.0)
 
 
-def mobility_lines(sensors):
-    lines = []
-    for item in sensors:
-        name = item.instance
-        lines += [f"let mulu0_own_{name} = {item.probe('mulu0')}",
-                  f"alter {item.probe('mulu0')} = {MOBILITY:g}",
-                  f"let mulu0_set_{name} = {item.probe('mulu0')}",
-                  f"print mulu0_own_{name} mulu0_set_{name}"]
-    return lines
-
-
 def simulate(signoff, sensors):
-    control = cellnet.op_lines("fresh", "sink") + mobility_lines(sensors) + cellnet.op_lines("slow", "sink")
+    control = (cellnet.op_lines("fresh", "sink") + spice.mobility_lines([item.inner for item in sensors], MOBILITY)
+               + cellnet.op_lines("slow", "sink"))
     expected = cellnet.op_figures("fresh") + cellnet.op_figures("slow")
-    expected += [f"mulu0_{kind}_{item.instance}" for item in sensors for kind in ("own", "set")]
+    expected += [f"mulu0_{kind}_{index}" for index in range(len(sensors)) for kind in ("own", "set")]
     title = f"mob bench, sensor mulu0 {MOBILITY:g}, VDD {signoff.vdd:g} V, 1 nA sink at VG"
     text = cellnet.deck(title, signoff.header, signoff.netlist, signoff.vdd, "sink", control)
     found = cellnet.run(text, signoff.folder / "mob", expected)
-    check_mobility(found, sensors)
+    spice.check_mobility(found, MOBILITY, [f"sensor {item.name}" for item in sensors])
     return found
-
-
-def check_mobility(found, sensors):
-    for item in sensors:
-        own, done = found[f"mulu0_own_{item.instance}"], found[f"mulu0_set_{item.instance}"]
-        if not (abs(own - 1.0) <= 1e-9 and abs(done - MOBILITY) <= 1e-9):
-            raise cellnet.BenchError(f"sensor {item.name} reads back mulu0 {own:.12g} then {done:.12g}, "
-                                     f"not 1 then {MOBILITY:g}")
 
 
 def check_current_shift(shift_pct, window=CURRENT_SHIFT_PCT):

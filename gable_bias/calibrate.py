@@ -39,7 +39,7 @@ def deck(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A"
     inner = [f"@m.{line.split()[0].lower()}.m{SENSOR_MODEL}" for line in body]
     dose = spice.dose_lines(inner, delvto) if delvto else []
     if mulu0 is not None:
-        dose += spice.mobility_lines(inner, mulu0)
+        dose += ["set numdgt=12", "op", *spice.mobility_lines(inner, mulu0)]
     low, high = 0.1 * current, 10.0 * current
     step = (high - low) / SWEEP_POINTS
     return "\n".join([
@@ -78,7 +78,8 @@ def crossing(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky1
         if delvto:
             spice.check_dose((folder / "scm.out").read_text(), text.count("[delvto] ="), delvto)
         if mulu0 is not None:
-            spice.check_mobility((folder / "scm.out").read_text(), text.count("[mulu0] ="), mulu0)
+            spice.check_mobility(spice.figures((folder / "scm.out").read_text()), mulu0,
+                                 [f"device {index}" for index in range(text.count("[mulu0] ="))])
         t = spice.traces(folder / "scm.raw", ["v(vdd)", "v(vx)", "v(vr)", "v(vg)", "v(g34)", "i(vsense)"])
     finally:
         spice.remove(folder)

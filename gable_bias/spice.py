@@ -155,9 +155,10 @@ def check_dose(log, count, delvto):
 def mobility_lines(instances, mulu0):
     """Control lines that set each inner device's mulu0 and print its own and its new value.
 
-    An instance reads mulu0 = 0 until the first analysis sets the model's default up, so an .op runs first.
+    An instance reads mulu0 = 0 until the first analysis sets the model's default up, so these
+    lines must follow an analysis.
     """
-    lines = ["set numdgt=12", "op"]
+    lines = []
     for index, inner in enumerate(instances):
         probe = f"{inner}[mulu0]"
         lines += [f"let mulu0_own_{index} = {probe}", f"alter {probe} = {mulu0:.6g}",
@@ -165,13 +166,11 @@ def mobility_lines(instances, mulu0):
     return lines
 
 
-def check_mobility(log, count, mulu0):
-    """Every device must start at mulu0 = 1 and read back the new value."""
-    values = figures(log)
-    for index in range(count):
+def check_mobility(values, mulu0, names):
+    """Every device, in the order of mobility_lines, must start at mulu0 = 1 and read back the new value."""
+    for index, name in enumerate(names):
         own, done = values.get(f"mulu0_own_{index}"), values.get(f"mulu0_set_{index}")
         if own is None or done is None:
-            raise SimulationError(f"the run printed no mulu0 read-back for device {index}")
+            raise SimulationError(f"the run printed no mulu0 read-back for {name}")
         if abs(own - 1.0) > 1e-9 or abs(done - mulu0) > 1e-9:
-            raise SimulationError(f"mulu0 of device {index} read back as {own:.12g} then {done:.12g}, "
-                                  f"expected 1 then {mulu0:g}")
+            raise SimulationError(f"{name} reads back mulu0 {own:.12g} then {done:.12g}, not 1 then {mulu0:g}")

@@ -76,16 +76,25 @@ def test_slopes_of_100_mv_steps_by_hand():
 # ---- mob: read-back and the loop current window ----
 
 @pytest.mark.parametrize("own, done, refused", [(1.0, 0.9, False), (0.0, 0.9, True), (1.0, 1.0, True),
-                                                (1.0, 0.9 + 2e-9, True)])
+                                                (1.0, 0.9 + 2e-9, True), (None, 0.9, True)])
 def test_mob_read_back(own, done, refused):
-    found = {f"mulu0_{kind}_{item.instance}": value for item in SENSORS
+    found = {f"mulu0_{kind}_{index}": value for index in range(len(SENSORS))
              for kind, value in (("own", 1.0), ("set", 0.9))}
-    found["mulu0_own_x2"], found["mulu0_set_x2"] = own, done
+    found["mulu0_own_1"], found["mulu0_set_1"] = own, done
+    if own is None:
+        del found["mulu0_own_1"]
+    names = [f"sensor {item.name}" for item in SENSORS]
     if refused:
-        with pytest.raises(cellnet.BenchError, match="X2 reads back mulu0"):
-            mob.check_mobility(found, SENSORS)
+        with pytest.raises(spice.SimulationError, match="sensor X2"):
+            spice.check_mobility(found, mob.MOBILITY, names)
     else:
-        mob.check_mobility(found, SENSORS)
+        spice.check_mobility(found, mob.MOBILITY, names)
+
+
+def test_mob_deck_sets_every_sensor_after_the_first_op():
+    lines = cellnet.op_lines("fresh", "sink") + spice.mobility_lines([item.inner for item in SENSORS], 0.9)
+    assert lines.index("op") < lines.index("alter @m.xdut.x1.msky130_fd_pr__pfet_g5v0d10v5[mulu0] = 0.9")
+    assert sum(line.startswith("alter ") for line in lines) == len(SENSORS)
 
 
 @pytest.mark.parametrize("shift_pct, refused", [(4.9, True), (5.1, False), (14.9, False), (15.1, True),
