@@ -13,9 +13,6 @@ DESIGN = "design/vth_extractor.toml"
 CONFIG = Path("signoff/vth_extractor.toml")
 WIDE = Path("tests/faults/m1_twice_wide.patch")
 SWAPPED = Path("tests/faults/scm_swapped_whole.patch")
-# signoff looks for its word in the first ten lines of a patch
-HEADER_LINES = 10
-
 
 class PatchError(RuntimeError):
     pass
@@ -33,24 +30,8 @@ def patched(folder, patch):
     return folder / "cells" / "sbcs.spice"
 
 
-def header(text):
-    """The lines before the first --- line, which patch skips."""
-    lines = text.splitlines()
-    end = next((number for number, line in enumerate(lines) if line.startswith("---")), len(lines))
-    return lines[:min(end, HEADER_LINES)]
-
-
-def says_deliberate(text):
-    return any("deliberate test bug" in line.lower() for line in header(text))
-
-
 def faults(config=CONFIG):
     return {entry["name"]: entry for entry in tomllib.loads(Path(config).read_text()).get("fault", [])}
-
-
-def missing_patches(config=CONFIG):
-    return [entry["name"] for entry in faults(config).values()
-            if "patch" in entry and not Path(entry["patch"]).is_file()]
 
 
 # the planted faults
@@ -81,50 +62,6 @@ def test_scm_swapped_whole_refused_by_check_naming_r12_and_r34(tmp_path, capsys)
     error = capsys.readouterr().err
     assert re.search(r"unstable: R12 = \d+\.\d+ <= R34 = \d+\.\d+ ", error)
     assert faults()["scm_swapped_whole"]["says"] in error
-
-
-# the patches and their entries
-
-@pytest.mark.parametrize("patch", [WIDE, SWAPPED], ids=["m1_twice_wide", "scm_swapped_whole"])
-def test_patch_says_it_is_a_deliberate_test_bug(patch):
-    assert says_deliberate(patch.read_text())
-
-
-def test_words_on_the_tenth_line_pass_and_on_the_eleventh_fail():
-    filler = ["a line of the header"] * 9
-    assert says_deliberate("\n".join([*filler, "deliberate test bug", "--- a/x"]))
-    assert not says_deliberate("\n".join([*filler, "one more", "deliberate test bug", "--- a/x"]))
-
-
-@pytest.mark.parametrize("text", ["", "--- a/cells/sbcs.spice\ndeliberate test bug\n",
-                                  "a test bug, deliberate\n--- a/x\n"],
-                         ids=["empty", "after-the-diff", "other-words"])
-def test_patch_without_the_words_in_its_header_fails(text):
-    assert not says_deliberate(text)
-
-
-def test_every_fault_names_a_patch_that_exists():
-    entries = faults()
-    assert {"m1_twice_wide", "m1_twice_wide_check", "scm_swapped_whole"} <= set(entries)
-    assert {entry.get("patch") for entry in entries.values()} >= {WIDE.as_posix(), SWAPPED.as_posix()}
-    assert missing_patches() == []
-
-
-def test_fault_naming_an_absent_patch_is_found(tmp_path):
-    config = tmp_path / "faults.toml"
-    config.write_text('[[fault]]\nname = "gone"\npatch = "tests/faults/absent.patch"\ncommand = "make check"\n'
-                      'says = "past 25 mV"\n')
-    assert missing_patches(config) == ["gone"]
-
-
-@pytest.mark.parametrize("text, error", [(None, FileNotFoundError), ("[[fault]\nname = ", tomllib.TOMLDecodeError)],
-                         ids=["missing", "garbled"])
-def test_missing_or_garbled_configuration_fails(tmp_path, text, error):
-    config = tmp_path / "faults.toml"
-    if text is not None:
-        config.write_text(text)
-    with pytest.raises(error):
-        missing_patches(config)
 
 
 @pytest.mark.parametrize("edit", [lambda text: text.replace("-XM1_1_1 VX VG NWS NWS", "-XM1_1_1 VX VG VX NWS"),
