@@ -35,8 +35,8 @@ size: $(SIZING)
 netlist: $(NETLIST)
 predict: $(PREDICTIONS)
 
-# as-drawn sizes before any bench
-check: $(NETLIST) $(PREDICTIONS) $(HEADROOM)
+# the committed as-drawn sizes before any bench; the rebuilt views are signoff's to compare
+check: .venv/.installed
 	$(GABLE) check $(DESIGN)
 
 # after a design change: take the rebuilt views into the committed tree
@@ -49,7 +49,7 @@ include layout/layout.mk
 
 layout: build/layout/sbcs.gds
 
-signoff: check layout
+signoff: $(SIZING) $(NETLIST) $(PREDICTIONS) $(HEADROOM) check layout
 	signoff run signoff/vth_extractor.toml
 
 test: .venv/.installed
