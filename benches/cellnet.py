@@ -15,7 +15,6 @@ SENSOR_GROUPS = ("M1", "M2", "M3", "M4")
 SENSOR_GATES = ("vg", "g34")
 SENSOR_BULK = "nws"
 DOSE_V = predict.DOSE_V
-DOSE_TOLERANCE_V = 1e-9
 RAMP_S = 10e-6
 INSTANCE = "xdut VDD VSS NWS VG VG G34 G34 VX VR VDD sbcs"
 LOADS = {"sink": 1e-9, "source": -1e-9}
@@ -241,31 +240,6 @@ def deck(title, header, netlist, supply, load, control):
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
-
-
-def dose_lines(sensor_devices, shift=DOSE_V):
-    lines = []
-    for item in sensor_devices:
-        name = item.instance
-        lines += [f"let delvto_fresh_{name} = {item.probe('delvto')}",
-                  f"let delvto_target_{name} = delvto_fresh_{name} + ({shift})",
-                  f"alter {item.probe('delvto')} = delvto_target_{name}",
-                  f"let delvto_dosed_{name} = {item.probe('delvto')}",
-                  f"print delvto_fresh_{name} delvto_dosed_{name}"]
-    return lines
-
-
-def dose_figures(sensor_devices):
-    return [f"delvto_{state}_{item.instance}" for item in sensor_devices for state in ("fresh", "dosed")]
-
-
-def check_dose(found, sensor_devices, shift=DOSE_V):
-    for item in sensor_devices:
-        name = item.instance
-        fresh, dosed = found[f"delvto_fresh_{name}"], found[f"delvto_dosed_{name}"]
-        if not abs(dosed - (fresh + shift)) <= DOSE_TOLERANCE_V:
-            raise BenchError(f"sensor {item.name} reads back delvto {dosed:.12g} V, "
-                             f"not {fresh:.12g} {shift:+g} V")
 
 
 def op_lines(tag, load):

@@ -2,7 +2,7 @@
 import numpy as np
 
 import cellnet
-from gable_bias import predict
+from gable_bias import predict, spice
 
 SUPPLIES = (3.0, 3.3, 3.6)
 STATES = ("fresh", "dosed")
@@ -36,8 +36,8 @@ def read_wave(path):
 def simulate(signoff, state, supply, sensors):
     control, expected = [], cellnet.op_figures("static")
     if state == "dosed":
-        control += cellnet.dose_lines(sensors)
-        expected += cellnet.dose_figures(sensors)
+        control += spice.dose_lines([item.inner for item in sensors], cellnet.DOSE_V)
+        expected += spice.dose_figures(len(sensors))
     control += cellnet.op_lines("static", "sink")
     control += [f"tran 1u {STOP_S:g} 0 1u",
                 "let vo_wave = v(VDD) - v(VG)",
@@ -50,7 +50,7 @@ def simulate(signoff, state, supply, sensors):
     text = cellnet.deck(title, signoff.header, signoff.netlist, supply, "sink", control)
     found = cellnet.run(text, folder, expected)
     if state == "dosed":
-        cellnet.check_dose(found, sensors)
+        spice.check_dose(found, cellnet.DOSE_V, [f"sensor {item.name}" for item in sensors])
     cellnet.check_end(found, "powerup_end", STOP_S)
     time, vo = read_wave(folder / WAVE)
     return settle_ms(time, vo, found["vo_static"]), found["loop_static"]

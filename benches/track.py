@@ -1,33 +1,27 @@
 """VO against a dose: every sensor's delvto stepped by 100 mV down to -0.4 V, each step read back."""
 import cellnet
-from gable_bias import predict
+from gable_bias import predict, spice
 
 STEPS_V = predict.TRACK_STEPS_V
 LOW_VDD = predict.DOSED_VDD
 
 
-def step_lines(sensors, index, step):
-    lines = []
-    for item in sensors:
-        name = item.instance
-        lines += [f"alter {item.probe('delvto')} = own_{name} + ({step:g})",
-                  f"let own_{index}_{name} = own_{name}",
-                  f"let set_{index}_{name} = {item.probe('delvto')}",
-                  f"print own_{index}_{name} set_{index}_{name}"]
-    return lines + ["op",
-                    f"let vo_{index} = v(VDD) - v(VG)",
-                    f"let loop_{index} = (i(vnws) - ({cellnet.LOADS['sink']:g})) / 11",
-                    f"print vo_{index} loop_{index}"]
+def deltas(steps=STEPS_V):
+    """The change of delvto at each step, from the device's own value for the first."""
+    return [step - (steps[index - 1] if index else 0.0) for index, step in enumerate(steps)]
 
 
 def simulate(signoff, supply, sensors):
     """VO and the loop current at each step, after every sensor's delvto is read back."""
-    control = [f"let own_{item.instance} = {item.probe('delvto')}" for item in sensors]
-    expected = []
-    for index, step in enumerate(STEPS_V):
-        control += step_lines(sensors, index, step)
-        expected += [f"vo_{index}", f"loop_{index}"]
-        expected += [f"{kind}_{index}_{item.instance}" for item in sensors for kind in ("own", "set")]
+    inner = [item.inner for item in sensors]
+    control, expected = [], []
+    for index, delta in enumerate(deltas()):
+        control += spice.dose_lines(inner, delta, tag=f"_{index}")
+        control += ["op",
+                    f"let vo_{index} = v(VDD) - v(VG)",
+                    f"let loop_{index} = (i(vnws) - ({cellnet.LOADS['sink']:g})) / 11",
+                    f"print vo_{index} loop_{index}"]
+        expected += [f"vo_{index}", f"loop_{index}", *spice.dose_figures(len(sensors), tag=f"_{index}")]
     title = f"track bench, sensor delvto stepped to {STEPS_V[-1]:g} V, VDD {supply:g} V, 1 nA sink at VG"
     text = cellnet.deck(title, signoff.header, signoff.netlist, supply, "sink", control)
     found = cellnet.run(text, signoff.folder / f"track_{cellnet.volts(supply)}", expected)
@@ -37,11 +31,14 @@ def simulate(signoff, supply, sensors):
 
 
 def check_steps(found, sensors, steps=STEPS_V):
-    for index, step in enumerate(steps):
-        for item in sensors:
-            own, done = found[f"own_{index}_{item.instance}"], found[f"set_{index}_{item.instance}"]
-            if not abs(done - (own + step)) <= cellnet.DOSE_TOLERANCE_V:
-                raise cellnet.BenchError(f"sensor {item.name} reads back delvto {done:.12g} V at step {index}, "
+    """Each step reads back its change, and each sensor's delvto ends at its own value plus the step."""
+    names = [f"sensor {item.name}" for item in sensors]
+    for index, (step, delta) in enumerate(zip(steps, deltas(steps))):
+        spice.check_dose(found, delta, names, tag=f"_{index}")
+        for number, name in enumerate(names):
+            own, done = found[f"delvto_own_0_{number}"], found[f"delvto_set_{index}_{number}"]
+            if not abs(done - (own + step)) <= 1e-9:
+                raise cellnet.BenchError(f"{name} reads back delvto {done:.12g} V at step {index}, "
                                          f"not {own:.12g} {step:+g} V")
 
 

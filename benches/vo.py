@@ -2,7 +2,7 @@
 from pathlib import Path
 
 import cellnet
-from gable_bias import headroom, predict
+from gable_bias import headroom, predict, spice
 
 PREDICTIONS = cellnet.PREDICTIONS
 HEADROOM_GROUPS = headroom.GROUPS
@@ -45,8 +45,8 @@ def simulate(signoff, state, supply, load, sensors, stacks, powerup):
     name = f"{state}_{cellnet.volts(supply)}_{load}"
     control, expected = [], cellnet.op_figures("static")
     if state == "dosed":
-        control += cellnet.dose_lines(sensors)
-        expected += cellnet.dose_figures(sensors)
+        control += spice.dose_lines([item.inner for item in sensors], cellnet.DOSE_V)
+        expected += spice.dose_figures(len(sensors))
     control += cellnet.op_lines("static", load)
     if stacks:
         control += headroom_lines(stacks)
@@ -58,7 +58,7 @@ def simulate(signoff, state, supply, load, sensors, stacks, powerup):
     text = cellnet.deck(title, signoff.header, signoff.netlist, supply, load, control)
     found = cellnet.run(text, signoff.folder / name, expected)
     if state == "dosed":
-        cellnet.check_dose(found, sensors)
+        spice.check_dose(found, cellnet.DOSE_V, [f"sensor {item.name}" for item in sensors])
     if powerup:
         cellnet.check_end(found, "powerup_end", STOP_S)
     return found

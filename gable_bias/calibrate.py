@@ -76,7 +76,8 @@ def crossing(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky1
     folder = spice.run(text, "scm")
     try:
         if delvto:
-            spice.check_dose((folder / "scm.out").read_text(), text.count("[delvto] ="), delvto)
+            spice.check_dose(spice.figures((folder / "scm.out").read_text()), delvto,
+                             [f"device {index}" for index in range(text.count("[delvto] ="))])
         if mulu0 is not None:
             spice.check_mobility(spice.figures((folder / "scm.out").read_text()), mulu0,
                                  [f"device {index}" for index in range(text.count("[mulu0] ="))])

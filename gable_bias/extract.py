@@ -83,7 +83,7 @@ def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.
     folder = spice.run(deck, "sweep")
     try:
         if delvto:
-            spice.check_dose((folder / "sweep.out").read_text(), 1, delvto)
+            spice.check_dose(spice.figures((folder / "sweep.out").read_text()), delvto, [device])
         data = spice.traces(folder / "sweep.raw", ["v(g)", "i(vs)"])
     finally:
         spice.remove(folder)

@@ -126,30 +126,29 @@ def remove(folder):
     shutil.rmtree(folder, ignore_errors=True)
 
 
-def dose_lines(instances, delvto):
-    """Control lines that add delvto to each inner device's own value and print both for the read-back."""
+def dose_lines(instances, delvto, tag=""):
+    """Control lines that add delvto to each inner device's present value and print both for the read-back."""
     lines = ["set numdgt=12"]
     for index, inner in enumerate(instances):
         probe = f"{inner}[delvto]"
-        lines += [f"let delvto_own_{index} = {probe}", f"alter {probe} = delvto_own_{index} + ({delvto:.6g})",
-                  f"let delvto_set_{index} = {probe}", f"print delvto_own_{index} delvto_set_{index}"]
+        own, done = f"delvto_own{tag}_{index}", f"delvto_set{tag}_{index}"
+        lines += [f"let {own} = {probe}", f"alter {probe} = {own} + ({delvto:.6g})",
+                  f"let {done} = {probe}", f"print {own} {done}"]
     return lines
 
 
-def check_dose(log, count, delvto):
-    """Every device's delvto as set must be its own value plus the step."""
-    values = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0].startswith(("delvto_own_", "delvto_set_")):
-            values[words[0]] = float(words[2])
-    for index in range(count):
-        own, done = values.get(f"delvto_own_{index}"), values.get(f"delvto_set_{index}")
+def dose_figures(count, tag=""):
+    return [f"delvto_{kind}{tag}_{index}" for index in range(count) for kind in ("own", "set")]
+
+
+def check_dose(values, delvto, names, tag=""):
+    """Every device, in the order of dose_lines, must read back its value before the step plus delvto."""
+    for index, name in enumerate(names):
+        own, done = values.get(f"delvto_own{tag}_{index}"), values.get(f"delvto_set{tag}_{index}")
         if own is None or done is None:
-            raise SimulationError(f"the run printed no delvto read-back for device {index}")
+            raise SimulationError(f"the run printed no delvto read-back for {name}")
         if abs(done - own - delvto) > 1e-9:
-            raise SimulationError(f"delvto of device {index} read back as {done:.12g} V, "
-                                  f"expected {own:.12g} + ({delvto:g}) V")
+            raise SimulationError(f"{name} reads back delvto {done:.12g} V, expected {own:.12g} + ({delvto:g}) V")
 
 
 def mobility_lines(instances, mulu0):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gable_bias import kit
+from gable_bias import kit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).with_name("cases")
@@ -115,16 +115,25 @@ def test_sensors_of_the_extracted_netlist():
 @pytest.mark.parametrize("offset_v, refused", [(0.5e-9, False), (2e-9, True)])
 def test_delvto_read_back_must_equal_the_dose(offset_v, refused):
     sensors = cellnet.sensors(cellnet.read_cell(CASES / "small_extracted.spice"), cellnet.read_cell(SCHEMATIC))
+    names = [f"sensor {item.name}" for item in sensors]
     found = {}
-    for item in sensors:
-        found[f"delvto_fresh_{item.instance}"] = -0.04
-        found[f"delvto_dosed_{item.instance}"] = -0.44
-    found[f"delvto_dosed_{sensors[-1].instance}"] += offset_v
+    for index in range(len(sensors)):
+        found[f"delvto_own_{index}"] = -0.04
+        found[f"delvto_set_{index}"] = -0.44
+    found[f"delvto_set_{len(sensors) - 1}"] += offset_v
+    assert sorted(spice.dose_figures(len(sensors))) == sorted(found)
     if refused:
-        with pytest.raises(cellnet.BenchError, match=f"sensor {sensors[-1].name} reads back"):
-            cellnet.check_dose(found, sensors)
+        with pytest.raises(spice.SimulationError, match=f"sensor {sensors[-1].name} reads back"):
+            spice.check_dose(found, cellnet.DOSE_V, names)
     else:
-        cellnet.check_dose(found, sensors)
+        spice.check_dose(found, cellnet.DOSE_V, names)
+
+
+def test_dose_lines_reach_every_sensor_of_the_bench():
+    sensors = cellnet.sensors(cellnet.read_cell(CASES / "small_extracted.spice"), cellnet.read_cell(SCHEMATIC))
+    lines = spice.dose_lines([item.inner for item in sensors], cellnet.DOSE_V)
+    assert [line.split()[1] for line in lines if line.startswith("alter")] == \
+        [f"@m.xdut.{item.instance}.m{item.model.lower()}[delvto]" for item in sensors]
 
 
 def test_top_levels_map_through_swapped_drains_and_sources():

@@ -48,20 +48,20 @@ def test_dosed_vth_moves_by_the_dose(dosed_10_10, device_10_10, figure):
 
 
 @pytest.mark.parametrize("log, message", [
-    ("", "no delvto read-back"),
+    ("", "no delvto read-back for device 0"),
     ("delvto_own_0 = 0.04\n", "no delvto read-back"),
     ("delvto_own_0 = 0.04\ndelvto_set_0 = -0.36\n", None),
-    ("delvto_own_0 = 0.04\ndelvto_set_0 = 0.04\n", "read back as 0.04"),
-    ("delvto_own_0 = 0.04\ndelvto_set_0 = -0.3600001\n", "read back"),
+    ("delvto_own_0 = 0.04\ndelvto_set_0 = 0.04\n", "reads back delvto 0.04"),
+    ("delvto_own_0 = 0.04\ndelvto_set_0 = -0.3600001\n", "reads back"),
     ("delvto_own_0 = 0.04\ndelvto_set_0 = -0.36\ndelvto_own_1 = 0.02\n", "device 1"),
 ])
 def test_delvto_read_back(log, message):
-    count = 2 if "_1" in log else 1
+    names = [f"device {index}" for index in range(2 if "_1" in log else 1)]
     if message is None:
-        spice.check_dose(log, count, DOSE)
+        spice.check_dose(spice.figures(log), DOSE, names)
     else:
         with pytest.raises(spice.SimulationError, match=message):
-            spice.check_dose(log, count, DOSE)
+            spice.check_dose(spice.figures(log), DOSE, names)
 
 
 def test_dosed_crossing_reads_every_sensor_back(committed):

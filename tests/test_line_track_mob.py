@@ -38,23 +38,38 @@ def predicted():
 
 # ---- track: read-back and the slope it judges ----
 
-def track_found(offset):
-    found = {}
-    for index, step in enumerate(track.STEPS_V):
-        for item in SENSORS:
-            found[f"own_{index}_{item.instance}"] = 0.05
-            found[f"set_{index}_{item.instance}"] = 0.05 + step
-    found[f"set_{len(track.STEPS_V) - 1}_x2"] += offset
+def track_found(offset=0.0, drift=0.0):
+    """Read-backs of every step as the bench prints them; drift moves a value between two steps."""
+    found, value = {}, [0.05] * len(SENSORS)
+    for index, delta in enumerate(track.deltas()):
+        for number in range(len(SENSORS)):
+            if index == 2 and number == 0:
+                value[number] += drift
+            found[f"delvto_own_{index}_{number}"] = value[number]
+            value[number] += delta
+            found[f"delvto_set_{index}_{number}"] = value[number]
+    found[f"delvto_set_{len(track.STEPS_V) - 1}_0"] += offset
     return found
+
+
+def test_track_steps_add_up_to_the_dose():
+    assert sum(track.deltas()) == pytest.approx(track.STEPS_V[-1], abs=1e-12)
+    assert track.deltas()[0] == 0.0
+    assert all(delta == pytest.approx(-0.1, abs=1e-12) for delta in track.deltas()[1:])
 
 
 @pytest.mark.parametrize("offset, refused", [(0.0, False), (0.9e-9, False), (1.1e-9, True), (0.1, True)])
 def test_track_read_back_of_every_step(offset, refused):
     if refused:
-        with pytest.raises(cellnet.BenchError, match="X2 reads back delvto"):
+        with pytest.raises(spice.SimulationError, match=f"sensor {SENSORS[0].name} reads back delvto"):
             track.check_steps(track_found(offset), SENSORS)
     else:
         track.check_steps(track_found(offset), SENSORS)
+
+
+def test_track_refuses_a_delvto_moved_between_steps():
+    with pytest.raises(cellnet.BenchError, match=f"sensor {SENSORS[0].name} reads back delvto .* at step 2"):
+        track.check_steps(track_found(drift=0.01), SENSORS)
 
 
 @pytest.mark.parametrize("values, worst", [((0.96, 1.02), 0.96), ((1.02, 0.96), 0.96), ((1.04, 0.99), 1.04),
