@@ -30,11 +30,11 @@ One row for each finding of the design review of the plan ("Design review of the
 
 ## Mutations of the tool
 
-Each row is a one-line change made to a copy of commit e2af5a4 and run against the whole test suite on a warm sweep cache. Every one fails at least one test. The copies were removed after their runs.
+Each row is a one-line change made to a worktree of commit 4fdf6bd and run against the whole test suite on a warm sweep cache. Every one fails at least one test. The worktrees were removed after their runs. The table was first made on commit e2af5a4. The last row's mutation was written anew for 4fdf6bd, where the vo bench hands its loop currents to cellnet.loop_figures.
 
 | mutation | failed tests | one of them |
 |---|---|---|
-| gm/ID sweep at VDS = 0.5 V instead of phi_t/2 | 18 | test_as_drawn_op.py::test_op_vo_within_2_mv_of_vth |
+| gm/ID sweep at VDS = 0.5 V instead of phi_t/2 | 28 | test_as_drawn_op.py::test_op_vo_within_2_mv_of_vth |
 | `predict.lookup` returns the corner's first row | 22 | test_predictions.py::test_lookup_takes_the_row_of_its_temperature_in_either_order |
 | `vo_gain` divided by `step` instead of `2*step` | 4 | test_invariants.py::test_vo_gain_is_the_ratio_of_the_slopes_in_loop_current |
 | sign of vx_cal_mv | 1 | test_predictions.py::test_predict_point_reproduces_the_committed_row |
@@ -43,14 +43,14 @@ Each row is a one-line change made to a copy of commit e2af5a4 and run against t
 | check extracts M1 as the Wilson device | 2 | test_check.py::test_check_extracts_every_device_at_the_point_it_solves |
 | netlist read without the shared gate and bulk check | 3 | test_netlist.py::test_netlist_group_off_its_shared_gate_or_bulk_refused |
 | runner ignores ngspice's exit status | 5 | test_runner.py::test_spice_run_fails_and_removes_its_folder |
-| runner ignores error lines | 18 | test_runner.py::test_error_line_fails_the_run |
+| runner ignores error lines | 24 | test_runner.py::test_error_line_fails_the_run |
 | runner without its bound | 2 | test_runner.py::test_bench_run_fails |
 | `predict.lookup` takes a NaN or empty figure | 12 | test_predictions.py::test_lookup_refuses_a_figure_that_is_not_a_number |
 | extract takes W or L not above 0 | 10 | test_refusals.py::test_cli_refuses_a_size_not_above_zero_before_any_run |
 | design file sizes not above 0 taken | 9 | test_refusals.py::test_design_field_refused |
 | design file `temp = "abc"` taken | 2 | test_refusals.py::test_design_field_refused |
 | `netlist` and the other commands skip the design file | 2 | test_refusals.py::test_cli_netlist_refuses_a_garbled_design_file |
-| check judges the UICM figure only | 8 | test_limits.py::test_check_limit_25_mv |
+| check judges the UICM figure only | 9 | test_limits.py::test_check_limit_25_mv |
 | check extracts M1 at tt, 27 C at every point | 1 | test_check.py::test_check_extracts_every_device_at_the_point_it_solves |
 | loop current counts the 1 nA load with the wrong sign | 2 | test_predictions.py::test_loop_current_leaves_the_load_out |
-| vo bench guards the loop of the sink load only | 1 | test_predictions.py::test_vo_bench_guards_the_loop_of_each_load |
+| vo bench guards the loop of the sink load only | 1 | test_predictions.py::test_vo_bench_reports_the_starved_loop_of_either_load[source] |
