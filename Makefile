@@ -4,9 +4,10 @@ GABLE := .venv/bin/gable-bias
 DESIGN := design/vth_extractor.toml
 VIEWS := build/views
 SIZING := $(VIEWS)/design/vth_extractor.sizing.toml
-NETLIST := $(VIEWS)/cells/sbcs.spice
+NETLISTS := $(VIEWS)/cells/sbcs.spice $(VIEWS)/cells/modes.spice $(VIEWS)/cells/vth_extractor.spice
 PREDICTIONS := $(VIEWS)/predictions/vth_extractor.csv
 HEADROOM := $(VIEWS)/predictions/vth_extractor.headroom.csv
+SWITCHES := $(VIEWS)/predictions/vth_extractor.switches.csv
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
@@ -25,14 +26,14 @@ all: signoff
 $(SIZING): $(DESIGN) .venv/.installed gable_bias/*.py
 	$(GABLE) size $(DESIGN) --into $(VIEWS)
 
-$(NETLIST): $(SIZING)
+$(NETLISTS) &: $(SIZING)
 	$(GABLE) netlist $(DESIGN) --into $(VIEWS)
 
-$(PREDICTIONS) $(HEADROOM) &: $(SIZING)
+$(PREDICTIONS) $(HEADROOM) $(SWITCHES) &: $(SIZING)
 	$(GABLE) predict $(DESIGN) --into $(VIEWS)
 
 size: $(SIZING)
-netlist: $(NETLIST)
+netlist: $(NETLISTS)
 predict: $(PREDICTIONS)
 
 # the committed as-drawn sizes before any bench; the rebuilt views are signoff's to compare
@@ -40,16 +41,16 @@ check: .venv/.installed
 	$(GABLE) check $(DESIGN)
 
 # after a design change: take the rebuilt views into the committed tree
-views: $(SIZING) $(NETLIST) $(PREDICTIONS) $(HEADROOM)
+views: $(SIZING) $(NETLISTS) $(PREDICTIONS) $(HEADROOM) $(SWITCHES)
 	cp $(SIZING) design/
-	cp $(NETLIST) cells/
-	cp $(PREDICTIONS) $(HEADROOM) predictions/
+	cp $(NETLISTS) cells/
+	cp $(PREDICTIONS) $(HEADROOM) $(SWITCHES) predictions/
 
 include layout/layout.mk
 
-layout: build/layout/sbcs.gds
+layout: build/layout/sbcs.gds build/layout/modes.gds build/layout/vth_extractor.gds
 
-signoff: $(SIZING) $(NETLIST) $(PREDICTIONS) $(HEADROOM) check layout
+signoff: $(SIZING) $(NETLISTS) $(PREDICTIONS) $(HEADROOM) $(SWITCHES) check layout
 	signoff run signoff/vth_extractor.toml
 
 test: .venv/.installed

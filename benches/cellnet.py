@@ -16,7 +16,8 @@ SENSOR_GATES = ("vg", "g34")
 SENSOR_BULK = "nws"
 DOSE_V = predict.DOSE_V
 RAMP_S = 10e-6
-INSTANCE = "xdut VDD VSS NWS VG VG G34 G34 VX VR VDD sbcs"
+INSTANCE = "xdut VDD VSS NWS VG VG G34 G34 VX VR VDD VSS sbcs"
+CELLS = Path("cells")
 LOADS = {"sink": 1e-9, "source": -1e-9}
 ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
                "SIGNOFF_TEMP")
@@ -148,6 +149,46 @@ def read_cell(path, cell="sbcs"):
     if not devices:
         raise BenchError(f"subcircuit {cell} in {path} has no devices")
     return Cell(ports, tuple(devices))
+
+
+def flatten(path, cell, library=CELLS):
+    """A hierarchical schematic as one flat subcircuit, inner nets named PART_NET as Magic's extraction names them."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no netlist at {path}")
+    ports, lines, inside = None, [], False
+    for number, line in logical_lines(path.read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            lines.append(words)
+    if ports is None:
+        raise BenchError(f"{path} has no subcircuit {cell}")
+    devices = []
+    for words in lines:
+        part, nodes, name = words[0], words[1:-1], words[-1]
+        inner = read_cell(Path(library) / f"{name}.spice", name)
+        if len(nodes) != len(inner.ports):
+            raise BenchError(f"{path}: {part} gives {len(nodes)} nodes to {name}, which has {len(inner.ports)} ports")
+        outer = dict(zip((port.lower() for port in inner.ports), nodes))
+
+        def net(node):
+            return outer.get(node.lower(), f"{part}_{node}".lower())
+        devices += [Device(f"{part}_{item.name}".lower(), net(item.d), net(item.g), net(item.s), net(item.b),
+                           item.model, item.w, item.l) for item in inner.devices]
+    return Cell(tuple(ports), tuple(devices))
+
+
+def write_cell(cell, name, path):
+    lines = [f".subckt {name} {' '.join(cell.ports)}"]
+    lines += [f"{item.name} {item.d} {item.g} {item.s} {item.b} {item.model} w={item.w:.6g} l={item.l:.6g}"
+              for item in cell.devices]
+    Path(path).write_text("\n".join(lines + [f".ends {name}"]) + "\n")
 
 
 # schematic groups

@@ -2,7 +2,7 @@ line bench: VO of sbcs over VDD 3.0 to 3.6 V and back, 1 nA sink at VG
 vdd VDD 0 dc {vdd}
 vss VSS 0 0
 vnws VDD NWS 0
-xdut VDD VSS NWS VG VG G34 G34 VX VR VDD sbcs
+xdut VDD VSS NWS VG VG G34 G34 VX VR VDD VSS sbcs
 iload VG VSS dc 1n
 
 .control

@@ -2,7 +2,7 @@ sbcs output noise of VO = V(VDD) - V(VG) from 1 Hz to 1 kHz, extraction mode
 vdd VDD 0 dc {vdd} ac 1
 vss VSS 0 0
 vnws VDD NWS 0
-xdut VDD VSS NWS VG VG G34 G34 VX VR VDD sbcs
+xdut VDD VSS NWS VG VG G34 G34 VX VR VDD VSS sbcs
 iload VG VSS dc 1n
 .control
 set num_threads=1

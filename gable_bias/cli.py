@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (calibrate, check, design, extract, headroom, kit, netlist, predict, sbcs, sizing_file, spice)
+from . import (calibrate, check, design, extract, headroom, kit, modes, netlist, predict, sbcs, sizing_file, spice)
 
 ERRORS = (design.DesignError, kit.KitError, extract.ExtractionError, sbcs.SizingError,
           calibrate.CalibrationError, netlist.NetlistError, sizing_file.SizingFileError,
@@ -18,6 +18,14 @@ def paths(design_path, into="."):
 
 def headroom_path(design_path, into="."):
     return Path(into) / "predictions" / f"{Path(design_path).stem}.headroom.csv"
+
+
+def switches_path(design_path, into="."):
+    return Path(into) / "predictions" / f"{Path(design_path).stem}.switches.csv"
+
+
+def cell_path(cell, into="."):
+    return Path(into) / "cells" / f"{cell}.spice"
 
 
 def command_extract(args):
@@ -37,19 +45,24 @@ def command_size(args):
                          d["process"]["kit"])
     final = sbcs.size(d, k)
     final.notes["vth_design"] = p.vth
+    final.modes, notes = modes.size(d, final.groups, final.current, d["process"]["kit"])
+    final.notes.update(notes)
     sizing_path = paths(args.design, args.into)[0]
     sizing_path.parent.mkdir(parents=True, exist_ok=True)
     sizing_file.write(final, sizing_path, args.design)
     print(f"k = {k:.4f} on S3, S4 puts VSG1 = VTH = {p.vth:.4f} V at the ideal-sink crossing")
-    for g in final.groups.values():
+    print(f"SN drops {notes['sn_drop_mv']:.3f} mV at 3.0 V at its worst point, {notes['sn_drop_worst']}")
+    for g in [*final.groups.values(), *final.modes.values()]:
         print(f"{g.name:5s} {g.model:30s} W={g.w:<7g} L={g.l:<7g} levels={g.levels} units={g.units}")
     print(f"wrote {sizing_path}")
 
 
 def command_netlist(args):
-    sizing_path, netlist_path, _ = paths(args.design, args.into)
-    netlist.write(sizing_file.read(sizing_path), netlist_path, "sbcs", paths(args.design)[0].as_posix())
-    print(f"wrote {netlist_path}")
+    sizing_path = paths(args.design, args.into)[0]
+    sizing = sizing_file.read(sizing_path)
+    for cell in ("sbcs", "modes", netlist.TOP):
+        netlist.write(sizing, cell_path(cell, args.into), cell, paths(args.design)[0].as_posix())
+        print(f"wrote {cell_path(cell, args.into)}")
 
 
 def command_predict(args):
@@ -66,6 +79,15 @@ def command_predict(args):
     print(headroom.least(rows)[["group", "corner", "delvto", "vds_mv", "vdsat_mv", "headroom_mv"]]
           .to_string(index=False, float_format="%.1f"))
     print(f"wrote {headroom_path(args.design, args.into)}")
+    least = design.load(args.design)["transmission"]["min_overdrive_mv"]
+    gates = modes.overdrive_table(sizing.modes, sizing.groups, sizing.current, design.load(args.design)["process"]["kit"])
+    predict.write_overdrive(gates, switches_path(args.design, args.into), paths(args.design)[0].as_posix())
+    print(f"wrote {switches_path(args.design, args.into)}")
+    failures = modes.judge_overdrive(gates, least)
+    for line in failures:
+        print("FAIL", line)
+    if failures:
+        raise SystemExit(1)
 
 
 def command_check(args):

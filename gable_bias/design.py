@@ -14,12 +14,22 @@ REQUIRED = {
     "cascode_p": ("device", "w", "l"),
     "cascode_n": ("device", "w", "l"),
     "bias": ("device", "w", "l", "levels"),
-    "startup": ("device", "w", "l", "levels", "reset_w", "reset_l", "hold_device", "hold_w", "hold_l"),
+    "startup": ("device", "w", "l", "levels", "reset_w", "reset_l", "hold_device", "hold_w", "hold_l",
+                "bleed_w", "bleed_l"),
+    "cut": ("device", "w", "l"),
+    "park": ("p_device", "n_device", "w", "l"),
+    "nws_switch": ("device", "l", "drop_mv", "max_finger_um"),
+    "nws_pull": ("device", "w", "l"),
+    "transmission": ("n_device", "p_device", "w", "l", "min_overdrive_mv"),
+    "tie": ("n_device", "p_device", "w", "l"),
+    "hold": ("n_device", "p_device", "w", "l"),
 }
 POSITIVE = ("current_na", "if1", "if3", "sigma_vth_mv", "if", "max_finger_um", "w", "l", "reset_w", "reset_l",
-            "hold_w", "hold_l")
+            "hold_w", "hold_l", "bleed_w", "bleed_l", "drop_mv", "min_overdrive_mv")
 WHOLE = ("N", "J", "K", "levels")
-DEVICES = ("device", "hold_device")
+SWITCHES = ("cut", "park", "nws_switch", "nws_pull", "transmission", "tie", "hold")
+THICK = "g5v0d10v5"
+DEVICES = ("device", "hold_device", "p_device", "n_device")
 
 
 class DesignError(ValueError):
@@ -65,6 +75,16 @@ def load(path):
                 raise DesignError(f"{path} [{table}] has no {key}")
         for key, value in data[table].items():
             check_value(f"{path} [{table}]", key, value)
+    for table in SWITCHES:
+        for key, value in data[table].items():
+            if key not in DEVICES:
+                continue
+            if not value.endswith(THICK):
+                raise DesignError(f"{path} [{table}] {key} = {value!r}: a switch swings the whole supply and must "
+                                  f"be a {THICK} device")
+            polarity = {"p_device": "p", "n_device": "n"}.get(key)
+            if polarity and kit.device(value)["polarity"] != polarity:
+                raise DesignError(f"{path} [{table}] {key} = {value!r} is not an {polarity}fet")
     loop = data["loop"]
     if loop["if3"] <= loop["if1"]:
         raise DesignError(f"{path} [loop] if3 = {loop['if3']} must exceed if1 = {loop['if1']} for R12 > R34")

@@ -16,6 +16,7 @@ STEP_V = 0.001
 PLATEAU_SPAN_V = 0.060
 PLATEAU_FLATNESS = 0.02
 CACHE = Path("build/gmid")
+TRACES = ("v(g)", "i(vs)")
 
 
 class ExtractionError(ValueError):
@@ -35,27 +36,29 @@ class Parameters:
     gmid_max: float
 
 
-def sweep_deck(device, w, l, corner, temp, kit_name="sky130A", delvto=0.0):
+def sweep_deck(device, w, l, corner, temp, kit_name="sky130A", delvto=0.0, vsb=0.0):
     info = kit.device(device)
     kit.corner(corner)
     library = kit.model_library(kit_name)
     sign = -1.0 if info["polarity"] == "p" else 1.0
     vds = sign * acm.thermal_voltage(temp) / 2.0
     vmax = sign * info["vmax"]
+    bulk = -sign * vsb if vsb else 0
     dose = "".join(line + "\n" for line in spice.dose_lines([f"@m.xm.m{device}"], delvto)) if delvto else ""
+    traces = " ".join(TRACES + (("i(vd)",) if vsb else ()))
     return f"""gm/ID sweep of {device} W={w} L={l} at {corner}, {temp} C
 .lib {library} {corner}
 .temp {temp}
 .option abstol=1e-16 gmin=1e-15 reltol=1e-5
 vs s 0 0
-vb b 0 0
+vb b 0 {bulk:.6g}
 vd d 0 {vds:.6g}
 vg g 0 0
 xm d g s b {device} w={w:.6g} l={l:.6g}
 .control
 set num_threads=1
 {dose}dc vg 0 {vmax:.4g} {sign * STEP_V:.4g}
-write sweep.raw v(g) i(vs)
+write sweep.raw {traces}
 quit
 .endc
 .end
@@ -68,13 +71,18 @@ def check_size(device, w, l):
             raise ExtractionError(f"{name} of {device} must be a finite number of um above 0, got {value!r}")
 
 
-def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0):
-    """|VGS| and |ID| at the source; cached in build/ under a hash of the whole deck."""
+def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0, vsb=0.0):
+    """|VGS| and |ID| at the source; cached in build/ under a hash of the whole deck.
+
+    vsb (V) reverse-biases the bulk against the source: below it for an nfet, above it for a pfet.
+    """
     check_size(device, w, l)
+    if not (math.isfinite(vsb) and vsb >= 0):
+        raise ExtractionError(f"the source-to-bulk reverse bias of {device} must be 0 or more, got {vsb!r} V")
     kit.model_library(kit_name)
     kit.device(device)
     kit.corner(corner)
-    deck = sweep_deck(device, w, l, corner, temp, kit_name, delvto)
+    deck = sweep_deck(device, w, l, corner, temp, kit_name, delvto, vsb)
     digest = hashlib.sha256(deck.encode()).hexdigest()[:16]
     key = f"{kit_name}_{device}_w{w:.6g}_l{l:.6g}_{corner}_{temp:g}_{digest}.csv"
     path = Path(cache) / key if cache else None
@@ -84,10 +92,12 @@ def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.
     try:
         if delvto:
             spice.check_dose(spice.figures((folder / "sweep.out").read_text()), delvto, [device])
-        data = spice.traces(folder / "sweep.raw", ["v(g)", "i(vs)"])
+        data = spice.traces(folder / "sweep.raw", list(TRACES + (("i(vd)",) if vsb else ())))
     finally:
         spice.remove(folder)
-    table = pd.DataFrame({"vgs": np.abs(data["v(g)"]), "id": np.abs(data["i(vs)"])})
+    # under a body bias both junctions leak into the bulk: half the difference of the two ends is the channel
+    channel = (data["i(vs)"] - data["i(vd)"]) / 2.0 if vsb else data["i(vs)"]
+    table = pd.DataFrame({"vgs": np.abs(data["v(g)"]), "id": np.abs(channel)})
     if path:
         path.parent.mkdir(parents=True, exist_ok=True)
         partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part")
@@ -151,9 +161,9 @@ def parameters_from_sweep(vgs, current, w, l, temp):
     return float(vth), float(ish), float(n), float(gmid_max)
 
 
-def extract(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0):
+def extract(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0, vsb=0.0):
     check_size(device, w, l)
-    table = sweep(device, w, l, corner, temp, kit_name, cache, delvto)
+    table = sweep(device, w, l, corner, temp, kit_name, cache, delvto, vsb)
     vth, ish, n, gmid_max = parameters_from_sweep(table["vgs"].to_numpy(), table["id"].to_numpy(), w, l, temp)
     return Parameters(device, w, l, corner, temp, vth, ish, n, gmid_max)
 

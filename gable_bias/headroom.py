@@ -10,6 +10,7 @@ import pandas as pd
 from . import calibrate, kit, netlist, predict, spice
 
 GROUPS = ("M5", "M6", "MC5", "MC6", "MC7", "MC8", "MCN2", "MCN4", "M7", "M8", "MN2", "MN4", "MPB", "MCPB", "MBN")
+SWITCHES = ("MK5", "MK6")
 CONDITIONS = tuple((corner, -40, predict.DOSED_VDD, dose) for corner in ("ss", "sf") for dose in (0.0, predict.DOSE_V))
 LIMIT_MV = 100.0
 COLUMNS = ["group", "corner", "temp", "vdd", "delvto", "vds_mv", "vdsat_mv", "headroom_mv"]
@@ -28,7 +29,7 @@ def inner(group):
 
 def deck(groups, point, corner, temp, vdd, kit_name="sky130A"):
     body = []
-    for name in GROUPS:
+    for name in GROUPS + SWITCHES:
         group = replace(groups[name], **OPENED.get(name, {}))
         body += netlist.group_lines(group)
     probes = []
@@ -43,6 +44,7 @@ def deck(groups, point, corner, temp, vdd, kit_name="sky130A"):
         ".option abstol=1e-15 reltol=1e-6",
         f"vdd VDD 0 {vdd}",
         "vss VSS 0 0",
+        "venb ENB 0 0",
         f"vvx VX 0 {vdd + point['vx']:.6g}",
         f"vvr VR 0 {vdd + point['vx']:.6g}",
         f"vd2 D2 0 {vdd - point['vo']:.6g}",

@@ -13,6 +13,8 @@ from . import acm, extract, kit, scm
 
 GRID_UM = 0.01
 SENSOR = "sky130_fd_pr__pfet_g5v0d10v5"
+PARKED_HIGH = ("GW", "S5", "S6", "P6", "PB", "PS")
+PARKED_LOW = ("VBN", "Y6")
 
 
 class SizingError(ValueError):
@@ -49,6 +51,7 @@ class Sizing:
     current: float
     k: float = 1.0
     notes: dict = field(default_factory=dict)
+    modes: dict = field(default_factory=dict)
 
 
 def snap(value):
@@ -122,9 +125,14 @@ def size(design, k=1.0, cache=extract.CACHE):
                    w_area, 1, wilson["max_finger_um"])
         ish_w = extract.extract(wilson["device"], g5.w, g5.l, corner, temp, kit_name, cache).ish
     s5 = current / (ish_w * wilson["if"])
-    groups["M5"] = split("M5", wilson["device"], ("GW", "GW", "VX", "VDD"), s5, w_area, 1, wilson["max_finger_um"])
-    groups["M6"] = split("M6", wilson["device"], ("P6", "GW", "VR", "VDD"), s5, w_area,
+    groups["M5"] = split("M5", wilson["device"], ("GW", "GW", "S5", "VDD"), s5, w_area, 1, wilson["max_finger_um"])
+    groups["M6"] = split("M6", wilson["device"], ("P6", "GW", "S6", "VDD"), s5, w_area,
                          loop["K"], wilson["max_finger_um"])
+
+    # loop cut: equal switches carry I and K*I, so their drops cancel in VX - VR
+    cut = design["cut"]
+    groups["MK5"] = Group("MK5", cut["device"], "S5", "ENB", "VX", "VDD", cut["w"], cut["l"])
+    groups["MK6"] = Group("MK6", cut["device"], "S6", "ENB", "VR", "VDD", cut["w"], cut["l"], units=loop["K"])
 
     # pmos cascodes, diode-connected on the VX side
     cp, cn = design["cascode_p"], design["cascode_n"]
@@ -166,6 +174,17 @@ def size(design, k=1.0, cache=extract.CACHE):
     groups["MPS"] = Group("MPS", finger.model, "PS", "GW", "VDD", "VDD", finger.w, finger.l)
     groups["MCPS"] = Group("MCPS", cp["device"], "SG", "Y5", "PS", "VDD", cp["w"], cp["l"])
     groups["MCS"] = Group("MCS", start["hold_device"], "VSS", "SG", "VSS", "VSS", start["hold_w"], start["hold_l"])
+
+    # The off bleeder MSL leaks more than the sense path does in the dead loop, so with EN high
+    # the zero-current state is no DC solution. In the live loop it takes pA from the sense copy's nA.
+    groups["MSL"] = Group("MSL", start["hold_device"], "SG", "VSS", "VSS", "VSS", start["bleed_w"], start["bleed_l"])
+
+    # parks: EN low holds every node of a 1.8 V device at a rail
+    park = design["park"]
+    for node in PARKED_HIGH:
+        groups[f"MQ{node}"] = Group(f"MQ{node}", park["p_device"], node, "EN", "VDD", "VDD", park["w"], park["l"])
+    for node in PARKED_LOW:
+        groups[f"MQ{node}"] = Group(f"MQ{node}", park["n_device"], node, "ENB", "VSS", "VSS", park["w"], park["l"])
 
     notes = dict(levels, ish_sensor=ish, ish_wilson=ish_w, ish_mirror=ish_m,
                  s1=s1, s2=s2, s3_uicm=s3, s4_uicm=s4)

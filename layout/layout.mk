@@ -1,8 +1,20 @@
-# sbcs layout, drawn by magic from its lvs schematic
+# layouts drawn by magic from their lvs schematics
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/sbcs.gds: layout/sbcs.tcl cells/sbcs.spice
+# draw CELL: runs layout/CELL.tcl and prints its summary lines
+define draw_cell
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sbcs.tcl </dev/null > build/layout/sbcs.log 2>&1 \
-		|| { tail -20 build/layout/sbcs.log; exit 1; }
-	grep '^sbcs.tcl:' build/layout/sbcs.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl </dev/null > build/layout/$(1).log 2>&1 \
+		|| { tail -20 build/layout/$(1).log; exit 1; }
+	grep '^$(1).tcl:' build/layout/$(1).log
+endef
+
+build/layout/sbcs.gds build/layout/sbcs.mag &: layout/sbcs.tcl layout/lib.tcl cells/sbcs.spice
+	$(call draw_cell,sbcs)
+
+build/layout/modes.gds build/layout/modes.mag &: layout/modes.tcl layout/lib.tcl cells/modes.spice
+	$(call draw_cell,modes)
+
+build/layout/vth_extractor.gds build/layout/vth_extractor.mag &: layout/vth_extractor.tcl layout/lib.tcl \
+		cells/vth_extractor.spice build/layout/sbcs.mag build/layout/modes.mag
+	$(call draw_cell,vth_extractor)

@@ -94,7 +94,8 @@ def test_wilson_offset_of_an_m6_drawn_twice_k_times_m5(tmp_path, drawn, committe
 def test_wilson_offset_against_ngspice_of_the_pair(tmp_path, drawn, committed, wilson_tt27, figure):
     doubled = doubled_m6(drawn)
     k_ratio = sbcs.loop_ratios(drawn)[2]
-    lines = [line for name in ("M5", "M6") for line in netlist.group_lines(replace(doubled[name], d="GW"))]
+    sources = {"M5": "VX", "M6": "VR"}
+    lines = [line for name in sources for line in netlist.group_lines(replace(doubled[name], d="GW", s=sources[name]))]
     simulated = decks.run("wilson_pair.sp", tmp_path, [
         f".param i_loop = {committed.current:.6e} k_ratio = {k_ratio:.6g}", *lines])["wilson_offset_v"]
     predicted = sbcs.wilson_offset(doubled, committed.current, wilson_tt27.ish, wilson_tt27.n,

@@ -187,7 +187,7 @@ def test_vo_columns_against_the_hand_formula(table):
 
 
 def test_predict_point_reproduces_the_committed_row(table, committed):
-    rebuilt = predict.point(committed.groups, committed.k, committed.current, "tt", 27)
+    rebuilt = predict.point(committed.groups, committed.k, committed.current, "tt", 27, switch=committed.modes["SN"])
     row = predict.lookup(table, "tt", 27)
     for column in predict.COLUMNS[2:]:
         assert rebuilt[column] == pytest.approx(row[column], rel=1e-5, abs=1e-12), column

@@ -158,7 +158,7 @@ BAD_FIELDS = {
     "corner-typical": ('corner = "tt"', 'corner = "typical"',
                        "[process] corner = 'typical': unknown corner 'typical'"),
     "levels-fraction": ("levels = 5", "levels = 1.5", "[bias] levels must be a whole number of at least 1, got 1.5"),
-    "levels-boolean": ("levels = 2", "levels = true",
+    "levels-boolean": ("levels = 1\nreset_w", "levels = true\nreset_w",
                        "[startup] levels must be a whole number of at least 1, got True"),
     "device-number": ('device = "sky130_fd_pr__nfet_01v8"', "device = 7",
                       "[mirror] device must be a name in quotes, got 7"),

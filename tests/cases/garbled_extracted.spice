@@ -1,5 +1,5 @@
 * small_extracted.spice with one device line short of a node
-.subckt sbcs VDD VSS NWS VG D2 G34 D4 VX VR EN
+.subckt sbcs VDD VSS NWS VG D2 G34 D4 VX VR EN ENB
 X0 mn4_1 y6 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.4843 pd=3.63 as=0.4843 ps=3.63 w=3.34 l=17.98
 X1 mn4_1 y6 n4 VSS sky130_fd_pr__nfet_01v8 ad=0.4843 pd=3.63 as=0.4843 ps=3.63 w=3.34 l=17.98
 X2 NWS G34 m3_1 NWS sky130_fd_pr__pfet_g5v0d10v5 ad=4.7705 pd=33.48 as=4.7705 ps=33.48 w=16.45 l=11.4

@@ -4,7 +4,7 @@ dVO/dI of a unit ac current added to each device of sbcs in turn, at the .op of 
 vdd VDD 0 dc 3.3
 vss VSS 0 0
 vnws VDD NWS 0
-xdut VDD VSS NWS VG VG G34 G34 VX VR VDD sbcs
+xdut VDD VSS NWS VG VG G34 G34 VX VR VDD VSS sbcs
 iload VG VSS dc 1n
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * a cell in sbcs's place whose diode has a NaN flicker density: kf = 0 over pow(f, ef) = 0 above 1 Hz
-.subckt sbcs VDD VSS NWS VG D2 G34 D4 VX VR EN
+.subckt sbcs VDD VSS NWS VG D2 G34 D4 VX VR EN ENB
 rload NWS VG 100k
 mnan VG VG VSS VSS nan_density w=10 l=1
 rvx VX VSS 1meg

@@ -5,7 +5,7 @@ sbcs as drawn, .op with NWS, D2, D4 and EN tied as in the extraction mode
 vdd VDD 0 {vdd_v}
 vss VSS 0 0
 vnws VDD NWS 0
-xdut VDD VSS NWS VG VG G34 G34 VX VR VDD sbcs
+xdut VDD VSS NWS VG VG G34 G34 VX VR VDD VSS sbcs
 .control
 set num_threads=1
 set numdgt=8

@@ -1,5 +1,5 @@
 * a cut-down sbcs in the form that gable-bias writes, for the netlist tests
-.subckt sbcs VDD VSS NWS VG D2 G34 D4 VX VR EN
+.subckt sbcs VDD VSS NWS VG D2 G34 D4 VX VR EN ENB
 XM1_1_1 VX VG NWS NWS sky130_fd_pr__pfet_g5v0d10v5 W=19.17 L=15.33
 XM2_1_1 D2 VG VX NWS sky130_fd_pr__pfet_g5v0d10v5 W=19.17 L=15.33
 XM3_1_1 VR G34 M3_1 NWS sky130_fd_pr__pfet_g5v0d10v5 W=16.45 L=11.4

@@ -1,0 +1,206 @@
+"""Device safety at an operating point: voltage across the 1.8 V devices and forward bias of the junctions."""
+import itertools
+import math
+import re
+
+import cellnet
+from gable_bias import kit
+
+THIN_VMAX = 1.8
+TERMINALS = {"drain": "d", "gate": "g", "source": "s", "bulk": "b"}
+TAG = re.compile(r"^\w+$")
+
+
+# devices
+
+def kind(item):
+    try:
+        return kit.device(item.model.lower())
+    except kit.KitError:
+        raise cellnet.BenchError(f"device {item.name} is a {item.model}, which the kit table does not know") from None
+
+
+def is_thin(item):
+    return kind(item)["vmax"] <= THIN_VMAX
+
+
+def is_pfet(item):
+    return kind(item)["polarity"] == "p"
+
+
+def thin_devices(cell, expected):
+    """The 1.8 V devices; fewer than EXPECTED (the schematic's count), or none, fails."""
+    found = [item for item in cell.devices if is_thin(item)]
+    if not found or len(found) < expected:
+        raise cellnet.BenchError(f"the netlist has {len(found)} 1.8 V devices, the schematic {expected}")
+    return found
+
+
+def junctions(cell, substrate):
+    """(anode net, cathode net, description) of every drain, source and n-well junction."""
+    found, wells = [], []
+    for item in cell.devices:
+        for terminal in ("drain", "source"):
+            net = getattr(item, TERMINALS[terminal])
+            if is_pfet(item):
+                found.append((net, item.b, f"{item.name} {terminal} {net}, p+ over n-well {item.b}"))
+            else:
+                found.append((item.b, net, f"{item.name} {terminal} {net}, n+ under p-well {item.b}"))
+        if is_pfet(item) and item.b.lower() not in wells:
+            wells.append(item.b.lower())
+            found.append((substrate, item.b, f"n-well {item.b} under substrate {substrate}"))
+    return found
+
+
+# probes
+
+def nets(cell, substrate):
+    """Lower-case names of the nets that thin_oxide and forward read, sorted."""
+    found = {substrate.lower()}
+    for item in cell.devices:
+        found.update(net.lower() for net in (item.d, item.s, item.b))
+        if is_thin(item):
+            found.add(item.g.lower())
+    known = {port.lower() for port in cell.ports}
+    known.update(net.lower() for item in cell.devices for net in (item.d, item.g, item.s, item.b))
+    if substrate.lower() not in known:
+        raise cellnet.BenchError(f"the substrate net {substrate} is neither a port nor a device net of the cell")
+    return tuple(sorted(found))
+
+
+def vector(tag, index):
+    if not TAG.match(tag):
+        raise cellnet.BenchError(f"probe tag {tag!r} is not a plain word")
+    return f"soa_{tag.lower()}_{index}"
+
+
+def node(net, cell, instance):
+    """The deck's name for a net of the instance xdut: the outer node of a port, else xdut.NET."""
+    if len(instance) != len(cell.ports):
+        raise cellnet.BenchError(f"the instance gives {len(instance)} nodes for the {len(cell.ports)} ports "
+                                 f"{' '.join(cell.ports)}")
+    ports = [port.lower() for port in cell.ports]
+    if net.lower() in ports:
+        return instance[ports.index(net.lower())]
+    return f"xdut.{net.lower()}"
+
+
+def probe_lines(cell, instance, tag, substrate):
+    """Control lines, to follow an analysis, that print soa_TAG_INDEX for every net of nets()."""
+    lines = []
+    for index, net in enumerate(nets(cell, substrate)):
+        name = vector(tag, index)
+        lines += [f"let {name} = v({node(net, cell, instance)})", f"print {name}"]
+    return lines
+
+
+def voltages(found, cell, instance, tag, substrate):
+    """{net: volts} of one tag from the figures of a run of probe_lines; a missing or odd value fails."""
+    table = {}
+    for index, net in enumerate(nets(cell, substrate)):
+        name = vector(tag, index)
+        if name not in found:
+            raise cellnet.BenchError(f"the run printed no {name}, the voltage of {node(net, cell, instance)}")
+        table[net] = found[name]
+    return {net: level(table, net) for net in table}
+
+
+# figures
+
+def lowered(voltages):
+    return {str(net).lower(): value for net, value in voltages.items()}
+
+
+def level(table, net):
+    value = table.get(net.lower())
+    if value is None:
+        raise cellnet.BenchError(f"no voltage for net {net}")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise cellnet.BenchError(f"the voltage of net {net} is {value!r}, not a number") from None
+    if not math.isfinite(value):
+        raise cellnet.BenchError(f"the voltage of net {net} is {value}, not a finite number")
+    return value
+
+
+def thin_oxide(voltages, cell, expected=1):
+    """Largest voltage between two terminals of one 1.8 V device, as (volts, device name, terminal pair).
+
+    EXPECTED is the schematic's count of 1.8 V devices. A netlist with fewer fails.
+    """
+    table = lowered(voltages)
+    worst = None
+    for item in thin_devices(cell, expected):
+        for first, second in itertools.combinations(TERMINALS, 2):
+            value = abs(level(table, getattr(item, TERMINALS[first]))
+                        - level(table, getattr(item, TERMINALS[second])))
+            if worst is None or value > worst[0]:
+                worst = (value, item.name, (first, second))
+    return worst
+
+
+def forward(voltages, cell, substrate):
+    """Largest forward bias of any junction, clamped at 0, as (volts, junction).
+
+    With every junction reverse-biased the figure is 0 and the junction named is the one nearest to
+    forward bias.
+    """
+    table = lowered(voltages)
+    worst = None
+    for anode, cathode, description in junctions(cell, substrate):
+        value = level(table, anode) - level(table, cathode)
+        if worst is None or value > worst[0]:
+            worst = (value, description)
+    if worst is None:
+        raise cellnet.BenchError("the cell has no junction to judge")
+    return max(worst[0], 0.0), worst[1]
+
+
+# over a transient
+
+def pairs(cell, substrate, expected):
+    """Terminal pairs of every 1.8 V device and every junction, each pair once, as (kind, first, second, what).
+
+    A thin pair is judged by its largest abs(V(first) - V(second)), a junction by its largest
+    V(anode) - V(cathode).
+    """
+    found, seen = [], set()
+    for item in thin_devices(cell, expected):
+        for first, second in itertools.combinations(TERMINALS, 2):
+            a, b = sorted((getattr(item, TERMINALS[first]).lower(), getattr(item, TERMINALS[second]).lower()))
+            if a != b and ("thin", a, b) not in seen:
+                seen.add(("thin", a, b))
+                found.append(("thin", a, b, f"{item.name} {first} to {second}"))
+    for anode, cathode, description in junctions(cell, substrate):
+        key = ("forward", anode.lower(), cathode.lower())
+        if anode.lower() != cathode.lower() and key not in seen:
+            seen.add(key)
+            found.append((*key, description))
+    return found
+
+
+def transient_lines(cell, instance, tag, substrate, expected):
+    """Control lines, to follow a transient, that print the worst of each pair as soa_TAG_INDEX."""
+    lines = []
+    for index, (kind_, first, second, _) in enumerate(pairs(cell, substrate, expected)):
+        a, b = node(first, cell, instance), node(second, cell, instance)
+        span = f"abs(v({a}) - v({b}))" if kind_ == "thin" else f"v({a}) - v({b})"
+        name = vector(tag, index)
+        lines += [f"let {name} = vecmax({span})", f"print {name}"]
+    return lines
+
+
+def transient_worst(found, cell, tag, substrate, expected):
+    """(thin_oxide_v, what) and (forward_v clamped at 0, what) from the figures of transient_lines."""
+    worst = {"thin": None, "forward": None}
+    for index, (kind_, _, _, what) in enumerate(pairs(cell, substrate, expected)):
+        name = vector(tag, index)
+        if name not in found:
+            raise cellnet.BenchError(f"the run printed no {name} ({what})")
+        value = level(found, name)
+        if worst[kind_] is None or value > worst[kind_][0]:
+            worst[kind_] = (value, what)
+    if worst["thin"] is None or worst["forward"] is None:
+        raise cellnet.BenchError("the cell has no 1.8 V device pair or no junction to judge")
+    return worst["thin"], (max(worst["forward"][0], 0.0), worst["forward"][1])

@@ -1,0 +1,12 @@
+source layout/lib.tcl
+guard [info script]
+
+start vth_extractor
+read_netlist cells/vth_extractor.spice
+
+# core pins face down, the mode switches' face up
+stack XCORE XMODES
+label_ports
+label_probes {NWS VX VR G34 D2 D4}
+
+finish
