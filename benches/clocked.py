@@ -60,25 +60,13 @@ def sources(supply, pol):
 
 
 def deck(library, corner, temp, netlist, supply, pol):
-    lines = [f"clocked run of {phase.TOP}, POL = {pol}, VDD {supply:g} V, {corner}, {temp:g} C",
-             f".lib {library} {corner}",
-             f".temp {temp:g}",
-             f".include {netlist}",
-             "vss VSS 0 0",
-             *sources(supply, pol),
-             f"xdut {' '.join(phase.INSTANCE_NODES)} {phase.TOP}",
-             f"iload VG VSS dc {phase.LOAD_A:g}",
-             ".control",
-             "set num_threads=1",
-             "set numdgt=12",
-             f"tran 1u {STOP_S:g} 0 1u",
-             "let vo = v(VDD) - v(VG)",
-             f"let vo_extraction = vo[length(vo) - 1]",
-             "let clocked_end = time[length(time) - 1]",
-             "print vo_extraction clocked_end",
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n"
+    control = [f"tran 1u {STOP_S:g} 0 1u",
+               "let vo = v(VDD) - v(VG)",
+               "let vo_extraction = vo[length(vo) - 1]",
+               "let clocked_end = time[length(time) - 1]",
+               "print vo_extraction clocked_end"]
+    return phase.top_deck(f"clocked run of {phase.TOP}, POL = {pol}, VDD {supply:g} V, {corner}, {temp:g} C",
+                          [f".lib {library} {corner}", f".temp {temp:g}"], netlist, sources(supply, pol), control)
 
 
 def main(arguments):

@@ -39,6 +39,15 @@ def inner(net):
     return f"v(xdut.{net})"
 
 
+def top_deck(title, setup, netlist, sources, control):
+    """A deck of the top cell with the 1 nA sink at VG: SETUP lines, the netlist, the supply and input SOURCES."""
+    lines = [title, *setup, f".include {netlist}", *sources, "vss VSS 0 0",
+             f"xdut {' '.join(INSTANCE_NODES)} {TOP}",
+             f"iload VG VSS dc {LOAD_A:g}",
+             ".control", "set num_threads=1", "set numdgt=12", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def state_lines(tag, supply, state, cell, loop_devices, share):
     lines = alters(supply, state) + ["op",
                                      f"let idd_{tag} = -i(vdd)",
@@ -73,21 +82,10 @@ def deck(signoff, cell, sensors, share):
     control += state_lines("dosed", predict.DOSED_VDD, "extraction", cell, loop, share)
     expected += state_figures("dosed")
     runs.append(("dosed", predict.DOSED_VDD, "extraction"))
-    lines = [f"phase bench: extraction, NGI and PGI irradiation of {TOP}, control inputs at DC",
-             f".include {signoff.header}",
-             f".include {signoff.netlist}",
-             f"vdd VDD 0 dc {signoff.vdd:g}",
-             "vss VSS 0 0",
-             *sources(signoff.vdd, "extraction"),
-             f"xdut {' '.join(INSTANCE_NODES)} {TOP}",
-             f"iload VG VSS dc {LOAD_A:g}",
-             ".control",
-             "set num_threads=1",
-             "set numdgt=12",
-             *control,
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n", expected, runs
+    text = top_deck(f"phase bench: extraction, NGI and PGI irradiation of {TOP}, control inputs at DC",
+                    [f".include {signoff.header}"], signoff.netlist,
+                    [f"vdd VDD 0 dc {signoff.vdd:g}", *sources(signoff.vdd, "extraction")], control)
+    return text, expected, runs
 
 
 def powerup_deck(signoff, cell, supply, thin_count):
@@ -99,21 +97,8 @@ def powerup_deck(signoff, cell, supply, thin_count):
                "let powerup_end = time[length(time) - 1]",
                "print powerup_end",
                *soa.transient_lines(cell, INSTANCE_NODES, "powerup", SUBSTRATE, thin_count)]
-    lines = [f"phase bench: power-up of {TOP} into the extraction state, VDD {supply:g} V",
-             f".include {signoff.header}",
-             f".include {signoff.netlist}",
-             f"vdd VDD 0 {ramp}",
-             "vss VSS 0 0",
-             *inputs,
-             f"xdut {' '.join(INSTANCE_NODES)} {TOP}",
-             f"iload VG VSS dc {LOAD_A:g}",
-             ".control",
-             "set num_threads=1",
-             "set numdgt=12",
-             *control,
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n"
+    return top_deck(f"phase bench: power-up of {TOP} into the extraction state, VDD {supply:g} V",
+                    [f".include {signoff.header}"], signoff.netlist, [f"vdd VDD 0 {ramp}", *inputs], control)
 
 
 def powerup(signoff, cell, thin_count):

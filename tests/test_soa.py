@@ -142,3 +142,47 @@ def test_instance_of_the_wrong_width_is_refused():
 def test_substrate_outside_the_cell_is_refused():
     with pytest.raises(cellnet.BenchError, match="substrate"):
         soa.nets(CELL, "SUB")
+
+
+# over a transient
+
+def test_transient_worst_of_a_held_deck_equals_the_hand_values(tmp_path, figure):
+    control = [".control", "set num_threads=1", "set numdgt=12", "tran 1u 10u",
+               *soa.transient_lines(CELL, INSTANCE, "held", SUBSTRATE, 2), ".endc"]
+    found = decks.run("soa_deck.sp", tmp_path, [f".include {CASES / 'soa_cell.spice'}", *control])
+    thin, forward = soa.transient_worst(found, CELL, "held", SUBSTRATE, 2)
+    figure("soa case past, over a transient, thin_oxide_v", thin[0], "V")
+    assert thin[0] == pytest.approx(1.96, abs=1e-3) and thin[1] == "X1 drain to bulk"
+    assert forward[0] == pytest.approx(0.31, abs=1e-3) and forward[1] == FORWARD_WORST
+
+
+def transient_found(values):
+    return {soa.vector("t", index): value for index, value in enumerate(values)}
+
+
+@pytest.mark.parametrize("order", ["worst-first", "worst-last"])
+def test_transient_worst_takes_the_greatest_of_each_kind_in_either_order(order):
+    pairs = soa.pairs(CELL, SUBSTRATE, 2)
+    kinds = [kind for kind, *_ in pairs]
+    values = [0.5 if kind == "thin" else -0.2 for kind in kinds]
+    thin_at = [index for index, kind in enumerate(kinds) if kind == "thin"]
+    forward_at = [index for index, kind in enumerate(kinds) if kind == "forward"]
+    pick = 0 if order == "worst-first" else -1
+    values[thin_at[pick]] = 1.96
+    values[forward_at[pick]] = 0.31
+    thin, forward = soa.transient_worst(transient_found(values), CELL, "t", SUBSTRATE, 2)
+    assert thin == (1.96, pairs[thin_at[pick]][3])
+    assert forward == (0.31, pairs[forward_at[pick]][3])
+
+
+def test_transient_forward_is_clamped_at_zero():
+    kinds = [kind for kind, *_ in soa.pairs(CELL, SUBSTRATE, 2)]
+    values = [0.5 if kind == "thin" else -0.2 for kind in kinds]
+    assert soa.transient_worst(transient_found(values), CELL, "t", SUBSTRATE, 2)[1][0] == 0.0
+
+
+def test_transient_missing_vector_fails():
+    found = transient_found([0.1] * len(soa.pairs(CELL, SUBSTRATE, 2)))
+    del found[soa.vector("t", 1)]
+    with pytest.raises(cellnet.BenchError, match="printed no"):
+        soa.transient_worst(found, CELL, "t", SUBSTRATE, 2)
