@@ -1,6 +1,6 @@
 # gable-bias
 
-gable-bias sizes MOSFET circuits from the all-region (UICM/ACM) model and inversion levels. It is proved on the threshold-voltage extractor of a wireless MOSFET dosimeter on SKY130 (sky130A, models `libs.tech/combined/sky130.lib.spice`): the tool extracts VTH, ISH and n of each device by the gm/ID method in ngspice, sizes the self-biased current source, calibrates it against the kit, writes its SPICE netlist and predictions, and the cell is drawn in Magic and signed off after extraction.
+gable-bias sizes MOSFET circuits from the all-region (UICM/ACM) model and inversion levels. It is proved on the threshold-voltage extractor of a wireless MOSFET dosimeter on SKY130 (sky130A, models `libs.tech/combined/sky130.lib.spice`): the tool extracts VTH, ISH and n of each device by the gm/ID method in ngspice, sizes the self-biased current source and its mode switches, calibrates them against the kit, writes their SPICE netlists and predictions, and the cells are drawn in Magic and signed off after extraction.
 
 ## Set-up and use
 
@@ -8,7 +8,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python venv, sizes and calibrates the cell, writes its netlist and predictions under build/views, runs `gable-bias check`, draws the layout in Magic and runs the whole sign-off |
+| `make` | makes the Python venv, sizes and calibrates the cells, writes their netlists and predictions under build/views, runs `gable-bias check`, draws the layouts in Magic and runs the whole sign-off |
 | `make test` | makes the venv and runs the tests (pytest) |
 
 `make views` copies the rebuilt sizing, netlist and predictions over the committed ones after a change of the design file. `.ci/run` is the CI job: it installs what it uses, runs `make test`, then `make`, and prints signoff/pending.
@@ -23,8 +23,8 @@ Sign-off is `signoff run signoff/vth_extractor.toml`. Only its last line `SIGNOF
 gable-bias extract --device sky130_fd_pr__pfet_g5v0d10v5 --w 10 --l 10 --corner tt --temp 27
 gable-bias extract --device sky130_fd_pr__pfet_g5v0d10v5 --w 10 --l 10 --delvto -0.4   # a dosed sensor
 gable-bias size design/vth_extractor.toml       # W/L of every transistor, calibration k
-gable-bias netlist design/vth_extractor.toml    # cells/sbcs.spice
-gable-bias predict design/vth_extractor.toml    # predictions/vth_extractor.csv and .headroom.csv
+gable-bias netlist design/vth_extractor.toml    # cells/sbcs.spice, cells/modes.spice, cells/vth_extractor.spice
+gable-bias predict design/vth_extractor.toml    # predictions/vth_extractor.csv, .headroom.csv and .switches.csv
 gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by the UICM and by ideal-sink runs
 ```
 
@@ -35,11 +35,11 @@ gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by t
 | gable_bias/ | the tool |
 | design/ | the design file and the generated sizing |
 | cells/ | generated subcircuits (the LVS schematics) |
-| layout/ | Magic Tcl that draws each cell |
-| benches/ | the plain decks line.sp and noise.sp with their post step loop_post.py, the command benches vo, startup, track and mob, and the module they share for reading the netlist and running ngspice |
+| layout/ | Magic Tcl: the layout library lib.tcl and one short script for each cell |
+| benches/ | the plain decks line.sp and noise.sp with their post step loop_post.py, the command benches vo, startup, track and mob on sbcs and phase on the top cell, the modules they share (cellnet.py for netlists and ngspice runs, soa.py for device safety), and clocked.py, which times one clocked run |
 | predictions/ | generated predictions |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| docs/ | the sbcs datasheet (sbcs.md), the review tables (review.md, plan-review.md), CI times (ci-time.md) |
+| docs/ | the datasheets of sbcs (sbcs.md) and of the mode switches and top cell (modes.md), the review tables (review.md, plan-review.md), CI times (ci-time.md) |
 | tests/ | pytest, own cases in tests/cases/, listed misses in tests/misses.txt |
 | tests/faults/ | deliberate test bugs as patches, which the [[fault]] entries of signoff/vth_extractor.toml plant in a copy of the project |
 

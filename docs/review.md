@@ -1,6 +1,6 @@
 # Review table
 
-One row for each finding of the design review of the plan ("Design review of the plan", R1 to R16, and its second part after the first core, R17 onwards), with the test or run that covers it in this project. "Pending" names the step that will cover it and the row of signoff/pending that holds it open.
+One row for each finding of the design review of the plan ("Design review of the plan", R1 to R16, its second part after the first core, R17 to R26, and its review of the step-3 design, R27 onwards), with the test or run that covers it in this project. "Pending" names the step that will cover it and the row of signoff/pending that holds it open. R20, R21, R26 and R35 have no row yet.
 
 | # | finding | covered by | status |
 |---|---|---|---|
@@ -27,6 +27,14 @@ One row for each finding of the design review of the plan ("Design review of the
 | R23 | figures with no second check | each column of predictions/vth_extractor.csv is held once against an .op of the drawn cell, a second deck or a hand value: vx_cal_mv and vx_uicm_mv against the .op's VX - V(NWS) (test_as_drawn_op.py, within 5% and 30%), i_cal_na against the .op's loop current (within 10%), vo_cal_dosed against the .op with dosed sensors at 3.0 V (within 2 mV), if1 to if4, vo_uicm and the error columns against eqs. 9 and 13 (test_predictions.py), vo_gain against ideal-sink runs at an offset (test_check.py, a listed miss, 7.71 against 4.74); each criterion is shown to reject a flipped sign and a factor of 2; a rebuilt tt, 27 C row must equal the committed one; `predict.lookup` is tested with unequal rows in both orders, a missing or doubled point, and NaN, empty, infinite and text figures, each of which fails | covered, with the vo_gain miss |
 | R24 | `gable-bias check` cannot see corners or temperature | check solves the drawn sizes at all 15 points by the UICM and by the ideal-sink runs of the drawn sensors, with M1 and M5 extracted at each point, and fails where either gives abs(VO - VTH) above 25 mV; tests/test_limits.py holds 24.9 and 25.1 mV of both signs for each model, tests/test_check.py holds the ideal-sink figure to the predictions and the extraction to the point solved | covered; the UICM figure stays at -0.05 to -0.08 mV at every point because it depends on I/ISH alone, so only the ideal-sink figure sees the temperature slope (R26) |
 | R25 | bad sizes reach ngspice, and ngspice can hang the tool | W or L not above 0 is refused before any run; every field of the design file is checked for type and range, and every command loads it first; the runner fails when ngspice is missing, exits non-zero, prints an error line or runs past 900 s (a hang guard, killed with its process group), and a failed run's temporary folder is removed; tests/test_refusals.py and tests/test_runner.py, with stub ngspice scripts on PATH | covered |
+| R27 | the core cannot be cut: in PGI irradiation it draws 30 to 44 uA | M5 and M6 take their sources from S5 and S6, joined to VX and VR by the equal switches MK5 and MK6 on ENB; EN low parks GW, S5, S6, P6, PB and PS at VDD and VBN and Y6 at VSS (MQ groups of sbcs); the phase bench (benches/phase.py) runs NGI and PGI irradiation at 3.6 and 3.0 V by .op on the extracted top cell at all 15 points and prints idd_ua, held by the project's row phase_supply (max 2 uA); tests/test_phase.py runs the same bench on the schematic | covered for the static states; the clocked supply row is pending, step 3d (spec:supply_current) |
+| R28 | M5 and M6 see 3.6 V from source to bulk in PGI | the parks of R27; the phase bench prints thin_oxide_v and forward_v of every 1.8 V device and junction in all six .op runs (benches/soa.py, held against a deck of known terminal voltages in tests/test_soa.py), held by the rows phase_thin_oxide (max 1.95 V) and phase_forward (max 0.3 V) | covered for the static states; the clocked soa rows are pending, step 3d (spec:thin_oxide_voltage, spec:junction_forward) |
+| R29 | floating mirror drains spike at power-up in simulation | the phase bench runs a 1 ms power-up into the extraction state at ff, 100 C, 3.6 V and at ss, -40 C, 3.0 V on the extracted top cell, from a discharged cell (every node at 0 V), and prints powerup_thin_oxide_v and powerup_forward_v | real on the layout and unmet: MN4 sees 3.11 V (N4 to VSS) at ff, 100 C, 3.6 V and 2.12 V at ss, -40 C, 3.0 V (signoff run of c08afe1) while the start-up lifts VBN to about 2.3 V (docs/modes.md); pending with spec:thin_oxide_voltage, to be mended before the clocked soa row |
+| R30 | CI has no room for the clocked benches | one 3 ms clocked run of the extracted top cell is timed in docs/ci-time.md (benches/clocked.py) | pending, step 3b (the tool's batched runs) |
+| R31 | in PGI the well moves while the sensor gates float, and SN with SNL is an inverter on one gate signal | SN has its own gate input SNB apart from SNL's NL; the gate holds SG0 and SG1 take T0 and T1B, which hold G12 and G34 for the whole of TI; the order of events is in benches/clocked.py, whose sources stand for the clock | pending, step 3c (the clock cell) and 3d (the clocked soa bench) |
+| R32 | a single device cannot be SD2 or SD4 | SD2, SD4 and the ties are transmission gates; `gable-bias predict` checks the overdrive of each half at 3.0 V, ss, -40 C with dosed sensors and at 3.6 V, ff, 100 C with fresh ones and fails unless one half of each gate has 200 mV or more (predictions/vth_extractor.switches.csv); tests/test_modes.py holds each half against the kit model's own vgs - vth at an .op and tests the judgement just past its limit in both orders | covered |
+| R33 | the clocked runs overrun CI as the plan counted them | one 3 ms clocked run of the extracted top cell is timed in docs/ci-time.md | pending, step 3d (one clocked deck per point, POL and supply) |
+| R34 | two Wilson gains in the plan | the tool's ideal-sink figure 4.74 is the one the predictions carry; the UICM's 7.71 stays a listed miss in tests/misses.txt | covered |
 
 ## Mutations of the tool
 

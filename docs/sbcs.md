@@ -1,6 +1,6 @@
-# sbcs: self-biased current source, extraction mode
+# sbcs: self-biased current source
 
-The cell holds the two sensor self-cascodes, the Wilson follower with its cascodes, the current sinks, a wide-swing bias for the nmos cascodes and a start-up. It runs in the static extraction mode. The sensors' well NWS, the sensor drains D2 and D4 and the start-up enable EN are ports, which every testbench ties by wires (NWS to VDD, D2 to VG, D4 to G34, EN to VDD) until the mode switches and the clock of step 3 replace the wires.
+The cell holds the two sensor self-cascodes, the Wilson follower with its cascodes, the current sinks, a wide-swing bias for the nmos cascodes, a start-up, and the loop cut and parks that let the mode switches take the sensors into irradiation. The sensors' well NWS, the sensor drains D2 and D4 and the enables EN and ENB are ports. The static testbenches of this cell tie them by wires (NWS to VDD, D2 to VG, D4 to G34, EN to VDD, ENB to VSS). The cell modes and the top cell vth_extractor, which replace the wires by switches, are described in modes.md.
 
 ## Circuit
 
@@ -8,7 +8,13 @@ SCM12 (M1, M2) and SCM34 (M3, M4) are sky130_fd_pr__pfet_g5v0d10v5 sensors with 
 
 The nmos cascodes take their gates from VBN, a wide-swing bias, and not from a stack of mirror gate voltages. MPB, one finger of M5 with its source on VDD instead of VX, carries about 4.3/9 of the loop current (VX sits 1.47 phi_t below NWS), and MCPB cascodes it into MBN, five series levels of 0.5/20 um. VBN then puts the drains of M7, M8, MN2 and MN4 at VBN - VGS(MC), 170 to 190 mV at -40 C and 3.0 V. The mirror gates sit on Y6, the drain of MC8, so M8's drain is set by its cascode like the others and all four bottom devices see the same vds. The drop VBN - VGS(MC) grows with temperature while the mirror's VGS falls, so MBN's length trades M8's headroom at -40 C against MC8's at 100 C. Six levels left MC8 with 95.8 mV at sf, 100 C, and five levels balance the two.
 
-The start-up sources MS and MS2 (pfet_g5v0d10v5, two levels of 0.5/20 um) take their current from EN and feed Y6 and VBN while their gate SG is low, so the start-up current passes through the cascodes into every branch of the loop. SG starts at VSS at power-up and is held there by MCS, a 10/10 um nmos gate capacitor. Once M5 conducts, MPS, a second one-finger copy of M5 cascoded by MCPS, lifts SG to VDD and both sources sit at VSG = 0. The sense copy is taken on the pmos side because a copy of the nmos mirror also carries the start-up's own current. In a scratch run of an earlier draft with that sense, the start-up turned itself off before the VX branch conducted, and at sf, -40 C, 3.0 V the loop took 1.5 ms to recover. EN low removes the sources' supply, and MSR, a pmos diode from SG to EN, then pulls SG down to about one threshold above EN, so the next rising edge of EN re-arms the start-up. No start-up current is drawn from a sensor gate. In the live state the start-up carries no static current.
+The start-up sources MS and MS2 (pfet_g5v0d10v5, two levels of 0.5/20 um) take their current from EN and feed Y6 and VBN while their gate SG is low, so the start-up current passes through the cascodes into every branch of the loop. SG starts at VSS at power-up and is held there by MCS, a 10/10 um nmos gate capacitor. Once M5 conducts, MPS, a second one-finger copy of M5 cascoded by MCPS, lifts SG to VDD and both sources sit at VSG = 0. The sense copy is taken on the pmos side because a copy of the nmos mirror also carries the start-up's own current. In a scratch run of an earlier draft with that sense, the start-up turned itself off before the VX branch conducted, and at sf, -40 C, 3.0 V the loop took 1.5 ms to recover. EN low removes the sources' supply, and MSR, a pmos diode from SG to EN, then pulls SG down to about one threshold above EN, so the next rising edge of EN re-arms the start-up. No start-up current is drawn from a sensor gate. In the live state the start-up carries no static current. MS and MS2 are single devices of 0.42/20 um, so the stack has no middle node that SG's rise can couple above VDD. With two levels of 0.5/20 um, such a node sat 0.34 V above its VDD well after a power-up at ff, 100 C, 3.6 V on the extracted layout.
+
+MSL, an off nfet_g5v0d10v5 of 4/0.5 um from SG to VSS, bleeds SG. With EN high and the loop dead, the sense path MPS and MCPS is off and leaks less than MSL, so SG falls and the start-up fires. The zero-current state is therefore no DC solution while EN is high, and an .op of the cell cannot land on it. In the live loop MSL takes a few pA from the sense copy's tens of nA, and SG stays within a few mV of VDD. Without MSL, the .op of the extracted cell found the dead loop at sf, 100 C and at ff, 100 C, and the line bench's .dc sweeps did at tt, ff and sf, 100 C, although the power-up runs at those points reached the live loop.
+
+## Loop cut and parks
+
+M5 and M6 take their sources from S5 and S6. The equal pfet_g5v0d10v5 switches MK5 (S5 to VX) and MK6 (S6 to VR), 4/0.5 um with their gates on ENB, carry I and K*I, so their drops cancel in VX - VR. When EN is low, the parks hold every node of a 1.8 V device at a rail. The MQ pfets (1/1 um, gates on EN) take GW, S5, S6, P6, PB and PS to VDD, which turns off M5, M6, MPB and MPS with all their terminals at VDD. The MQ nfets (1/1 um, gates on ENB) take VBN and Y6 to VSS, which turns off the nmos cascodes and the mirror. N7, N8, N2 and N4 then sit between an off cascode and an off mirror device, a few mV above VSS. EN low also removes the start-up's supply. In the extraction state the parks are off and leak into nodes that carry tens of nA.
 
 ## Pins
 
@@ -21,9 +27,10 @@ The start-up sources MS and MS2 (pfet_g5v0d10v5, two levels of 0.5/20 um) take t
 | G34 | sensor gate of SCM34 |
 | D4 | drain of M4 and the J*I sink |
 | VX, VR | middle nodes of SCM12 and SCM34, for probing |
-| EN | start-up enable, high arms the start-up and supplies it |
+| EN | extraction enable: high arms and supplies the start-up and releases the parks, low parks the cell |
+| ENB | complement of EN: low closes the loop cut MK5 and MK6 |
 
-Y5, Y6, GW, VBN, SG, N7 and N8 are labelled in the layout for probing. The largest DC load at VG is 1 nA, sunk or sourced, and the vo bench applies it both ways.
+Y5, Y6, GW, VBN, SG, N7, N8, S5 and S6 are labelled in the layout for probing. The largest DC load at VG is 1 nA, sunk or sourced, and the vo bench applies it both ways.
 
 ## Sizing
 
@@ -49,17 +56,17 @@ All figures in this section come from the signoff run of `.ci/run` on a clean cl
 
 ### VO against VTH
 
-vo_error_mv is the worst abs(VO - VTH) over eight runs at each point: the .op and VO 1 ms after a power-up ramp of 10 us, each with the 1 nA load sunk and sourced, at 3.3 V with fresh sensors against the tool's VTH, and the same four at 3.0 V with dosed sensors against the tool's dosed VTH. The limit is 25 mV.
+The tables of vo_error_mv, headroom_mv and settle_ms come from the signoff run of `.ci/run` on a clean clone at commit c08afe1, the first with the loop cut, the parks, the single-level start-up sources and MSL. vo_error_mv is the worst abs(VO - VTH) over eight runs at each point: the .op and VO 1 ms after a power-up ramp of 10 us, each with the 1 nA load sunk and sourced, at 3.3 V with fresh sensors against the tool's VTH, and the same four at 3.0 V with dosed sensors against the tool's dosed VTH. The limit is 25 mV.
 
 | corner | -40 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 18.42 | 2.59 | 13.71 |
-| ss | 18.54 | 2.72 | 13.50 |
-| ff | 18.30 | 2.46 | 13.94 |
-| sf | 18.53 | 2.71 | 13.45 |
-| fs | 18.30 | 2.46 | 14.01 |
+| tt | 18.42 | 2.58 | 14.29 |
+| ss | 18.53 | 2.72 | 14.08 |
+| ff | 18.30 | 2.45 | 14.54 |
+| sf | 18.53 | 2.70 | 14.16 |
+| fs | 18.30 | 2.46 | 14.56 |
 
-The worst point is ss, -40 C, where the dosed runs give 18.54 mV. There the fresh .op gives 16.18 mV and the power-up 16.17 mV. At every point the power-up figure lies within 0.02 mV of the .op figure. VX - VR stays within 11.3 uV. The loop current is the NWS current less the 1 nA load, over 11. Its least value over the .op runs of a point runs from 45.3 nA (sf, -40 C, dosed sensors at 3.0 V, 0.930 of the 48.75 nA predicted for fresh sensors at 3.3 V) to 50.9 nA (fs, 100 C).
+The worst point is ss, -40 C, where the dosed runs give 18.53 mV. There the fresh .op gives 16.17 mV and the power-up 16.13 mV. At every point the power-up figure lies within 0.04 mV of the .op figure. VX - VR stays within 23 uV (sf, 100 C). The loop current is the NWS current less the 1 nA load, over 11. Its least value over the .op runs of a point runs from 45.3 nA (sf, -40 C, dosed sensors at 3.0 V) to 50.5 nA (fs, 100 C). The figures at 100 C lie about 0.6 mV above those of the cell before the cut and parks, with a loop current 0.8% lower at fs, 100 C. The table below keeps the figures of that earlier run.
 
 | point | tool, ideal-sink crossing (VO - VTH) | extracted .op, abs(VO - VTH) | tool, dosed at 3.0 V | extracted, dosed at 3.0 V |
 |---|---|---|---|---|
@@ -75,11 +82,11 @@ headroom_mv is the least vds - vdsat over the top devices of M5, M6, MC5 to MC8,
 
 | corner | -40 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 123.2 | 163.1 | 151.4 |
-| ss | 131.5 | 173.0 | 154.7 |
-| ff | 116.2 | 154.5 | 146.6 |
-| sf | 121.0 | 160.4 | 126.7 |
-| fs | 125.5 | 165.7 | 176.1 |
+| tt | 123.4 | 163.3 | 152.5 |
+| ss | 131.7 | 173.3 | 155.8 |
+| ff | 116.3 | 154.7 | 147.7 |
+| sf | 121.2 | 160.7 | 128.1 |
+| fs | 125.6 | 166.0 | 177.2 |
 
 At -40 C the least headroom is M8's (M7, MN2 and MN4 lie within 2 mV of it). At 100 C it is MC8's. At the required points the tool predicts, from its opened-loop run, and the extracted layout gives:
 
@@ -98,11 +105,11 @@ settle_ms is the time after the 10 us power-up ramp until abs(VO - final) <= 2 m
 
 | corner | -40 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 0.191 | 0.186 | 0.183 |
-| ss | 0.198 | 0.192 | 0.189 |
-| ff | 0.185 | 0.180 | 0.179 |
-| sf | 0.196 | 0.190 | 0.187 |
-| fs | 0.186 | 0.182 | 0.180 |
+| tt | 0.177 | 0.173 | 0.175 |
+| ss | 0.182 | 0.178 | 0.179 |
+| ff | 0.172 | 0.168 | 0.172 |
+| sf | 0.181 | 0.176 | 0.178 |
+| fs | 0.173 | 0.169 | 0.172 |
 
 The slowest case is 3.0 V with dosed sensors at every point. The phase form, from the start of an extraction phase, needs the clock and is pending.
 
@@ -181,8 +188,8 @@ The fault check of the same signoff run plants each patch of tests/faults/ in a 
 
 ### Layout
 
-The layout is drawn by layout/sbcs.tcl from cells/sbcs.spice and is clean in DRC (Magic full rules and the kit's KLayout deck) and LVS (85 devices, 10 ports). Its area is 29,238 um2. The sensors share one NWS well, about 17 um from the nearest VDD well.
+The layout is drawn by layout/sbcs.tcl with the shared library layout/lib.tcl (modes.md gives the library) from cells/sbcs.spice. The sensors fill the top row in their own NWS well. The nine units of M5 and the nine of M6 are interleaved about one unit of MPB in the order ABBAABBAA MPB BBABAABBA, so the two centroids coincide (43.130 um from the row's left end in both). The other groups are packed in rows by well. In the signoff run of `.ci/run` at commit c08afe1 the cell is clean in DRC (Magic full rules and the kit's KLayout deck) and LVS (94 devices, 11 ports), and its area is 30,337 um2.
 
 ## Not run
 
-The supply, soa and mismatch benches and the clocked forms of vo and startup are not built (signoff/pending). A loop that dies while EN stays high is not restarted until EN falls and rises again, and no bench exercises that case yet.
+The supply, soa and mismatch benches and the clocked forms of vo and startup are not built (signoff/pending). The other tables of the Results section and the prose figures around them come from the runs they name, which measured the cell before the loop cut, the parks, the single-level start-up sources and MSL were added. They were not run again for this text.

@@ -1,0 +1,99 @@
+# modes: mode switches, and the top cell vth_extractor
+
+The cell modes holds the switches that move the sensors between extraction and the two irradiation biases. Every device is a g5v0d10v5 device, because each switch swings the whole supply, which a 1.8 V oxide cannot hold. The sizes come from the design file's switch tables, and `gable-bias size` sizes SN. The top cell vth_extractor joins sbcs and modes by net name. Until the clock cell exists, the control inputs are pins of the top cell, and the benches drive them from their own sources.
+
+## Switches
+
+| switch | device | between | closed while | size (um) |
+|---|---|---|---|---|
+| SN | pfet | NWS and VDD | SNB low | sized by the tool, 1 x 13.58/0.5 |
+| SNL | nfet | NWS and VSS | NL high | 2/1 |
+| SD2, SD4 | transmission gates | D2 and VG (G12), D4 and G34 | EN high (ENB low) | 2/0.5 each half |
+| STVX, STVR, STD2, STD4 | transmission gates | VX, VR, D2, D4 and NWS | TI high (TIB low) | 1/0.5 each half |
+| SG0G12, SG0G34 | nfet | VG, G34 and VSS | T0 high | 1/0.5 |
+| SG1G12, SG1G34 | pfet | VG, G34 and VDD | T1B low | 1/0.5 |
+
+Every pfet has its bulk on VDD and every nfet on VSS. Only the sensors and SN's drain touch NWS's own well.
+
+## States and control inputs
+
+| state | EN | ENB | TI | TIB | T0 | T1B | SNB | NL | NWS | gates G12, G34 | VX, VR, D2, D4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| extraction | 1 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | VDD less SN's drop | loop | loop |
+| NGI irradiation (POL = 0) | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 0 | VDD | VSS | NWS |
+| PGI irradiation (POL = 1) | 0 | 1 | 1 | 0 | 0 | 0 | 1 | 1 | VSS | VDD | NWS |
+
+SN has its own gate input SNB, apart from SNL's NL, so the clock can open SN before NL rises and close it after NL falls. T0 is TI with POL = 0 and T1B the complement of TI with POL = 1, so the gates are held for the whole of TI, before the well moves and after it returns. In extraction, sbcs's loop drives D2 and D4, and SD2 and SD4 carry no DC current because G12 and G34 feed only sensor gates.
+
+## Sizing
+
+SN must drop at most 0.5 mV with the whole loop current, 11*I, at the worst corner and temperature. `gable-bias size` finds the loop current at each of the 15 points from the ideal-sink crossing at 3.0 V, the lowest supply, where SN's gate drive is least. It takes SN's conductance from the linear-region gm/ID sweep of one finger (|VDS| = phi_t/2, source on bulk) at VGS = 3.0 V, and widens SN until the worst drop meets the design file's target of 0.4 mV, which leaves room for a loop current above the ideal-sink one. The worst point is ss, 100 C, at 0.400 mV. The UICM with the gm/ID parameters was not used for SN. At sf, 100 C it gave 0.499 mV for a 6.3/0.5 um switch where an .op of the same switch gave 0.880 mV, because the kit's mobility falls and its series resistance shows at 2 V of overdrive. The sweep gave 0.869 mV there.
+
+`gable-bias predict` writes SN's drop at every point into predictions/vth_extractor.csv: nws_drop_mv at 3.3 V with the fresh loop current and nws_drop_dosed_mv at 3.0 V with dosed sensors. tests/test_modes.py holds the tool's drop against an .op of the drawn switch at ss, 100 C, 3.0 V within 10%.
+
+`gable-bias predict` also checks SD2 and SD4, and fails unless one half of each gate has at least 200 mV of overdrive (the design file's min_overdrive_mv) at 3.0 V, ss, -40 C with dosed sensors and at 3.6 V, ff, 100 C with fresh ones. Each half's threshold is the gm/ID-method VTH at its own source-to-bulk bias, from a sweep whose bulk is held below (nfet) or above (pfet) the source by that bias. The node voltages come from the ideal-sink crossing at that point. From predictions/vth_extractor.switches.csv:
+
+| gate | point | node (V) | nfet overdrive (mV) | pfet overdrive (mV) |
+|---|---|---|---|---|
+| SD2 | ss, -40 C, 3.0 V, dosed | 1.373 | 324 | -39 |
+| SD4 | ss, -40 C, 3.0 V, dosed | 1.094 | 646 | -362 |
+| SD2 | ff, 100 C, 3.6 V, fresh | 2.679 | -298 | 1726 |
+| SD4 | ff, 100 C, 3.6 V, fresh | 2.308 | 115 | 1290 |
+
+Neither half alone would serve both ends. The least overdrive of a better half is 324 mV, SD2's nfet at ss, -40 C. tests/test_modes.py holds each half against vgs - vth of the kit model at an .op within 100 mV, with the same sign. At ss, -40 C the model's own threshold gives 385, -70, 708 and -395 mV for the four halves above.
+
+## Results
+
+The phase bench (benches/phase.py) runs the extracted top cell in one ngspice run at each corner and temperature, with the control inputs held at DC by the deck's own sources and 1 nA sunk at VG. It solves six operating points: extraction at 3.3 V with fresh sensors, NGI and PGI irradiation at 3.6 V and at 3.0 V, and extraction at 3.0 V with every sensor's delvto moved by -0.4 V and read back. The figures below come from the signoff run of `.ci/run` on a clean clone at commit c08afe1. A `make all` of the working tree before that commit gave the same figures at every point.
+
+| figure | row, limit | worst | where |
+|---|---|---|---|
+| vo_error_mv, abs(VO - VTH) of the two extraction runs, SN's drop included | phase_vo_error, 25 mV | 18.77 mV | ss, -40 C (dosed) |
+| loop_current_ratio, the sensors' current into NWS less the load, over 11, against i_cal_na | phase_loop, at least 0.5 | 0.915 | sf, 100 C |
+| idd_ua, the greatest supply current of the six runs | phase_supply, 2 uA | 0.624 uA | fs, 100 C (extraction) |
+| thin_oxide_v, over every 1.8 V device of the six runs | phase_thin_oxide, 1.95 V | 1.030 V | sf, -40 C (MPB, extraction) |
+| forward_v, over every junction of the six runs | phase_forward, 0.3 V | 3.0 uV | ss, 100 C |
+| bias_error_mv, worst departure of G12 - NWS and G34 - NWS from -VDD (NGI) or +VDD (PGI), and of VX, VR, D2, D4 from NWS | phase_bias, 10 mV | 0.034 mV | sf, 100 C |
+
+vo_error_mv at each point, in mV:
+
+| corner | -40 C | 27 C | 100 C |
+|---|---|---|---|
+| tt | 18.65 | 2.87 | 13.46 |
+| ss | 18.77 | 3.01 | 13.22 |
+| ff | 18.52 | 2.73 | 13.71 |
+| sf | 18.76 | 3.00 | 13.28 |
+| fs | 18.52 | 2.74 | 13.74 |
+
+SN's drop adds 0.21 to 0.36 mV to VO. At -40 C and 27 C, where VO lies above VTH, these figures lie 0.2 to 0.3 mV above the vo bench's figures for sbcs alone in the same run, whose NWS is wired to VDD. At 100 C, where VO lies below VTH, they lie about 0.8 mV below them, because the drop moves VO toward VTH there and the vo bench also judges a sourced load, which the phase bench does not. The measured drop lies 1.1 to 2.7% below the tool's nws_drop_mv at every point (0.359 against 0.367 mV at its largest, ss, 100 C). The supply current in irradiation is at most 5.6 nA (PGI at 3.6 V, sf, 100 C), and the largest voltage across a 1.8 V device there is 54 mV, so every parked node sits at its rail. VX - VR in extraction stays within 20 uV, so the equal cut switches cancel.
+
+### Power-up
+
+At ff, 100 C the phase bench also ramps VDD and the inputs held high from 0 to 3.6 V in 10 us, and at ss, -40 C to 3.0 V, starting from a discharged cell (`uic`, every node at 0 V). The DC solution with every source at 0 leaves the isolated sensor nodes a few hundred mV below VSS, which a discharged cell never shows, so the run does not start from it. Over the 1 ms run it prints the worst of each 1.8 V device pair and each junction.
+
+| point | powerup_thin_oxide_v | device | powerup_forward_v |
+|---|---|---|---|
+| ff, 100 C, 3.6 V | 3.11 V | MN4, N4 to VSS | 0.12 V (VR over NWS) |
+| ss, -40 C, 3.0 V | 2.12 V | MN4, N4 to VSS | 0.22 V (VR over NWS) |
+
+R29's floating drains are real on the layout. While the start-up lifts VBN to about 2.3 V and Y6 has not yet turned the sinks on, N4 (the drain of MN4 under its cascode MCN4) rises far past VBN less a threshold, and N2 and N7 pass 2.0 V too. The devices and junctions were named by runs of the same deck on the extracted netlist of a signoff run of the same layout. At commit 9bf0da3 the deck's lines were reordered by a shared deck builder, and the same netlist then gave 3.16 V and 2.13 V. A change of 50 mV from the order of the deck's lines alone suggests that part of the peak is numerical, but the peak stays far past the limit. No row holds these figures yet. The specification's thin_oxide_voltage row, which covers power-up, stays pending and cannot be met until these drains get a path during the ramp. With the earlier two-level start-up sources, the middle node of each source sat 0.34 V above its VDD well after the ramp, and the single-level sources remove that node.
+
+### A clocked run
+
+benches/clocked.py drives the inputs of the extracted top cell in the clock's order from PWL sources (power-up into extraction, CLK falling at 1 ms with gaps of 5 us, CLK rising at 2 ms, 3 ms in all) and prints VO at the end. At tt, 27 C, 3.3 V, VO returned to 1.07586 V after PGI irradiation and to 1.07588 V after NGI, 0.4 mV above the tool's VTH. docs/ci-time.md gives its wall time. Its decks are not part of the signoff run.
+
+## Layout
+
+The three cells are drawn by layout/lib.tcl, a small library of Magic Tcl procedures that places the kit's device generators in rows, interleaves unit fingers in a given order, routes each row to its own metal-3 tracks, joins the tracks by metal-2 trunks and labels ports and probes. Each cell has one short script (layout/sbcs.tcl, layout/modes.tcl, layout/vth_extractor.tcl). In sbcs the nine units of M5 and the nine of M6 are interleaved about MPB in the order ABBAABBAA MPB BBABAABBA, whose two centroids coincide. The top cell places sbcs above modes and joins their ports in the channel between them.
+
+| cell | devices | area (um2) |
+|---|---|---|
+| sbcs | 94 | 30,337 |
+| modes | 18 | 2,203 |
+| vth_extractor | 112 | 37,292 |
+
+All three are clean in DRC (Magic full rules and the kit's KLayout deck) and LVS, which compares the top cell through both subcells, in the signoff run of `.ci/run` at commit c08afe1. The top cell's area is over the 30,000 um2 stretch row before the clock is added, mostly because the long mirror and sink stacks of sbcs take three rows of about 135 um.
+
+## Not run
+
+The clock cell and the clocked benches (vo at the end of each phase, supply and soa over a period, both POL) are not built, so the phase changes themselves are judged only by benches/clocked.py, which was run once for its time. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist.
