@@ -14,7 +14,7 @@ Wall times of the parts that the full set of rows will repeat. The clean-clone f
 | signoff's fault check (three entries) | 219 s | clean clone, c08afe1, report.json |
 | the whole CI job | 2240 s | clean clone, c08afe1 |
 
-The clean-clone run of c08afe1 was held to two cores (`taskset -c 0,1`) with an empty HOME, while the machine's other cores ran single-core bench runs. Its clone did not sit beside ../shared, so signoff's lock check had nothing to compare (N/A in that run). The rest of the job, about 19 minutes, is the venv, the sizing (now with the ideal-sink crossings at 3.0 V at all 15 points that size SN), the predictions (with the switch overdrive sweeps), the check and the three layouts. The parts were not timed one by one.
+The clean-clone run of c08afe1 was held to two cores (`taskset -c 0,1`) with an empty HOME, while the machine's other cores ran single-core bench runs. Its clone did not sit beside the locked specification, so signoff's lock check had nothing to compare (N/A in that run). The rest of the job, about 19 minutes, is the venv, the sizing (now with the ideal-sink crossings at 3.0 V at all 15 points that size SN), the predictions (with the switch overdrive sweeps), the check and the three layouts. The parts were not timed one by one.
 
 The run of 4fdf6bd, before the mode switches, took 1954 s with the machine's other cores busy, and 1583 s at 315efe7 with two free cores.
 
