@@ -76,7 +76,7 @@ At ff, 100 C the phase bench also ramps VDD and the inputs held high from 0 to 3
 | ff, 100 C, 3.6 V | 3.11 V | MN4, N4 to VSS | 0.12 V (VR over NWS) |
 | ss, -40 C, 3.0 V | 2.12 V | MN4, N4 to VSS | 0.22 V (VR over NWS) |
 
-R29's floating drains are real on the layout. While the start-up lifts VBN to about 2.3 V and Y6 has not yet turned the sinks on, N4 (the drain of MN4 under its cascode MCN4) rises far past VBN less a threshold, and N2 and N7 pass 2.0 V too. The devices and junctions were named by runs of the same deck on the extracted netlist of a signoff run of the same layout. At commit 9bf0da3 the deck's lines were reordered by a shared deck builder, and the same netlist then gave 3.16 V and 2.13 V. A change of 50 mV from the order of the deck's lines alone suggests that part of the peak is numerical, but the peak stays far past the limit. No row holds these figures yet. The specification's thin_oxide_voltage row, which covers power-up, stays pending and cannot be met until these drains get a path during the ramp. With the earlier two-level start-up sources, the middle node of each source sat 0.34 V above its VDD well after the ramp, and the single-level sources remove that node.
+R29's floating drains are real on the layout. While the start-up lifts VBN to about 2.3 V and Y6 has not yet turned the sinks on, N4 (the drain of MN4 under its cascode MCN4) rises far past VBN less a threshold, and N2 and N7 pass 2.0 V too. The devices and junctions were named by runs of the same deck outside signoff, on the extracted netlist of a signoff run of the same layout, with the kit's .lib line in place of signoff's model header. Those runs gave 3.16 V and 2.13 V. The signoff run of commit 5751178 gave the same 3.11 V and 2.12 V as that of c08afe1. The peak moves by 50 mV with the way the models are loaded, so part of it may be numerical, but it stays far past the limit. No row holds these figures yet. The specification's thin_oxide_voltage row, which covers power-up, stays pending and cannot be met until these drains get a path during the ramp. With the earlier two-level start-up sources, the middle node of each source sat 0.34 V above its VDD well after the ramp, and the single-level sources remove that node.
 
 ### A clocked run
 
