@@ -80,7 +80,7 @@ R29's floating drains are real on the layout. While the start-up lifts VBN to ab
 
 ### A clocked run
 
-benches/clocked.py drives the inputs of the extracted top cell in the clock's order from PWL sources (power-up into extraction, CLK falling at 1 ms with gaps of 5 us, CLK rising at 2 ms, 3 ms in all) and prints VO at the end. At tt, 27 C, 3.3 V, VO returned to 1.07586 V after PGI irradiation and to 1.07588 V after NGI, 0.4 mV above the tool's VTH. docs/ci-time.md gives its wall time. Its decks are not part of the signoff run.
+benches/clocked.py drives the inputs of the extracted top cell in the clock's order from PWL sources (power-up into extraction, CLK falling at 1 ms with gaps of 5 us, CLK rising at 2 ms, 3 ms in all) and prints VO at the end. At tt, 27 C, 3.3 V, VO returned to 1.07586 V after PGI irradiation and to 1.07588 V after NGI, 0.4 mV above the tool's VTH. doc/ci-time.md gives its wall time. Its decks are not part of the signoff run.
 
 ## Layout
 
