@@ -13,7 +13,19 @@ Two commands do everything on a fresh machine, from the project's root:
 
 `make views` copies the rebuilt sizing, netlist and predictions over the committed ones after a change of the design file. `.ci/run` is the CI job: it installs what it uses, runs `make test`, then `make`, and prints signoff/pending.
 
-Tools the project needs, on PATH: `signoff` (the sign-off command installed on the machine, read `signoff help`), ngspice 45, Magic 8.3, netgen, KLayout, Python 3.11, and the kit sky130A under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, spicelib, matplotlib, pytest) come from PyPI into `.venv`.
+Tools the project needs, on PATH: `signoff` (the sign-off command installed on the machine, read `signoff help`), ngspice 45, Magic 8.3, netgen, KLayout, GNU make 4.3 or newer, Python 3.12 or newer, and the kit sky130A under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, spicelib, pytest) come from PyPI into `.venv`. matplotlib is left out of them until a datasheet draws its figures with it.
+
+The venv is made with the first of `python3.13`, `python3.12` and `python3` on PATH that runs and reports Python 3.12 or newer, the floor of the pinned numpy and scipy. A pyenv shim that is on PATH but whose version is not installed for the current pyenv setting fails to run, so it is passed over. `VENV_PYTHON`, on the command line or in the environment, names the interpreter instead and is held to the same floor. When nothing new enough is found, `make` stops with one line that names the version it found (for example `need Python 3.12 or newer; python3 is 3.11.7`). `make python-version` prints the choice.
+
+The tool caches the simulations it reuses under build/:
+
+| folder | contents |
+|---|---|
+| build/gmid | the gm/ID sweeps |
+| build/noise | the flicker-noise runs |
+| build/crossings | the ideal-sink crossings |
+
+`make clean` removes build/ with these caches, the rebuilt views and the layouts. The venv is kept.
 
 Sign-off is `signoff run signoff/vth_extractor.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not yet built or met.
 
@@ -39,7 +51,7 @@ gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by t
 | benches/ | the plain decks line.sp and noise.sp with their post step loop_post.py, the command benches vo, startup, track and mob on sbcs and phase on the top cell, the modules they share (cellnet.py for netlists and ngspice runs, soa.py for device safety), and clocked.py, which times one clocked run |
 | predictions/ | generated predictions |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| docs/ | the datasheets of sbcs (sbcs.md) and of the mode switches and top cell (modes.md), the review tables (review.md, plan-review.md), CI times (ci-time.md) |
+| doc/ | the datasheets of sbcs (sbcs.md) and of the mode switches and top cell (modes.md), the review tables (design_review.rst, plan-review.md), CI times (ci-time.md) |
 | tests/ | pytest, own cases in tests/cases/, listed misses in tests/misses.txt |
 | tests/faults/ | deliberate test bugs as patches, which the [[fault]] entries of signoff/vth_extractor.toml plant in a copy of the project |
 
