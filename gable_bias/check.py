@@ -24,26 +24,47 @@ class Row:
         return (("uicm", self.uicm_mv), ("ideal-sink", self.ideal_sink_mv))
 
 
+def solve(groups, k, sensor, wilson):
+    op = sbcs.solve(groups, sensor.ish, sensor.n, sensor.vth, acm.thermal_voltage(sensor.temp), k,
+                    (wilson.ish, wilson.n))
+    return sbcs.require_stable(op)
+
+
 def uicm(groups, k, corner, temp, kit_name="sky130A", cache=extract.CACHE):
     """M1's parameters and the UICM operating point at one corner and temperature.
 
     M1 and M5 are both extracted at the point itself, M5 for the Wilson offset.
     """
     m1, m5 = groups["M1"], groups["M5"]
-    sensor = extract.extract(m1.model, m1.w, m1.l, corner, temp, kit_name, cache)
-    wilson = extract.extract(m5.model, m5.w, m5.l, corner, temp, kit_name, cache)
-    phi_t = acm.thermal_voltage(temp)
-    op = sbcs.solve(groups, sensor.ish, sensor.n, sensor.vth, phi_t, k, (wilson.ish, wilson.n))
-    return sensor, sbcs.require_stable(op)
+    sensor, wilson = extract.extract_many([extract.Request(m1.model, m1.w, m1.l, corner, temp),
+                                           extract.Request(m5.model, m5.w, m5.l, corner, temp)], kit_name, cache)
+    return sensor, solve(groups, k, sensor, wilson)
+
+
+def rows(groups, k, current, points, kit_name="sky130A", cache=extract.CACHE, progress=None):
+    """Rows at every (corner, temp): the sweeps and the crossings each batched by corner."""
+    points = list(points)
+    m1, m5 = groups["M1"], groups["M5"]
+    requests = [extract.Request(group.model, group.w, group.l, corner, temp)
+                for corner, temp in points for group in (m1, m5)]
+    found = iter(extract.extract_many(requests, kit_name, cache, progress))
+    extracted = [(next(found), next(found)) for _ in points]
+
+    # a sizing the UICM refuses is refused before the crossings run
+    solved = [solve(groups, k, sensor, wilson) for sensor, wilson in extracted]
+
+    # the drawn M3 and M4 widths already hold k
+    jobs = [(corner, calibrate.Variant(temp)) for corner, temp in points]
+    crossed = calibrate.crossings(groups, current, jobs, kit_name, progress=progress)
+    result = []
+    for (corner, temp), (sensor, _), op, cross in zip(points, extracted, solved, crossed):
+        result.append(Row(corner, temp, sensor.vth, (op.vo - sensor.vth) * 1e3, (cross["vo"] - sensor.vth) * 1e3,
+                          op.if1, op.wilson * 1e3, op.r12, op.r34, op.current, cross["current"]))
+    return result
 
 
 def point(groups, k, current, corner, temp, kit_name="sky130A", cache=extract.CACHE):
-    sensor, op = uicm(groups, k, corner, temp, kit_name, cache)
-
-    # the drawn M3 and M4 widths already hold k
-    cross = calibrate.crossing(groups, current, corner, temp, k_scale=1.0, kit_name=kit_name)
-    return Row(corner, temp, sensor.vth, (op.vo - sensor.vth) * 1e3, (cross["vo"] - sensor.vth) * 1e3,
-               op.if1, op.wilson * 1e3, op.r12, op.r34, op.current, cross["current"])
+    return rows(groups, k, current, [(corner, temp)], kit_name, cache)[0]
 
 
 def judge(rows, limit_mv=LIMIT_MV):
@@ -58,13 +79,13 @@ def judge(rows, limit_mv=LIMIT_MV):
 
 
 def run(netlist_path, sizing_path, kit_name="sky130A", corners=kit.CORNERS, temps=kit.TEMPERATURES,
-        limit_mv=LIMIT_MV, cache=extract.CACHE):
+        limit_mv=LIMIT_MV, cache=extract.CACHE, progress=None):
     """Rows at every corner and temperature and the failures; raises on a refused sizing or a failed run."""
     groups = netlist.read(netlist_path)
     sizing = sizing_file.read(sizing_path)
-    rows = [point(groups, sizing.k, sizing.current, corner, temp, kit_name, cache)
-            for corner in corners for temp in temps]
-    return rows, judge(rows, limit_mv)
+    found = rows(groups, sizing.k, sizing.current, [(c, t) for c in corners for t in temps], kit_name, cache,
+                 progress)
+    return found, judge(found, limit_mv)
 
 
 def table(rows):

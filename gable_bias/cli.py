@@ -29,6 +29,8 @@ def cell_path(cell, into="."):
 
 
 def command_extract(args):
+    kit.check_temperature(args.temp, "--temp")
+    kit.check_delvto(args.delvto, "--delvto")
     p = extract.extract(args.device, args.w, args.l, args.corner, args.temp, args.kit, delvto=args.delvto)
     dose = f", delvto {args.delvto:+g} V" if args.delvto else ""
     print(f"{p.device} W={p.w:g} L={p.l:g} {p.corner} {p.temp:g} C{dose}: VTH = {p.vth:.4f} V, "
@@ -37,16 +39,31 @@ def command_extract(args):
 
 def command_size(args):
     d = design.load(args.design)
+
+    # the UICM sizing alone decides R12 > R34, so an unstable loop is refused before any run
+    r12, r34 = sbcs.design_resistances(d)
+    if not r12 > r34:
+        loop = d["loop"]
+        raise sbcs.SizingError(
+            f"{args.design} [loop] gives R12 = {r12:.5f} <= R34 = {r34:.5f} (phi_t/I) at if1 = {loop['if1']}, "
+            f"N = {loop['N']}, if3 = {loop['if3']}, J = {loop['J']}, K = {loop['K']}, and the loop is stable "
+            "only with R12 > R34")
+
     kit.model_library(d["process"]["kit"])
+    progress = spice.Progress("size", 4)
     first = sbcs.size(d, 1.0)
     m1 = first.groups["M1"]
     p = extract.extract(m1.model, m1.w, m1.l, d["process"]["corner"], d["process"]["temp"], d["process"]["kit"])
+    progress.step("the UICM sizing at k = 1")
     k = calibrate.find_k(first.groups, first.current, p.vth, d["process"]["corner"], d["process"]["temp"],
-                         d["process"]["kit"])
+                         d["process"]["kit"], progress=progress)
+    progress.step(f"the kit calibration, k = {k:.4f}")
     final = sbcs.size(d, k)
     final.notes["vth_design"] = p.vth
+    progress.step("the calibrated sizing")
     final.modes, notes = modes.size(d, final.groups, final.current, d["process"]["kit"])
     final.notes.update(notes)
+    progress.step("SN's width from its crossings and sweeps at every point")
     sizing_path = paths(args.design, args.into)[0]
     sizing_path.parent.mkdir(parents=True, exist_ok=True)
     sizing_file.write(final, sizing_path, args.design)
@@ -68,19 +85,22 @@ def command_netlist(args):
 def command_predict(args):
     sizing_path, _, predictions_path = paths(args.design, args.into)
     sizing = sizing_file.read(sizing_path)
-    frame = predict.table(sizing, design.load(args.design)["process"]["kit"])
+    kit_name = design.load(args.design)["process"]["kit"]
+    progress = spice.Progress("predict", predict.steps(kit.CORNERS, len({c[0] for c in headroom.CONDITIONS}),
+                                                       len({c[0] for c in modes.OVERDRIVE_CONDITIONS})))
+    frame = predict.table(sizing, kit_name, progress=progress)
     predict.write(frame, predictions_path, paths(args.design)[0].as_posix())
     print(frame[["corner", "temp", "vth", "i_cal_na", "vo_cal", "vo_cal_error_mv", "vth_dosed",
                  "vo_cal_dosed_error_mv", "i_startup_live_fa", "noise_uvrms"]].to_string(index=False))
     print(f"wrote {predictions_path}")
-    rows = headroom.table(sizing, design.load(args.design)["process"]["kit"])
+    rows = headroom.table(sizing, kit_name, progress=progress)
     headroom.write(rows, headroom_path(args.design, args.into), paths(args.design)[0].as_posix())
     print("least headroom of each device (vds - vdsat):")
     print(headroom.least(rows)[["group", "corner", "delvto", "vds_mv", "vdsat_mv", "headroom_mv"]]
           .to_string(index=False, float_format="%.1f"))
     print(f"wrote {headroom_path(args.design, args.into)}")
     least = design.load(args.design)["transmission"]["min_overdrive_mv"]
-    gates = modes.overdrive_table(sizing.modes, sizing.groups, sizing.current, design.load(args.design)["process"]["kit"])
+    gates = modes.overdrive_table(sizing.modes, sizing.groups, sizing.current, kit_name, progress=progress)
     predict.write_overdrive(gates, switches_path(args.design, args.into), paths(args.design)[0].as_posix())
     print(f"wrote {switches_path(args.design, args.into)}")
     failures = modes.judge_overdrive(gates, least)
@@ -92,7 +112,9 @@ def command_predict(args):
 
 def command_check(args):
     sizing_path, netlist_path, _ = paths(args.design, args.into)
-    rows, failures = check.run(args.netlist or netlist_path, sizing_path, design.load(args.design)["process"]["kit"])
+    progress = spice.Progress("check", 2 * len(kit.CORNERS))
+    rows, failures = check.run(args.netlist or netlist_path, sizing_path, design.load(args.design)["process"]["kit"],
+                               progress=progress)
     for line in check.table(rows):
         print(line)
     for line in failures:
@@ -135,6 +157,10 @@ def main(argv=None):
     except ERRORS as error:
         print(f"gable-bias {args.command}: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        spice.stop()
+        print(f"gable-bias {args.command}: interrupted; nothing was written", file=sys.stderr)
+        return 130
     return 0
 
 

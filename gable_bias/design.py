@@ -48,6 +48,11 @@ def check_value(where, key, value):
         raise DesignError(f"{where} {key} must be a finite number above 0, got {value!r}")
     if key == "temp" and not is_number(value):
         raise DesignError(f"{where} {key} must be a temperature in degrees C, got {value!r}")
+    if key == "temp":
+        try:
+            kit.check_temperature(value, f"{where} {key}")
+        except kit.KitError as error:
+            raise DesignError(str(error)) from None
     if key in DEVICES + ("corner", "kit") and not isinstance(value, str):
         raise DesignError(f"{where} {key} must be a name in quotes, got {value!r}")
     try:

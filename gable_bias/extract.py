@@ -36,33 +36,15 @@ class Parameters:
     gmid_max: float
 
 
+def drain_volts(device, temp):
+    """VDS of a sweep: phi_t/2 in the device's own sense."""
+    sign = -1.0 if kit.device(device)["polarity"] == "p" else 1.0
+    return sign * acm.thermal_voltage(temp) / 2.0
+
+
 def sweep_deck(device, w, l, corner, temp, kit_name="sky130A", delvto=0.0, vsb=0.0):
-    info = kit.device(device)
-    kit.corner(corner)
-    library = kit.model_library(kit_name)
-    sign = -1.0 if info["polarity"] == "p" else 1.0
-    vds = sign * acm.thermal_voltage(temp) / 2.0
-    vmax = sign * info["vmax"]
-    bulk = -sign * vsb if vsb else 0
-    dose = "".join(line + "\n" for line in spice.dose_lines([f"@m.xm.m{device}"], delvto)) if delvto else ""
-    traces = " ".join(TRACES + (("i(vd)",) if vsb else ()))
-    return f"""gm/ID sweep of {device} W={w} L={l} at {corner}, {temp} C
-.lib {library} {corner}
-.temp {temp}
-.option abstol=1e-16 gmin=1e-15 reltol=1e-5
-vs s 0 0
-vb b 0 {bulk:.6g}
-vd d 0 {vds:.6g}
-vg g 0 0
-xm d g s b {device} w={w:.6g} l={l:.6g}
-.control
-set num_threads=1
-{dose}dc vg 0 {vmax:.4g} {sign * STEP_V:.4g}
-write sweep.raw {traces}
-quit
-.endc
-.end
-"""
+    """The deck of one sweep run alone; its hash names the sweep's cache file."""
+    return batch_deck([Request(device, w, l, corner, temp, delvto, vsb)], corner, kit_name)
 
 
 def check_size(device, w, l):
@@ -71,39 +53,144 @@ def check_size(device, w, l):
             raise ExtractionError(f"{name} of {device} must be a finite number of um above 0, got {value!r}")
 
 
-def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0, vsb=0.0):
-    """|VGS| and |ID| at the source; cached in build/ under a hash of the whole deck.
+@dataclass(frozen=True)
+class Request:
+    """One gm/ID sweep: a device size at a corner and temperature, with an optional dose and body bias."""
+    device: str
+    w: float
+    l: float
+    corner: str
+    temp: float
+    delvto: float = 0.0
+    vsb: float = 0.0
 
-    vsb (V) reverse-biases the bulk against the source: below it for an nfet, above it for a pfet.
-    """
-    check_size(device, w, l)
-    if not (math.isfinite(vsb) and vsb >= 0):
-        raise ExtractionError(f"the source-to-bulk reverse bias of {device} must be 0 or more, got {vsb!r} V")
+
+def check_request(request, kit_name):
+    check_size(request.device, request.w, request.l)
+    if not (math.isfinite(request.vsb) and request.vsb >= 0):
+        raise ExtractionError(f"the source-to-bulk reverse bias of {request.device} must be 0 or more, "
+                              f"got {request.vsb!r} V")
     kit.model_library(kit_name)
-    kit.device(device)
-    kit.corner(corner)
-    deck = sweep_deck(device, w, l, corner, temp, kit_name, delvto, vsb)
+    kit.device(request.device)
+    kit.corner(request.corner)
+    kit.check_temperature(request.temp)
+    kit.check_delvto(request.delvto)
+
+
+def cache_path(request, kit_name, cache):
+    """The cache file of a sweep, named by a hash of the one-device deck that would run it alone."""
+    r = request
+    deck = sweep_deck(r.device, r.w, r.l, r.corner, r.temp, kit_name, r.delvto, r.vsb)
     digest = hashlib.sha256(deck.encode()).hexdigest()[:16]
-    key = f"{kit_name}_{device}_w{w:.6g}_l{l:.6g}_{corner}_{temp:g}_{digest}.csv"
-    path = Path(cache) / key if cache else None
-    if path and path.is_file():
-        return pd.read_csv(path)
-    folder = spice.run(deck, "sweep")
+    key = f"{kit_name}_{r.device}_w{r.w:.6g}_l{r.l:.6g}_{r.corner}_{r.temp:g}_{digest}.csv"
+    return Path(cache) / key if cache else None
+
+
+def batch_deck(requests, corner, kit_name="sky130A"):
+    """Every sweep of one corner in one deck, each on its own gate source and in its own analysis.
+
+    A device swept alone converges as it would in a deck of its own, because the idle ones sit at
+    a fixed bias, so a batched table equals the one-device run.
+    """
+    library = kit.model_library(kit_name)
+    lines = [f"gm/ID sweeps of {len(requests)} devices at {corner}", f".lib {library} {corner}",
+             f".temp {requests[0].temp}", ".option abstol=1e-16 gmin=1e-15 reltol=1e-5"]
+    dosed = [index for index, r in enumerate(requests) if r.delvto]
+    for index, r in enumerate(requests):
+        sign = -1.0 if kit.device(r.device)["polarity"] == "p" else 1.0
+        vds = drain_volts(r.device, r.temp)
+        bulk = -sign * r.vsb if r.vsb else 0
+        lines += [f"vs{index} s{index} 0 0", f"vb{index} b{index} 0 {bulk:.6g}", f"vd{index} d{index} 0 {vds:.6g}",
+                  f"vg{index} g{index} 0 0",
+                  f"xm{index} d{index} g{index} s{index} b{index} {r.device} w={r.w:.6g} l={r.l:.6g}"]
+    lines += [".control", "set num_threads=1"]
+    for index in dosed:
+        lines += spice.dose_lines([f"@m.xm{index}.m{requests[index].device}"], requests[index].delvto,
+                                  tag=f"_r{index}")
+    temp = None
+    for index in sorted(range(len(requests)), key=lambda i: list(dict.fromkeys(r.temp for r in requests)).index(
+            requests[i].temp)):
+        r = requests[index]
+        info = kit.device(r.device)
+        sign = -1.0 if info["polarity"] == "p" else 1.0
+        if r.temp != temp:
+            temp = r.temp
+            lines.append(f"option temp={temp}")
+        vectors = f"v(g{index}) i(vs{index})" + (f" i(vd{index})" if r.vsb else "")
+        lines += [f"dc vg{index} 0 {sign * info['vmax']:.4g} {sign * STEP_V:.4g}", f"write sweep{index}.raw {vectors}"]
+    for index in dosed:
+        lines += spice.held_lines([f"@m.xm{index}.m{requests[index].device}"], "delvto", f"_r{index}")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_corner(requests, corner, kit_name):
+    """Tables of |VGS| and |ID| for requests of one corner, from one ngspice run."""
+    folder = spice.run(batch_deck(requests, corner, kit_name), "sweep")
     try:
-        if delvto:
-            spice.check_dose(spice.figures((folder / "sweep.out").read_text()), delvto, [device])
-        data = spice.traces(folder / "sweep.raw", list(TRACES + (("i(vd)",) if vsb else ())))
+        found = spice.figures((folder / "sweep.out").read_text())
+        tables = []
+        for index, r in enumerate(requests):
+            if r.delvto:
+                spice.check_dose(found, r.delvto, [r.device], tag=f"_r{index}")
+                spice.check_held(found, "delvto", [r.device], tag=f"_r{index}")
+            names = [f"v(g{index})", f"i(vs{index})"] + ([f"i(vd{index})"] if r.vsb else [])
+            data = spice.traces(folder / f"sweep{index}.raw", names)
+
+            # under a body bias both junctions leak into the bulk: half the difference of the two ends is the channel
+            channel = (data[f"i(vs{index})"] - data[f"i(vd{index})"]) / 2.0 if r.vsb else data[f"i(vs{index})"]
+            tables.append(pd.DataFrame({"vgs": np.abs(data[f"v(g{index})"]), "id": np.abs(channel)}))
     finally:
         spice.remove(folder)
-    # under a body bias both junctions leak into the bulk: half the difference of the two ends is the channel
-    channel = (data["i(vs)"] - data["i(vd)"]) / 2.0 if vsb else data["i(vs)"]
-    table = pd.DataFrame({"vgs": np.abs(data["v(g)"]), "id": np.abs(channel)})
-    if path:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part")
+    return tables
+
+
+def sweeps(requests, kit_name="sky130A", cache=CACHE, progress=None):
+    """|VGS| and |ID| at the source of every request, cached in build/ one file a sweep.
+
+    The sweeps not yet cached run in one ngspice process a corner, the corners side by side.
+    vsb (V) reverse-biases the bulk against the source: below it for an nfet, above it for a pfet.
+    """
+    requests = list(requests)
+    for request in requests:
+        check_request(request, kit_name)
+    found, missing = {}, {}
+    for request in requests:
+        missing.setdefault(request.corner, {})
+        path = cache_path(request, kit_name, cache)
+        if path and path.is_file():
+            found[request] = pd.read_csv(path)
+        elif request not in found:
+            missing[request.corner][request] = path
+
+    def one(corner):
+        wanted = list(missing[corner])
+        tables = run_corner(wanted, corner, kit_name) if wanted else []
+        for request, table in zip(wanted, tables):
+            if missing[corner][request]:
+                write_cached(table, missing[corner][request])
+        if progress:
+            progress.step(f"{len(wanted)} gm/ID sweeps at {corner}" if wanted else f"gm/ID sweeps at {corner} cached")
+        return dict(zip(wanted, tables))
+
+    for tables in spice.parallel(one, list(missing)):
+        found.update(tables)
+    return [found[request] for request in requests]
+
+
+def write_cached(table, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part")
+    try:
         table.to_csv(partial, index=False)
         os.replace(partial, path)
-    return table
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0, vsb=0.0):
+    """|VGS| and |ID| at the source of one device; see sweeps."""
+    return sweeps([Request(device, w, l, corner, temp, delvto, vsb)], kit_name, cache)[0]
 
 
 def gm_over_id(vgs, current):
@@ -131,9 +218,10 @@ def plateau(vgs, ratio):
     low, high = windows.min(axis=1), windows.max(axis=1)
     flat = (low > 0) & (high <= low * (1.0 + PLATEAU_FLATNESS))
     if not flat.any():
-        raise ExtractionError(
-            f"no weak-inversion plateau flat within {PLATEAU_FLATNESS:.0%} over "
-            f"{PLATEAU_SPAN_V * 1e3:.0f} mV (best spread {np.min(high / np.where(low > 0, low, np.nan)) - 1:.1%})")
+        spread = high / np.where(low > 0, low, np.nan)
+        best = f"best spread {np.nanmin(spread) - 1:.1%}" if np.isfinite(spread).any() else "no window above zero"
+        raise ExtractionError(f"no weak-inversion plateau flat within {PLATEAU_FLATNESS:.0%} over "
+                              f"{PLATEAU_SPAN_V * 1e3:.0f} mV ({best})")
     means = np.where(flat, windows.mean(axis=1), -np.inf)
     best = int(np.argmax(means))
     if high[best] < ratio.max() * (1.0 - PLATEAU_FLATNESS):
@@ -161,11 +249,21 @@ def parameters_from_sweep(vgs, current, w, l, temp):
     return float(vth), float(ish), float(n), float(gmid_max)
 
 
+def parameters(request, table):
+    vth, ish, n, gmid_max = parameters_from_sweep(table["vgs"].to_numpy(), table["id"].to_numpy(), request.w,
+                                                  request.l, request.temp)
+    return Parameters(request.device, request.w, request.l, request.corner, request.temp, vth, ish, n, gmid_max)
+
+
+def extract_many(requests, kit_name="sky130A", cache=CACHE, progress=None):
+    """Parameters of every request, the sweeps batched by corner."""
+    requests = list(requests)
+    return [parameters(r, t) for r, t in zip(requests, sweeps(requests, kit_name, cache, progress))]
+
+
 def extract(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0, vsb=0.0):
     check_size(device, w, l)
-    table = sweep(device, w, l, corner, temp, kit_name, cache, delvto, vsb)
-    vth, ish, n, gmid_max = parameters_from_sweep(table["vgs"].to_numpy(), table["id"].to_numpy(), w, l, temp)
-    return Parameters(device, w, l, corner, temp, vth, ish, n, gmid_max)
+    return extract_many([Request(device, w, l, corner, temp, delvto, vsb)], kit_name, cache)[0]
 
 
 def as_dict(parameters):

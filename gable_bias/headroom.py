@@ -27,53 +27,73 @@ def inner(group):
     return f"@m.x{group.name.lower()}_1_1.m{group.model}"
 
 
-def deck(groups, point, corner, temp, vdd, kit_name="sky130A"):
-    body = []
+def copy(group, suffix):
+    """A group with its name and every net given SUFFIX, so several conditions share one deck."""
+    nets = {key: f"{getattr(group, key)}{suffix}" for key in ("d", "g", "s", "b")}
+    return replace(group, name=f"{group.name}{suffix}", **nets)
+
+
+def condition_lines(groups, point, vdd, suffix=""):
+    x = suffix
+    lines = [f"vdd{x} VDD{x} 0 {vdd}", f"vss{x} VSS{x} 0 0", f"venb{x} ENB{x} 0 0",
+             f"vvx{x} VX{x} 0 {vdd + point['vx']:.6g}", f"vvr{x} VR{x} 0 {vdd + point['vx']:.6g}",
+             f"vd2{x} D2{x} 0 {vdd - point['vo']:.6g}", f"vd4{x} D4{x} 0 {vdd - point['vsg34']:.6g}",
+             f"isink{x} Y5{x} 0 {point['current']:.6g}", f"e7{x} D7{x} 0 Y5{x} 0 1"]
     for name in GROUPS + SWITCHES:
-        group = replace(groups[name], **OPENED.get(name, {}))
-        body += netlist.group_lines(group)
+        lines += netlist.group_lines(copy(replace(groups[name], **OPENED.get(name, {})), suffix))
+    return lines
+
+
+def probe_lines(groups, suffix=""):
     probes = []
     for name in GROUPS:
-        probes += [f"let vds_{name.lower()} = abs({inner(groups[name])}[vds])",
-                   f"let vdsat_{name.lower()} = abs({inner(groups[name])}[vdsat])",
-                   f"print vds_{name.lower()} vdsat_{name.lower()}"]
+        key = f"{name.lower()}{suffix}"
+        probe = inner(copy(groups[name], suffix))
+        probes += [f"let vds_{key} = abs({probe}[vds])", f"let vdsat_{key} = abs({probe}[vdsat])",
+                   f"print vds_{key} vdsat_{key}"]
+    return probes
+
+
+def deck(groups, point, corner, temp, vdd, kit_name="sky130A"):
     return "\n".join([
         f"sbcs opened at its calibrated point, {corner}, {temp} C, {vdd} V",
         f".lib {kit.model_library(kit_name)} {corner}",
         f".temp {temp}",
         ".option abstol=1e-15 reltol=1e-6",
-        f"vdd VDD 0 {vdd}",
-        "vss VSS 0 0",
-        "venb ENB 0 0",
-        f"vvx VX 0 {vdd + point['vx']:.6g}",
-        f"vvr VR 0 {vdd + point['vx']:.6g}",
-        f"vd2 D2 0 {vdd - point['vo']:.6g}",
-        f"vd4 D4 0 {vdd - point['vsg34']:.6g}",
-        f"isink Y5 0 {point['current']:.6g}",
-        "e7 D7 0 Y5 0 1",
-        *body,
+        *condition_lines(groups, point, vdd),
         ".control",
         "set num_threads=1",
         "set numdgt=8",
         "op",
-        *probes,
+        *probe_lines(groups),
         "quit",
         ".endc",
         ".end",
         ""])
 
 
-def at_condition(groups, current, corner, temp, vdd, delvto, kit_name="sky130A"):
-    """Rows of COLUMNS for one corner, temperature, supply and sensor dose."""
-    point = calibrate.crossing(groups, current, corner, temp, vdd, kit_name=kit_name, delvto=delvto)
-    folder = spice.run(deck(groups, point, corner, temp, vdd, kit_name), "headroom")
-    try:
-        found = spice.figures((folder / "headroom.out").read_text())
-    finally:
-        spice.remove(folder)
+def batch_deck(groups, points, corner, conditions, kit_name="sky130A"):
+    """Every condition of one corner in one deck, a copy of the opened sbcs each, one .op a temperature."""
+    lines = [f"sbcs opened at its calibrated point, {corner}, {len(conditions)} conditions",
+             f".lib {kit.model_library(kit_name)} {corner}", f".temp {conditions[0][1]}",
+             ".option abstol=1e-15 reltol=1e-6"]
+    for index, (point, (_, _, vdd, _)) in enumerate(zip(points, conditions)):
+        lines += condition_lines(groups, point, vdd, f"_c{index}")
+    lines += [".control", "set num_threads=1", "set numdgt=8"]
+    for temp in dict.fromkeys(condition[1] for condition in conditions):
+        lines += [f"option temp={temp}", "op"]
+        for index, condition in enumerate(conditions):
+            if condition[1] == temp:
+                lines += probe_lines(groups, f"_c{index}")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rows_of(found, condition, suffix=""):
+    corner, temp, vdd, delvto = condition
     rows = []
     for name in GROUPS:
-        keys = (f"vds_{name.lower()}", f"vdsat_{name.lower()}")
+        keys = (f"vds_{name.lower()}{suffix}", f"vdsat_{name.lower()}{suffix}")
         if not all(k in found for k in keys):
             raise HeadroomError(f"the opened-loop run printed no vds or vdsat for {name} at {corner}, {temp} C")
         vds, vdsat = found[keys[0]] * 1e3, found[keys[1]] * 1e3
@@ -82,12 +102,39 @@ def at_condition(groups, current, corner, temp, vdd, delvto, kit_name="sky130A")
     return rows
 
 
-def table(sizing, kit_name="sky130A", conditions=CONDITIONS):
-    rows = []
-    for corner, temp, vdd, delvto in conditions:
-        rows += at_condition(sizing.groups, sizing.current, corner, temp, vdd, delvto, kit_name)
-        print(f"headroom at {corner} {temp:g} C {vdd:g} V, delvto {delvto:g} V", flush=True)
-    return pd.DataFrame(rows, columns=COLUMNS)
+def at_condition(groups, current, corner, temp, vdd, delvto, kit_name="sky130A"):
+    """Rows of COLUMNS for one corner, temperature, supply and sensor dose."""
+    return rows(groups, current, [(corner, temp, vdd, delvto)], kit_name)
+
+
+def rows(groups, current, conditions, kit_name="sky130A", progress=None):
+    """Rows of COLUMNS for every condition: the crossings batched, then one opened-loop run a corner."""
+    conditions = list(conditions)
+    jobs = [(corner, calibrate.Variant(temp, vdd, delvto)) for corner, temp, vdd, delvto in conditions]
+    points = calibrate.crossings(groups, current, jobs, kit_name, progress=progress)
+    corners = list(dict.fromkeys(condition[0] for condition in conditions))
+
+    def one(corner):
+        members = [index for index, condition in enumerate(conditions) if condition[0] == corner]
+        text = batch_deck(groups, [points[index] for index in members], corner,
+                          [conditions[index] for index in members], kit_name)
+        folder = spice.run(text, "headroom")
+        try:
+            found = spice.figures((folder / "headroom.out").read_text())
+        finally:
+            spice.remove(folder)
+        if progress:
+            progress.step(f"opened-loop headroom at {corner}")
+        return {index: rows_of(found, conditions[index], f"_c{number}") for number, index in enumerate(members)}
+
+    found = {}
+    for part in spice.parallel(one, corners):
+        found.update(part)
+    return [row for index in range(len(conditions)) for row in found[index]]
+
+
+def table(sizing, kit_name="sky130A", conditions=CONDITIONS, progress=None):
+    return pd.DataFrame(rows(sizing.groups, sizing.current, conditions, kit_name, progress), columns=COLUMNS)
 
 
 def least(frame):

@@ -1,4 +1,6 @@
 """The process kit: where its models are and which devices and corners it has."""
+import math
+import numbers
 import os
 from pathlib import Path
 
@@ -11,6 +13,14 @@ DEVICES = {
     "sky130_fd_pr__nfet_01v8": {"polarity": "n", "vmax": 1.8, "avt_key": "nfet_01v8"},
 }
 LMAX_UM = 20.0
+
+# The kit characterises its cell libraries at -40, 25 and 100 C and nowhere else (the
+# operating_conditions temperatures of libs.ref/sky130_fd_sc_hd/lib and libs.ref/sky130_fd_io/lib).
+# The model files state no range of their own, so runs are held to the characterised span.
+TEMPERATURE_RANGE_C = (-40.0, 100.0)
+
+# a dose moves the pfet sensor's threshold away from zero, so delvto is never positive
+DELVTO_RANGE_V = (-1.0, 0.0)
 
 
 class KitError(ValueError):
@@ -55,3 +65,20 @@ def avt_mv_um(name, kit="sky130A"):
         if len(words) >= 3 and words[0] == key and words[1] == "=":
             return float(words[2]) * 1e3
     raise KitError(f"{path} has no {key}")
+
+
+def check_range(value, field, span, unit, reason):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise KitError(f"{field} must be a finite number of {unit}, got {value!r}")
+    low, high = span
+    if not low <= value <= high:
+        raise KitError(f"{field} = {value} {unit} is outside {low:g} to {high:g} {unit}, {reason}")
+    return value
+
+
+def check_temperature(temp, field="temp"):
+    return check_range(temp, field, TEMPERATURE_RANGE_C, "degrees C", "the span the kit is characterised over")
+
+
+def check_delvto(delvto, field="delvto"):
+    return check_range(delvto, field, DELVTO_RANGE_V, "V", "the threshold shifts a dose can give the sensor")

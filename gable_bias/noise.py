@@ -58,34 +58,8 @@ class Result:
 # kit flicker
 
 def flicker_deck(device, w, l, current, corner, temp, kit_name="sky130A"):
-    """One diode-connected device fed by a current source, whose input-referred noise is the drain current's."""
-    info = kit.device(device)
-    feed = f"ib 0 d dc {current:.6g} ac 1" if info["polarity"] == "n" else f"ib d 0 dc {current:.6g} ac 1"
-    inner = f"m.xm.m{device}"
-    return f"""flicker noise of {device} W={w:.6g} L={l:.6g} at {current:.6g} A, {corner}, {temp} C
-.lib {kit.model_library(kit_name)} {corner}
-.temp {temp}
-vs s 0 0
-{feed}
-xm d d s s {device} w={w:.6g} l={l:.6g}
-.control
-set num_threads=1
-set numdgt=12
-set sqrnoise
-op
-let gm = @{inner}[gm]
-print gm
-noise v(d) ib dec 1 {LOW_HZ:g} {HIGH_HZ:g} 1
-setplot noise1
-let gain = onoise_spectrum / inoise_spectrum
-let flicker = onoise.{inner}.1overf / gain
-let flicker_low = flicker[0]
-let flicker_high = flicker[length(flicker) - 1]
-print flicker_low flicker_high
-quit
-.endc
-.end
-"""
+    """The deck of one flicker run alone; its hash names the run's cache file."""
+    return batch_deck([FlickerRequest(device, w, l, current, corner, temp)], corner, kit_name)
 
 
 def flicker_from_run(found, w, l):
@@ -111,29 +85,123 @@ def read_cached(path):
     return Flicker(kf, ef)
 
 
-def flicker(device, w, l, current, corner, temp, kit_name="sky130A", cache=CACHE):
-    """KF and EF of a device, cached in build/ under a hash of the whole deck like the gm/ID sweeps."""
-    extract.check_size(device, w, l)
-    if not (math.isfinite(current) and current > 0):
-        raise NoiseError(f"the flicker run needs a current above zero, got {current!r} A")
-    deck = flicker_deck(device, w, l, current, corner, temp, kit_name)
+@dataclass(frozen=True)
+class FlickerRequest:
+    device: str
+    w: float
+    l: float
+    current: float
+    corner: str
+    temp: float
+
+
+def check_request(request):
+    extract.check_size(request.device, request.w, request.l)
+    if not (math.isfinite(request.current) and request.current > 0):
+        raise NoiseError(f"the flicker run needs a current above zero, got {request.current!r} A")
+    kit.corner(request.corner)
+    kit.check_temperature(request.temp)
+
+
+def cache_path(request, kit_name, cache):
+    r = request
+    deck = flicker_deck(r.device, r.w, r.l, r.current, r.corner, r.temp, kit_name)
     digest = hashlib.sha256(deck.encode()).hexdigest()[:16]
-    key = f"{kit_name}_{device}_w{w:.6g}_l{l:.6g}_i{current:.4g}_{corner}_{temp:g}_{digest}.csv"
-    path = Path(cache) / key if cache else None
-    if path and path.is_file():
-        return read_cached(path)
-    folder = spice.run(deck, "flicker")
+    key = f"{kit_name}_{r.device}_w{r.w:.6g}_l{r.l:.6g}_i{r.current:.4g}_{r.corner}_{r.temp:g}_{digest}.csv"
+    return Path(cache) / key if cache else None
+
+
+def batch_deck(requests, corner, kit_name="sky130A"):
+    """Every flicker run of one corner in one deck: a diode a request, one .noise analysis each.
+
+    Each diode-connected device is fed by a current source, so its input-referred noise is the
+    drain current's.
+
+    The j-th .noise makes the plots noise(2j-1), the densities, and noise(2j), the integrals.
+    """
+    lines = [f"flicker noise of {len(requests)} devices at {corner}", f".lib {kit.model_library(kit_name)} {corner}",
+             f".temp {requests[0].temp}"]
+    for index, r in enumerate(requests):
+        feed = (f"ib{index} 0 d{index} dc {r.current:.6g} ac 1" if kit.device(r.device)["polarity"] == "n"
+                else f"ib{index} d{index} 0 dc {r.current:.6g} ac 1")
+        lines += [f"vs{index} s{index} 0 0", feed,
+                  f"xm{index} d{index} d{index} s{index} s{index} {r.device} w={r.w:.6g} l={r.l:.6g}"]
+    lines += [".control", "set num_threads=1", "set numdgt=12", "set sqrnoise"]
+    analyses = 0
+    for temp in dict.fromkeys(r.temp for r in requests):
+        members = [index for index, r in enumerate(requests) if r.temp == temp]
+        lines += [f"option temp={temp}", "op"]
+        for index in members:
+            lines += [f"let gm_{index} = @m.xm{index}.m{requests[index].device}[gm]", f"print gm_{index}"]
+        for index in members:
+            analyses += 1
+            inner = f"m.xm{index}.m{requests[index].device}"
+            lines += [f"noise v(d{index}) ib{index} dec 1 {LOW_HZ:g} {HIGH_HZ:g} 1",
+                      f"setplot noise{2 * analyses - 1}",
+                      "let gain = onoise_spectrum / inoise_spectrum",
+                      f"let flicker = onoise.{inner}.1overf / gain",
+                      f"let flicker_low_{index} = flicker[0]",
+                      f"let flicker_high_{index} = flicker[length(flicker) - 1]",
+                      f"print flicker_low_{index} flicker_high_{index}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_corner(requests, corner, kit_name="sky130A"):
+    folder = spice.run(batch_deck(requests, corner, kit_name), "flicker")
     try:
         found = spice.figures((folder / "flicker.out").read_text())
     finally:
         spice.remove(folder)
-    result = flicker_from_run(found, w, l)
-    if path:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part")
+    results = []
+    for index, r in enumerate(requests):
+        own = {name: found[f"{name}_{index}"] for name in FLICKER_FIGURES if f"{name}_{index}" in found}
+        results.append(flicker_from_run(own, r.w, r.l))
+    return results
+
+
+def write_cached(result, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part")
+    try:
         pd.DataFrame([{"kf": result.kf, "ef": result.ef}]).to_csv(partial, index=False, float_format="%.8g")
         os.replace(partial, path)
-    return result
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def flickers(requests, kit_name="sky130A", cache=CACHE, progress=None):
+    """KF and EF of every request, cached in build/ like the gm/ID sweeps; the rest run one process a corner."""
+    requests = list(requests)
+    for request in requests:
+        check_request(request)
+    found, missing = {}, {}
+    for request in requests:
+        missing.setdefault(request.corner, {})
+        path = cache_path(request, kit_name, cache)
+        if path and path.is_file():
+            found[request] = read_cached(path)
+        elif request not in found:
+            missing[request.corner][request] = path
+
+    def one(corner):
+        wanted = list(missing[corner])
+        results = run_corner(wanted, corner, kit_name) if wanted else []
+        for request, result in zip(wanted, results):
+            if missing[corner][request]:
+                write_cached(result, missing[corner][request])
+        if progress:
+            progress.step(f"{len(wanted)} flicker runs at {corner}" if wanted else f"flicker runs at {corner} cached")
+        return dict(zip(wanted, results))
+
+    for results in spice.parallel(one, list(missing)):
+        found.update(results)
+    return [found[request] for request in requests]
+
+
+def flicker(device, w, l, current, corner, temp, kit_name="sky130A", cache=CACHE):
+    """KF and EF of one device; see flickers."""
+    return flickers([FlickerRequest(device, w, l, current, corner, temp)], kit_name, cache)[0]
 
 
 def flicker_band(ef, low=LOW_HZ, high=HIGH_HZ):
@@ -230,24 +298,41 @@ def vo_noise(groups, current, corner, temp, kit_name="sky130A", k=1.0, cache=ext
     k is the sizing's kit calibration. The table holds each device's gain, its thermal and flicker
     parts at VO (V^2) and its share of the total.
     """
-    if not (math.isfinite(current) and current > 0):
-        raise NoiseError(f"the loop current must be above zero, got {current!r} A")
+    return vo_noise_many(groups, [(current, corner, temp)], kit_name, k, cache, noise_cache)[0]
+
+
+def vo_noise_many(groups, points, kit_name="sky130A", k=1.0, cache=extract.CACHE, noise_cache=CACHE, progress=None):
+    """vo_noise at every (current, corner, temp) point, the sweeps and flicker runs batched by corner."""
     missing = [name for name in DEVICES if name not in groups]
     if missing:
         raise NoiseError(f"the sizing has no group {', '.join(missing)}")
-    phi_t = acm.thermal_voltage(temp)
-    parameters = {name: extract.extract(groups[name].model, groups[name].w, groups[name].l, corner, temp,
-                                        kit_name, cache) for name in DEVICES}
-    found = devices(groups, current, parameters, phi_t, k)
-    gain = gains(found)
+    for current, _, _ in points:
+        if not (math.isfinite(current) and current > 0):
+            raise NoiseError(f"the loop current must be above zero, got {current!r} A")
+    sweeps = [extract.Request(groups[name].model, groups[name].w, groups[name].l, corner, temp)
+              for _, corner, temp in points for name in DEVICES]
+    found = iter(extract.extract_many(sweeps, kit_name, cache))
+    parameters = [{name: next(found) for name in DEVICES} for _ in points]
 
-    rows = []
-    for name in DEVICES:
-        group, item = groups[name], found[name]
+    states, requests = [], []
+    for (current, corner, temp), own in zip(points, parameters):
+        state = devices(groups, current, own, acm.thermal_voltage(temp), k)
+        states.append(state)
 
         # a lone unit at the group's current density
-        unit_current = item.current * group.levels / group.units
-        kit_flicker = flicker(group.model, group.w, group.l, unit_current, corner, temp, kit_name, noise_cache)
+        requests += [FlickerRequest(groups[name].model, groups[name].w, groups[name].l,
+                                    state[name].current * groups[name].levels / groups[name].units, corner, temp)
+                     for name in DEVICES]
+    kits = iter(flickers(requests, kit_name, noise_cache, progress))
+    return [total(groups, own, state, {name: next(kits) for name in DEVICES}, temp, k)
+            for (_, _, temp), own, state in zip(points, parameters, states)]
+
+
+def total(groups, parameters, found, kit_flickers, temp, k=1.0):
+    gain = gains(found)
+    rows = []
+    for name in DEVICES:
+        group, item, kit_flicker = groups[name], found[name], kit_flickers[name]
         area = group.units * group.levels * group.w * group.l
         thermal = thermal_density(specific_current(group, parameters[name], k), item.i_f, item.i_r, temp)
         thermal *= HIGH_HZ - LOW_HZ

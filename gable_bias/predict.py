@@ -1,11 +1,12 @@
 """Predictions of M1's VTH and the loop at every corner and temperature."""
-from concurrent.futures import ThreadPoolExecutor
+import os
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from . import acm, calibrate, extract, kit, modes, noise, sbcs
+from . import acm, calibrate, extract, kit, modes, noise, sbcs, spice
+from .calibrate import Variant
 
 COLUMNS = ["corner", "temp", "vth", "ish", "n", "i_uicm_na", "if1", "if2", "if3", "if4", "vx_uicm_mv",
            "vo_uicm", "r12", "r34", "vo_gain", "i_cal_na", "vx_cal_mv", "vo_cal", "vo_cal_error_mv",
@@ -18,45 +19,75 @@ DOSED_VDD = 3.0
 TRACK_STEPS_V = (0.0, -0.1, -0.2, -0.3, -0.4)
 MOBILITY = 0.9
 LINE_VDD = (3.0, 3.6)
-WORKERS = 2
+
+
+def variants(temp):
+    """The ideal-sink runs of one point, by the figure they serve."""
+    found = {"fresh": Variant(temp, NOMINAL_VDD), "dosed": Variant(temp, DOSED_VDD, DOSE_V),
+             "mob": Variant(temp, NOMINAL_VDD, mulu0=MOBILITY)}
+    found.update({("track", step): Variant(temp, NOMINAL_VDD, step) for step in TRACK_STEPS_V[1:]})
+    found.update({("line", vdd): Variant(temp, vdd) for vdd in LINE_VDD})
+    return found
+
+
+def startup_groups(groups):
+    return [groups[name] for name in ("MS", "MS2")]
+
+
+def rows(groups, k, current, points, kit_name="sky130A", cache=extract.CACHE, switch=None, progress=None):
+    """The row of every (corner, temp) point: the crossings, sweeps and flicker runs each batched by corner."""
+    points = list(points)
+    jobs = [(corner, variant) for corner, temp in points for variant in variants(temp).values()]
+    crossed = iter(calibrate.crossings(groups, current, jobs, kit_name, progress=progress))
+    cross = [dict(zip(variants(temp), crossed)) for _, temp in points]
+
+    m1 = groups["M1"]
+    wanted = []
+    for corner, temp in points:
+        wanted += [extract.Request(m1.model, m1.w, m1.l, corner, temp),
+                   extract.Request(m1.model, m1.w, m1.l, corner, temp, DOSE_V)]
+        wanted += [extract.Request(g.model, g.w, g.l, corner, temp) for g in startup_groups(groups)]
+        wanted += [extract.Request(groups[name].model, groups[name].w, groups[name].l, corner, temp)
+                   for name in noise.DEVICES]
+        if switch is not None:
+            wanted.append(extract.Request(switch.model, switch.w, switch.l, corner, temp))
+    tables = dict(zip(wanted, extract.sweeps(wanted, kit_name, cache, progress)))
+
+    def swept(request):
+        return extract.parameters(request, tables[request])
+
+    noisy = noise.vo_noise_many(groups, [(c["fresh"]["current"], *where) for c, where in zip(cross, points)],
+                                kit_name, k, cache, progress=progress)
+    found = []
+    for (corner, temp), c, vo_noise in zip(points, cross, noisy):
+        p = swept(extract.Request(m1.model, m1.w, m1.l, corner, temp))
+        dosed = swept(extract.Request(m1.model, m1.w, m1.l, corner, temp, DOSE_V))
+        phi_t = acm.thermal_voltage(temp)
+        op = sbcs.solve(groups, p.ish, p.n, p.vth, phi_t, k)
+        gain = sbcs.vo_gain(groups, p.ish, p.n, p.vth, phi_t, k)
+        starts = [swept(extract.Request(g.model, g.w, g.l, corner, temp)) for g in startup_groups(groups)]
+        row = {"corner": corner, "temp": temp, "vth": p.vth, "ish": p.ish, "n": p.n,
+               "i_uicm_na": op.current * 1e9, "if1": op.if1, "if2": op.if2, "if3": op.if3, "if4": op.if4,
+               "vx_uicm_mv": op.vx * 1e3, "vo_uicm": op.vo, "r12": op.r12, "r34": op.r34, "vo_gain": gain,
+               "i_cal_na": c["fresh"]["current"] * 1e9, "vx_cal_mv": c["fresh"]["vx"] * 1e3, "vo_cal": c["fresh"]["vo"],
+               "vo_cal_error_mv": (c["fresh"]["vo"] - p.vth) * 1e3, "vth_dosed": dosed.vth,
+               "vo_cal_dosed": c["dosed"]["vo"], "vo_cal_dosed_error_mv": (c["dosed"]["vo"] - dosed.vth) * 1e3,
+               "i_startup_live_fa": live_current(startup_groups(groups), starts) * 1e15,
+               **ideal_sink_figures(c),
+               "noise_uvrms": vo_noise.total_uvrms, "noise_thermal_uvrms": vo_noise.thermal_uvrms,
+               "noise_flicker_uvrms": vo_noise.flicker_uvrms}
+        if switch is not None:
+            unit = tables[extract.Request(switch.model, switch.w, switch.l, corner, temp)]
+            conductance = {vdd: modes.conductance(switch, unit, vdd, temp) for vdd in (NOMINAL_VDD, DOSED_VDD)}
+            share = modes.loop_share(groups)
+            row["nws_drop_mv"] = share * c["fresh"]["current"] / conductance[NOMINAL_VDD] * 1e3
+            row["nws_drop_dosed_mv"] = share * c["dosed"]["current"] / conductance[DOSED_VDD] * 1e3
+        found.append(row)
+    return found
 
 
 def point(groups, k, current, corner, temp, kit_name="sky130A", cache=extract.CACHE, switch=None):
-    m1 = groups["M1"]
-    p = extract.extract(m1.model, m1.w, m1.l, corner, temp, kit_name, cache)
-    phi_t = acm.thermal_voltage(temp)
-    op = sbcs.solve(groups, p.ish, p.n, p.vth, phi_t, k)
-    gain = sbcs.vo_gain(groups, p.ish, p.n, p.vth, phi_t, k)
-    cross = calibrate.crossing(groups, current, corner, temp, kit_name=kit_name)
-    dosed = extract.extract(m1.model, m1.w, m1.l, corner, temp, kit_name, cache, delvto=DOSE_V)
-    cross_dosed = calibrate.crossing(groups, current, corner, temp, vdd=DOSED_VDD, kit_name=kit_name, delvto=DOSE_V)
-    return {"corner": corner, "temp": temp, "vth": p.vth, "ish": p.ish, "n": p.n,
-            "i_uicm_na": op.current * 1e9, "if1": op.if1, "if2": op.if2, "if3": op.if3, "if4": op.if4,
-            "vx_uicm_mv": op.vx * 1e3, "vo_uicm": op.vo, "r12": op.r12, "r34": op.r34, "vo_gain": gain,
-            "i_cal_na": cross["current"] * 1e9, "vx_cal_mv": cross["vx"] * 1e3, "vo_cal": cross["vo"],
-            "vo_cal_error_mv": (cross["vo"] - p.vth) * 1e3, "vth_dosed": dosed.vth,
-            "vo_cal_dosed": cross_dosed["vo"], "vo_cal_dosed_error_mv": (cross_dosed["vo"] - dosed.vth) * 1e3,
-            "i_startup_live_fa": startup_live_current(groups, corner, temp, kit_name, cache) * 1e15,
-            **ideal_sink_figures(groups, current, corner, temp, cross, kit_name),
-            **noise_figures(groups, k, cross["current"], corner, temp, kit_name, cache),
-            **drop_figures(groups, switch, cross["current"], cross_dosed["current"], corner, temp, kit_name, cache)}
-
-
-def drop_figures(groups, switch, current, current_dosed, corner, temp, kit_name="sky130A", cache=extract.CACHE):
-    """SN's drop at the loop current of the vo bench's two runs: fresh at NOMINAL_VDD and dosed at DOSED_VDD."""
-    if switch is None:
-        return {}
-    share = modes.loop_share(groups)
-    return {"nws_drop_mv": modes.nws_drop(switch, share, current, corner, temp, NOMINAL_VDD, kit_name, cache) * 1e3,
-            "nws_drop_dosed_mv": modes.nws_drop(switch, share, current_dosed, corner, temp, DOSED_VDD, kit_name,
-                                                cache) * 1e3}
-
-
-def noise_figures(groups, k, current, corner, temp, kit_name="sky130A", cache=extract.CACHE):
-    """VO noise from 1 Hz to 1 kHz by the hand model, at the ideal-sink loop current."""
-    result = noise.vo_noise(groups, current, corner, temp, kit_name, k=k, cache=cache)
-    return {"noise_uvrms": result.total_uvrms, "noise_thermal_uvrms": result.thermal_uvrms,
-            "noise_flicker_uvrms": result.flicker_uvrms}
+    return rows(groups, k, current, [(corner, temp)], kit_name, cache, switch)[0]
 
 
 def slopes(vo, steps=TRACK_STEPS_V):
@@ -64,51 +95,60 @@ def slopes(vo, steps=TRACK_STEPS_V):
     return [(vo[i + 1] - vo[i]) / (abs(steps[i + 1]) - abs(steps[i])) for i in range(len(steps) - 1)]
 
 
-def ideal_sink_figures(groups, current, corner, temp, cross, kit_name="sky130A"):
-    """Tracking, mobility and line figures from ideal-sink crossings, as the benches step them."""
-    vo = [cross["vo"]] + [calibrate.crossing(groups, current, corner, temp, kit_name=kit_name, delvto=step)["vo"]
-                          for step in TRACK_STEPS_V[1:]]
+def ideal_sink_figures(cross):
+    """Tracking, mobility and line figures from a point's ideal-sink crossings, as the benches step them."""
+    vo = [cross["fresh"]["vo"]] + [cross["track", step]["vo"] for step in TRACK_STEPS_V[1:]]
     track = slopes(vo)
-    mob = calibrate.crossing(groups, current, corner, temp, kit_name=kit_name, mulu0=MOBILITY)
-    line = [calibrate.crossing(groups, current, corner, temp, vdd=vdd, kit_name=kit_name)["vo"] for vdd in LINE_VDD]
+    mob, fresh = cross["mob"], cross["fresh"]
+    line = [cross["line", vdd]["vo"] for vdd in LINE_VDD]
     return {"track_slope_least": min(track), "track_slope_greatest": max(track),
-            "mob_shift_pct": abs(mob["vo"] - cross["vo"]) / cross["vo"] * 100,
-            "mob_current_pct": (mob["current"] / cross["current"] - 1) * 100,
-            "line_pct": (max(line) - min(line)) / cross["vo"] * 100}
+            "mob_shift_pct": abs(mob["vo"] - fresh["vo"]) / fresh["vo"] * 100,
+            "mob_current_pct": (mob["current"] / fresh["current"] - 1) * 100,
+            "line_pct": (max(line) - min(line)) / fresh["vo"] * 100}
 
 
-def startup_live_current(groups, corner, temp, kit_name="sky130A", cache=extract.CACHE):
+def live_current(groups, parameters):
     """Current of the start-up sources MS and MS2 in the live state, by the UICM.
 
     The sense copy holds SG at EN there, so each source sits at VSG = 0 and F(if) = -VTH/(n*phi_t).
     """
     total = 0.0
-    for name in ("MS", "MS2"):
-        g = groups[name]
-        p = extract.extract(g.model, g.w, g.l, corner, temp, kit_name, cache)
-        phi_t = acm.thermal_voltage(temp)
-        level = float(acm.F_inverse(-p.vth / (p.n * phi_t)))
+    for g, p in zip(groups, parameters):
+        level = float(acm.F_inverse(-p.vth / (p.n * acm.thermal_voltage(p.temp))))
         total += p.ish * g.aspect * level
     return total
 
 
-def table(sizing, kit_name="sky130A", corners=kit.CORNERS, temps=kit.TEMPERATURES, workers=WORKERS):
-    """Every point, WORKERS at a time, each in its own ngspice folders, rows in corner and temperature order."""
-    def one(where):
-        row = point(sizing.groups, sizing.k, sizing.current, *where, kit_name, switch=sizing.modes["SN"])
-        print(f"predicted {where[0]} {where[1]:g} C", flush=True)
-        return row
-    with ThreadPoolExecutor(workers) as pool:
-        rows = list(pool.map(one, [(c, t) for c in corners for t in temps]))
-    return pd.DataFrame(rows, columns=COLUMNS)
+def startup_live_current(groups, corner, temp, kit_name="sky130A", cache=extract.CACHE):
+    found = startup_groups(groups)
+    return live_current(found, extract.extract_many([extract.Request(g.model, g.w, g.l, corner, temp) for g in found],
+                                                    kit_name, cache))
+
+
+def steps(corners, headroom_corners=2, overdrive_corners=2):
+    """Lines that predict prints: crossings, sweeps and flicker runs a corner, then headroom and overdrive."""
+    return 3 * len(corners) + 2 * headroom_corners + 2 * overdrive_corners
+
+
+def table(sizing, kit_name="sky130A", corners=kit.CORNERS, temps=kit.TEMPERATURES, progress=None):
+    """Every point, rows in corner and temperature order."""
+    points = [(c, t) for c in corners for t in temps]
+    return pd.DataFrame(rows(sizing.groups, sizing.k, sizing.current, points, kit_name,
+                             switch=sizing.modes.get("SN"), progress=progress), columns=COLUMNS)
 
 
 def write_table(frame, path, first_line):
+    """Write under a temporary name and rename, so an interrupted run leaves no half-written table."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w") as out:
-        out.write(f"# {first_line}\n")
-        frame.to_csv(out, index=False, float_format="%.6g")
+    partial = path.with_name(path.name + f".{os.getpid()}.part")
+    try:
+        with partial.open("w") as out:
+            out.write(f"# {first_line}\n")
+            frame.to_csv(out, index=False, float_format="%.6g")
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
 
 
 def write(frame, path, source):

@@ -87,6 +87,20 @@ def sensor_aspects(design, current, ish):
                               "alpha34": scm.alpha(s3, s4, j_ratio, k_ratio)}
 
 
+def design_resistances(design, ish=1.0):
+    """R12 and R34 of the UICM sizing, before the kit calibration, in units of phi_t/I at the loop current I.
+
+    Every aspect ratio goes as I/ISH, so in these units the two depend on the inversion levels and
+    ratios alone. Any ISH gives the same figures and no extraction is needed.
+    """
+    loop = design["loop"]
+    current = loop["current_na"] * 1e-9
+    (s1, s2, s3, s4), _ = sensor_aspects(design, current, ish)
+    r12 = scm.resistance(current, ish, s1, s2, loop["N"], 1.0)
+    r34 = scm.resistance(current, ish, s3, s4, loop["J"], loop["K"])
+    return float(r12 * current / ish), float(r34 * current / ish)
+
+
 def size(design, k=1.0, cache=extract.CACHE):
     """Every group of the SBCS from the design file; k scales S3 and S4 (the kit calibration)."""
     kit_name = design["process"]["kit"]
@@ -99,6 +113,12 @@ def size(design, k=1.0, cache=extract.CACHE):
         kit.device(sensor["device"])
         raise SizingError(f"the sensors must be {SENSOR}, got {sensor['device']}")
     area = pelgrom_area(sensor["device"], sensor["sigma_vth_mv"], kit_name)
+
+    # the first guesses of every ISH in one run
+    wilson, mirror = design["wilson"], design["mirror"]
+    extract.extract_many([extract.Request(sensor["device"], 10.0, 10.0, corner, temp),
+                          extract.Request(wilson["device"], 10.0, 4.0, corner, temp),
+                          extract.Request(mirror["device"], 2.0, 8.0, corner, temp)], kit_name, cache)
 
     # the sensor's ISH depends on its size: extract at the size it gets
     ish = extract.extract(sensor["device"], 10.0, 10.0, corner, temp, kit_name, cache).ish
@@ -117,7 +137,6 @@ def size(design, k=1.0, cache=extract.CACHE):
     groups["M3"], groups["M4"] = m3, m4
 
     # wilson pair in weak inversion, M5 diode on the VX side
-    wilson = design["wilson"]
     w_area = pelgrom_area(wilson["device"], wilson["sigma_vth_mv"], kit_name)
     ish_w = extract.extract(wilson["device"], 10.0, 4.0, corner, temp, kit_name, cache).ish
     for _ in range(2):
@@ -147,7 +166,6 @@ def size(design, k=1.0, cache=extract.CACHE):
 
     # nmos mirror
     # The gates sit on the cascode drain Y6, not on M8's drain, so every bottom device has the same vds.
-    mirror = design["mirror"]
     m_area = pelgrom_area(mirror["device"], mirror["sigma_vth_mv"], kit_name)
     ish_m = extract.extract(mirror["device"], 2.0, 8.0, corner, temp, kit_name, cache).ish
     s7 = current / (ish_m * mirror["if"])

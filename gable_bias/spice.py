@@ -7,6 +7,9 @@ import shutil
 import signal
 import subprocess
 import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from spicelib import RawRead, SpiceReadException
@@ -20,6 +23,69 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?
 
 class SimulationError(RuntimeError):
     pass
+
+
+# every ngspice process still running, so an interrupt can end them all at once
+RUNNING = set()
+LOCK = threading.Lock()
+STOPPED = threading.Event()
+
+
+def workers():
+    """One worker for each core this process may run on (its CPU affinity)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def stop():
+    """End every running ngspice and refuse new ones; an interrupted command calls it."""
+    STOPPED.set()
+    with LOCK:
+        for process in list(RUNNING):
+            end(process)
+
+
+def parallel(function, items, count=None):
+    """function(item) for every item, count threads at a time, results in the order of items.
+
+    Ctrl-C ends the running ngspice processes and drops the queued items before it is raised
+    again, so the pool does not wait for runs nobody will read. Any other failure drops the
+    queued items and lets the running ones finish.
+    """
+    items = list(items)
+    count = min(count or workers(), len(items)) or 1
+    if count == 1:
+        return [function(item) for item in items]
+    pool = ThreadPoolExecutor(count)
+    try:
+        futures = [pool.submit(function, item) for item in items]
+        return [future.result() for future in futures]
+    except KeyboardInterrupt:
+        stop()
+        raise
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+class Progress:
+    """One line a finished step: the command, the step, its count and the time since the start."""
+
+    def __init__(self, command, total):
+        self.command, self.total, self.done = command, total, 0
+        self.start = time.monotonic()
+        self.lock = threading.Lock()
+
+    def step(self, text):
+        with self.lock:
+            self.done += 1
+            print(f"{self.command}: {text}, step {self.done} of {self.total}, "
+                  f"{time.monotonic() - self.start:.0f} s", flush=True)
+
+    def note(self, text):
+        with self.lock:
+            print(f"{self.command}: {text}, {time.monotonic() - self.start:.0f} s", flush=True)
 
 
 def tail(log):
@@ -49,11 +115,16 @@ def batch(folder, deck_name, log_name, bound=BOUND_S):
     where = folder / deck_name
 
     # own process group, so a time-out also ends whatever ngspice started
-    try:
-        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.PIPE, text=True, errors="replace", start_new_session=True)
-    except OSError as error:
-        raise SimulationError(f"cannot start ngspice on {where}: {error}") from None
+    with LOCK:
+        if STOPPED.is_set():
+            raise SimulationError(f"interrupted before ngspice started on {where}")
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True, errors="replace",
+                                       start_new_session=True)
+        except OSError as error:
+            raise SimulationError(f"cannot start ngspice on {where}: {error}") from None
+        RUNNING.add(process)
     try:
         stdout, stderr = process.communicate(timeout=bound)
     except subprocess.TimeoutExpired:
@@ -66,6 +137,11 @@ def batch(folder, deck_name, log_name, bound=BOUND_S):
         # a terminal's Ctrl-C does not reach the group, so end it here
         end(process)
         raise
+    finally:
+        with LOCK:
+            RUNNING.discard(process)
+    if STOPPED.is_set():
+        raise SimulationError(f"interrupted while ngspice ran on {where}")
     log = stdout + stderr
     (folder / log_name).write_text(log)
 
@@ -106,6 +182,10 @@ def run(deck, name="deck", keep=None, bound=BOUND_S):
             raise
         remove(folder)
         raise SimulationError(f"{error} (run folder removed)") from None
+    except BaseException:
+        if not keep:
+            remove(folder)
+        raise
     return folder
 
 
@@ -151,7 +231,7 @@ def check_dose(values, delvto, names, tag=""):
             raise SimulationError(f"{name} reads back delvto {done:.12g} V, expected {own:.12g} + ({delvto:g}) V")
 
 
-def mobility_lines(instances, mulu0):
+def mobility_lines(instances, mulu0, tag=""):
     """Control lines that set each inner device's mulu0 and print its own and its new value.
 
     An instance reads mulu0 = 0 until the first analysis sets the model's default up, so these
@@ -160,16 +240,35 @@ def mobility_lines(instances, mulu0):
     lines = []
     for index, inner in enumerate(instances):
         probe = f"{inner}[mulu0]"
-        lines += [f"let mulu0_own_{index} = {probe}", f"alter {probe} = {mulu0:.6g}",
-                  f"let mulu0_set_{index} = {probe}", f"print mulu0_own_{index} mulu0_set_{index}"]
+        own, done = f"mulu0_own{tag}_{index}", f"mulu0_set{tag}_{index}"
+        lines += [f"let {own} = {probe}", f"alter {probe} = {mulu0:.6g}", f"let {done} = {probe}",
+                  f"print {own} {done}"]
     return lines
 
 
-def check_mobility(values, mulu0, names):
+def check_mobility(values, mulu0, names, tag=""):
     """Every device, in the order of mobility_lines, must start at mulu0 = 1 and read back the new value."""
     for index, name in enumerate(names):
-        own, done = values.get(f"mulu0_own_{index}"), values.get(f"mulu0_set_{index}")
+        own, done = values.get(f"mulu0_own{tag}_{index}"), values.get(f"mulu0_set{tag}_{index}")
         if own is None or done is None:
             raise SimulationError(f"the run printed no mulu0 read-back for {name}")
         if abs(own - 1.0) > 1e-9 or abs(done - mulu0) > 1e-9:
             raise SimulationError(f"{name} reads back mulu0 {own:.12g} then {done:.12g}, not 1 then {mulu0:g}")
+
+
+def held_lines(instances, parameter, tag):
+    """Control lines that print each device's parameter again, after the analyses."""
+    lines = []
+    for index, inner in enumerate(instances):
+        lines += [f"let {parameter}_held{tag}_{index} = {inner}[{parameter}]", f"print {parameter}_held{tag}_{index}"]
+    return lines
+
+
+def check_held(values, parameter, names, tag=""):
+    """A stepped parameter must still read its set value once every analysis of a batch has run."""
+    for index, name in enumerate(names):
+        done, held = values.get(f"{parameter}_set{tag}_{index}"), values.get(f"{parameter}_held{tag}_{index}")
+        if done is None or held is None:
+            raise SimulationError(f"the run printed no {parameter} read-back after its analyses for {name}")
+        if abs(held - done) > 1e-9:
+            raise SimulationError(f"{name} reads {parameter} {held:.12g} after its analyses, set to {done:.12g}")

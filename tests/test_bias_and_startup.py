@@ -80,13 +80,7 @@ def test_sweep_cache_misses_when_the_deck_changes(tmp_path):
 
 def test_sweep_cache_misses_when_vds_changes(tmp_path, monkeypatch):
     first = extract.sweep(SENSOR, 10.0, 10.0, "tt", 27, cache=tmp_path)
-    own = extract.sweep_deck
-
-    def saturated(*args, **kwargs):
-        text = own(*args, **kwargs)
-        line = next(line for line in text.splitlines() if line.startswith("vd d 0 "))
-        return text.replace(line, "vd d 0 -0.5")
-    monkeypatch.setattr(extract, "sweep_deck", saturated)
+    monkeypatch.setattr(extract, "drain_volts", lambda device, temp: -0.5)
     second = extract.sweep(SENSOR, 10.0, 10.0, "tt", 27, cache=tmp_path)
     assert len(list(tmp_path.glob("*.csv"))) == 2
     assert second["id"].iloc[-1] > 2 * first["id"].iloc[-1]
@@ -96,7 +90,7 @@ def test_sweep_cache_misses_when_vds_changes(tmp_path, monkeypatch):
 @pytest.mark.parametrize("temp", [-40, 27, 100])
 def test_sweep_deck_holds_vds_at_half_phi_t_and_the_model_path(device, sign, temp):
     text = extract.sweep_deck(device, 10.0, 10.0, "tt", temp)
-    line = next(line for line in text.splitlines() if line.startswith("vd d 0 "))
+    line = next(line for line in text.splitlines() if line.startswith("vd0 d0 0 "))
     assert float(line.split()[3]) == pytest.approx(sign * acm.thermal_voltage(temp) / 2, rel=1e-5)
     assert f".lib {kit.model_library()} tt" in text
 
@@ -151,9 +145,9 @@ def test_least_refuses_an_empty_or_nan_table(frame):
 
 
 def test_headroom_run_without_a_figure_refused(monkeypatch, tmp_path, committed):
-    (tmp_path / "headroom.out").write_text("vds_m5 = 0.9\nvdsat_m5 = 0.03\n")
-    monkeypatch.setattr(headroom.calibrate, "crossing", lambda *a, **k: {"current": 5e-8, "vx": -0.04,
-                                                                         "vo": 1.2, "vsg34": 1.6})
+    (tmp_path / "headroom.out").write_text("vds_m5_c0 = 0.9\nvdsat_m5_c0 = 0.03\n")
+    monkeypatch.setattr(headroom.calibrate, "crossings", lambda groups, current, jobs, *a, **k:
+                        [{"current": 5e-8, "vx": -0.04, "vo": 1.2, "vsg34": 1.6} for _ in jobs])
     monkeypatch.setattr(headroom.spice, "run", lambda deck, name: tmp_path)
     monkeypatch.setattr(headroom.spice, "remove", lambda folder: None)
     with pytest.raises(headroom.HeadroomError, match="no vds or vdsat for M6"):

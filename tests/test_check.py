@@ -50,13 +50,14 @@ def test_ideal_sink_figure_is_the_predictions_vo_cal_error(tt27, figure):
 
 def test_check_extracts_every_device_at_the_point_it_solves(monkeypatch, drawn):
     calls = []
-    real = extract.extract
+    real = extract.extract_many
 
-    def recording(device, w, l, corner, temp, *args, **kwargs):
-        calls.append((device, corner, temp))
-        return real(device, w, l, corner, temp, *args, **kwargs)
-    monkeypatch.setattr(extract, "extract", recording)
-    monkeypatch.setattr(calibrate, "crossing", lambda *args, **kwargs: {"vo": 1.0, "current": 5e-8})
+    def recording(requests, *args, **kwargs):
+        calls.extend((request.device, request.corner, request.temp) for request in requests)
+        return real(requests, *args, **kwargs)
+    monkeypatch.setattr(extract, "extract_many", recording)
+    monkeypatch.setattr(calibrate, "crossings", lambda groups, current, jobs, *args, **kwargs:
+                        [{"vo": 1.0, "current": 5e-8} for _ in jobs])
     rows, _ = check.run(NETLIST, SIZING, corners=("ss",), temps=(-40, 100))
     assert [(row.corner, row.temp) for row in rows] == [("ss", -40), ("ss", 100)]
     assert sorted(calls) == sorted({(group.model, corner, temp) for group in (drawn["M1"], drawn["M5"])
@@ -143,8 +144,7 @@ def test_crossing_finds_the_offset_or_refuses(monkeypatch, tmp_path, committed, 
     vdd = np.full_like(current, 3.3)
     t = {"v(vdd)": vdd, "v(vx)": vdd - 0.05 + 1e5 * (current - 50e-9), "v(vr)": vdd - 0.05,
          "v(vg)": vdd - 1.0 - current * 1e6, "v(g34)": vdd - 1.4, "i(vsense)": current}
-    monkeypatch.setattr(calibrate.spice, "run", lambda deck, name: tmp_path)
-    monkeypatch.setattr(calibrate.spice, "traces", lambda path, names: t)
+    monkeypatch.setattr(calibrate, "traces", lambda groups, current, jobs, *args, **kwargs: [t for _ in jobs])
     if found:
         cross = calibrate.crossing(committed.groups, 40e-9, "tt", 27, offset=offset)
         assert cross["current"] == pytest.approx(50e-9 + offset * 1e-5, rel=1e-6)
@@ -163,7 +163,7 @@ def test_check_without_a_sizing_file_refused(tmp_path):
 def test_check_with_a_failed_ideal_sink_run_refused(monkeypatch, capsys):
     def failed(*args, **kwargs):
         raise calibrate.CalibrationError("VX - VR does not reach 0 mV")
-    monkeypatch.setattr(calibrate, "crossing", failed)
+    monkeypatch.setattr(calibrate, "crossings", failed)
     assert cli.main(["check", DESIGN]) == 2
     assert "does not reach" in capsys.readouterr().err
 

@@ -114,10 +114,10 @@ def fake_figures(monkeypatch, uicm_mv, ideal_sink_mv):
 
     def solve(groups, ish, n, vth, phi_t, k=1.0, wilson=None, offset=0.0):
         return sbcs.OperatingPoint(ish, 3.0, 1.0, 70.0, 50.1, -0.04, vth + next(uicm) * 1e-3, 0.5, 0.1)
-    monkeypatch.setattr(extract, "extract", lambda *args, **kwargs: parameters)
+    monkeypatch.setattr(extract, "extract_many", lambda requests, *args, **kwargs: [parameters for _ in requests])
     monkeypatch.setattr(sbcs, "solve", solve)
-    monkeypatch.setattr(calibrate, "crossing",
-                        lambda *args, **kwargs: {"vo": 1.0 + next(ideal_sink) * 1e-3, "current": 5e-8})
+    monkeypatch.setattr(calibrate, "crossings", lambda groups, current, jobs, *args, **kwargs:
+                        [{"vo": 1.0 + next(ideal_sink) * 1e-3, "current": 5e-8} for _ in jobs])
 
 
 @pytest.mark.parametrize("model", ["uicm", "ideal-sink"])
@@ -152,8 +152,7 @@ def test_crossing_takes_the_first_of_two(monkeypatch, tmp_path, committed, sign)
     vdd = np.full_like(current, 3.3)
     t = {"v(vdd)": vdd, "v(vx)": vdd - 0.05 - sign * (current - low) * (current - high) * 1e12,
          "v(vr)": vdd - 0.05, "v(vg)": vdd - 1.0 - current * 1e6, "v(g34)": vdd - 1.4, "i(vsense)": current}
-    monkeypatch.setattr(calibrate.spice, "run", lambda deck, name: tmp_path)
-    monkeypatch.setattr(calibrate.spice, "traces", lambda path, names: t)
+    monkeypatch.setattr(calibrate, "traces", lambda groups, current, jobs, *args, **kwargs: [t for _ in jobs])
     cross = calibrate.crossing(committed.groups, 40e-9, "tt", 27)
     assert cross["current"] == pytest.approx(low, rel=1e-3)
     assert cross["vo"] == pytest.approx(1.0 + low * 1e6, rel=1e-6)

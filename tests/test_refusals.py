@@ -101,7 +101,7 @@ def test_size_check_sits_at_zero(w, l, refused):
 @pytest.mark.parametrize("script, message", [
     ('echo "stub ngspice gave up"\nexit 1\n', "exited with status 1"),
     ("exit 0\n", "no raw file"),
-    ("echo garbage > sweep.raw\n", "cannot read v\\(g\\), i\\(vs\\)"),
+    ("echo garbage > sweep0.raw\n", "cannot read v\\(g0\\), i\\(vs0\\)"),
 ], ids=["ngspice-fails", "no-raw-file", "garbled-raw-file"])
 def test_failed_sweep_leaves_no_folder(script, message, tmp_path, monkeypatch):
     decks.stub_ngspice(tmp_path / "bin", monkeypatch, script)
@@ -270,7 +270,8 @@ def test_cli_check_refuses_swapped_scms(tmp_path, drawn, swap, message, capsys):
 
 def test_cli_refuses_sweep_without_plateau(monkeypatch, capsys):
     vgs, current = falling_sweep()
-    monkeypatch.setattr(extract, "sweep", lambda *args, **kwargs: pd.DataFrame({"vgs": vgs, "id": current}))
+    monkeypatch.setattr(extract, "sweeps", lambda requests, *args, **kwargs:
+                        [pd.DataFrame({"vgs": vgs, "id": current}) for _ in requests])
     assert cli.main(["extract", "--device", SENSOR, "--w", "10", "--l", "10"]) != 0
     assert "no weak-inversion plateau" in capsys.readouterr().err
 
@@ -286,3 +287,162 @@ def test_extract_help_gives_units_and_defaults(monkeypatch, capsys):
     assert "degrees C (default 27 C)" in lines["--temp"]
     assert "(default sky130A)" in lines["--kit"]
     assert "in V (default 0," in lines["--delvto"]
+
+
+# refusals before any ngspice run
+
+def loud_ngspice(tmp_path, monkeypatch):
+    """An ngspice first on PATH that leaves a mark and fails, so any start shows."""
+    mark = tmp_path / "ngspice_started"
+    decks.stub_ngspice(tmp_path / "bin", monkeypatch, f'touch "{mark}"\necho "stub ngspice was started"\nexit 1\n')
+    return mark
+
+
+def refused_before_any_run(argv, tmp_path, monkeypatch, capsys):
+    """cli.main(ARGV) with a loud ngspice: exit status 2, no ngspice start, no run folder; the one error line."""
+    mark = loud_ngspice(tmp_path, monkeypatch)
+    before = decks.tool_folders()
+    assert cli.main(argv) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert not mark.exists()
+    assert decks.tool_folders() == before
+    return error
+
+
+def reached(monkeypatch, module, name):
+    """Replace MODULE.NAME by a stop that fails with a known message, to show the checks before it passed."""
+    def stop(*args, **kwargs):
+        raise sbcs.SizingError(f"reached {name}")
+    monkeypatch.setattr(module, name, stop)
+    return f"reached {name}"
+
+
+LOOP = "if1 = 3.0\nN = 1\nif3 = 70.0\nJ = 8"
+
+
+def loop_design(tmp_path, if1, n_ratio, if3, j_ratio):
+    return edited_design(tmp_path, LOOP, f"if1 = {if1}\nN = {n_ratio}\nif3 = {if3}\nJ = {j_ratio}")
+
+
+def test_design_resistances_do_not_depend_on_ish():
+    d = design.load(DESIGN)
+    unit = sbcs.design_resistances(d, 1.0)
+    sensor = sbcs.design_resistances(d, 32e-9)
+    assert sensor == pytest.approx(unit, rel=1e-9)
+    assert unit[0] > unit[1]
+
+
+@pytest.mark.parametrize("if1, r12, r34", [(3.0, "0.60355", "0.60623"), (1.8, "0.56623", "0.56632")],
+                         ids=["trial", "just-past"])
+def test_cli_size_refuses_r12_below_r34_before_any_run(if1, r12, r34, tmp_path, monkeypatch, capsys):
+    path = loop_design(tmp_path, if1, 1, 5.0, 1)
+    into = tmp_path / "out"
+    error = refused_before_any_run(["size", str(path), "--into", str(into)], tmp_path, monkeypatch, capsys)
+    assert error.startswith(f"gable-bias size: {path} [loop] gives R12 = {r12} <= R34 = {r34} (phi_t/I) at "
+                            f"if1 = {if1}, N = 1, if3 = 5.0, J = 1, K = 1")
+    assert not into.exists()
+
+
+def test_cli_size_passes_r12_just_above_r34(tmp_path, monkeypatch, capsys):
+    path = loop_design(tmp_path, 1.77, 1, 5.0, 1)
+    r12, r34 = sbcs.design_resistances(design.load(path))
+    assert r34 < r12 < r34 * 1.001
+    stop = reached(monkeypatch, sbcs, "size")
+    assert cli.main(["size", str(path), "--into", str(tmp_path / "out")]) == 2
+    assert capsys.readouterr().err == f"gable-bias size: {stop}\n"
+
+
+TEMPERATURE_RANGE = "is outside -40 to 100 degrees C, the span the kit is characterised over"
+
+
+@pytest.mark.parametrize("temp", [-40, 100, -40.0, 100.0, 27])
+def test_temperature_inside_the_kit_range_passes(temp):
+    assert kit.check_temperature(temp) == temp
+
+
+@pytest.mark.parametrize("temp", [-40.1, 100.1, 500])
+def test_temperature_past_the_kit_range_refused(temp):
+    with pytest.raises(kit.KitError, match=f"^temp = {temp} degrees C {TEMPERATURE_RANGE}$"):
+        kit.check_temperature(temp)
+
+
+@pytest.mark.parametrize("temp", ["27", True, None, float("nan"), float("inf")])
+def test_temperature_not_a_number_refused(temp):
+    with pytest.raises(kit.KitError, match=re.escape(f"temp must be a finite number of degrees C, got {temp!r}")):
+        kit.check_temperature(temp)
+
+
+@pytest.mark.parametrize("temp", ["-40.1", "100.1"])
+def test_design_temperature_past_the_kit_range_refused(temp, tmp_path):
+    path = edited_design(tmp_path, "temp = 27", f"temp = {temp}")
+    with pytest.raises(design.DesignError, match=f"^{re.escape(f'{path} [process] temp = {temp} degrees C')} "
+                                                 f"{TEMPERATURE_RANGE}$"):
+        design.load(path)
+
+
+def test_design_temperature_at_the_hot_end_loads(tmp_path):
+    assert design.load(edited_design(tmp_path, "temp = 27", "temp = 100"))["process"]["temp"] == 100
+
+
+@pytest.mark.parametrize("temp", ["-40.1", "100.1", "500"])
+def test_cli_size_refuses_a_design_temperature_before_any_run(temp, tmp_path, monkeypatch, capsys):
+    path = edited_design(tmp_path, "temp = 27", f"temp = {temp}")
+    error = refused_before_any_run(["size", str(path), "--into", str(tmp_path / "out")], tmp_path, monkeypatch,
+                                   capsys)
+    assert error == f"gable-bias size: {path} [process] temp = {temp} degrees C {TEMPERATURE_RANGE}\n"
+
+
+def extract_args(*options):
+    return ["extract", "--device", SENSOR, "--w", "10", "--l", "10", *options]
+
+
+@pytest.mark.parametrize("temp", ["-40.1", "100.1", "500"])
+def test_cli_extract_refuses_a_temperature_before_any_run(temp, tmp_path, monkeypatch, capsys):
+    error = refused_before_any_run(extract_args(f"--temp={temp}"), tmp_path, monkeypatch, capsys)
+    assert error == f"gable-bias extract: --temp = {float(temp)} degrees C {TEMPERATURE_RANGE}\n"
+
+
+def test_cli_extract_refuses_a_temperature_not_a_number(tmp_path, monkeypatch, capsys):
+    error = refused_before_any_run(extract_args("--temp", "nan"), tmp_path, monkeypatch, capsys)
+    assert error == "gable-bias extract: --temp must be a finite number of degrees C, got nan\n"
+
+
+@pytest.mark.parametrize("temp", ["-40", "100"])
+def test_cli_extract_passes_a_temperature_at_the_ends(temp, monkeypatch, capsys):
+    stop = reached(monkeypatch, extract, "extract")
+    assert cli.main(extract_args(f"--temp={temp}")) == 2
+    assert capsys.readouterr().err == f"gable-bias extract: {stop}\n"
+
+
+DELVTO_RANGE = "is outside -1 to 0 V, the threshold shifts a dose can give the sensor"
+
+
+@pytest.mark.parametrize("delvto", [0, -1, 0.0, -1.0, -0.4])
+def test_delvto_inside_its_range_passes(delvto):
+    assert kit.check_delvto(delvto) == delvto
+
+
+@pytest.mark.parametrize("delvto", [0.001, -1.001, 5])
+def test_delvto_past_its_range_refused(delvto):
+    with pytest.raises(kit.KitError, match=f"^delvto = {delvto} V {DELVTO_RANGE}$"):
+        kit.check_delvto(delvto)
+
+
+@pytest.mark.parametrize("delvto", ["-0.4", False, None, float("nan")])
+def test_delvto_not_a_number_refused(delvto):
+    with pytest.raises(kit.KitError, match=re.escape(f"delvto must be a finite number of V, got {delvto!r}")):
+        kit.check_delvto(delvto)
+
+
+@pytest.mark.parametrize("delvto", ["0.001", "-1.001", "5"])
+def test_cli_extract_refuses_a_delvto_before_any_run(delvto, tmp_path, monkeypatch, capsys):
+    error = refused_before_any_run(extract_args(f"--delvto={delvto}"), tmp_path, monkeypatch, capsys)
+    assert error == f"gable-bias extract: --delvto = {float(delvto)} V {DELVTO_RANGE}\n"
+
+
+@pytest.mark.parametrize("delvto", ["0", "-1"])
+def test_cli_extract_passes_a_delvto_at_the_ends(delvto, monkeypatch, capsys):
+    stop = reached(monkeypatch, extract, "extract")
+    assert cli.main(extract_args(f"--delvto={delvto}")) == 2
+    assert capsys.readouterr().err == f"gable-bias extract: {stop}\n"
