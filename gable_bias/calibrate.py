@@ -2,9 +2,6 @@
 
 This characterisation deck lives inside the tool and is never part of a cell.
 """
-import hashlib
-import os
-import threading
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -56,12 +53,10 @@ def deck(groups, current, corner, temp, vdd=3.3, k_scale=1.0, kit_name="sky130A"
     return batch_deck(groups, current, corner, [Variant(temp, vdd, delvto, mulu0, k_scale)], kit_name)[0]
 
 
-def cache_path(groups, current, corner, variant, kit_name, cache):
-    if not cache:
-        return None
+def item_key(groups, current, corner, variant, kit_name):
+    """A variant's own key: the hash of the deck that would run it alone."""
     v = variant
-    text = deck(groups, current, corner, v.temp, v.vdd, v.k_scale, kit_name, v.delvto, v.mulu0)
-    return Path(cache) / f"{kit_name}_{corner}_{v.temp:g}_{hashlib.sha256(text.encode()).hexdigest()[:16]}.npz"
+    return spice.digest(deck(groups, current, corner, v.temp, v.vdd, v.k_scale, kit_name, v.delvto, v.mulu0))
 
 
 def batch_deck(groups, current, corner, variants, kit_name="sky130A"):
@@ -132,56 +127,55 @@ def run_corner(groups, current, corner, variants, kit_name="sky130A"):
     return result
 
 
-def write_cached(traces, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part.npz")
-    try:
-        np.savez(partial, **traces)
-        os.replace(partial, path)
-    finally:
-        partial.unlink(missing_ok=True)
-
-
-def read_cached(path):
-    try:
-        with np.load(path) as data:
-            traces = {name: data[name] for name in data.files}
-    except (OSError, ValueError, EOFError) as error:
-        raise CalibrationError(f"{path} holds no crossing traces ({error}); remove it to run again") from None
-    wanted = ["i(vsense)"] + [f"v({node.lower()})" for node in NODES]
-    if sorted(traces) != sorted(wanted) or len({len(trace) for trace in traces.values()}) != 1:
-        raise CalibrationError(f"{path} holds no crossing traces; remove it to run again")
-    return traces
+def trace_names():
+    return ["i(vsense)"] + [f"v({node.lower()})" for node in NODES]
 
 
 def traces(groups, current, jobs, kit_name="sky130A", cache=CACHE, progress=None):
-    """Traces of every (corner, variant) job, cached one file a variant; the rest run one process a corner."""
+    """Traces of every (corner, variant) job; the variants not yet known run one process a corner.
+
+    Each corner's batch is cached in build/ under a hash of its deck. cache=None runs them all.
+    """
     jobs = list(jobs)
-    found, missing = {}, {}
+    keys, found, missing = {}, {}, {}
     for corner, variant in jobs:
         kit.corner(corner)
         kit.check_temperature(variant.temp)
         kit.check_delvto(variant.delvto)
-        missing.setdefault(corner, {})
-        path = cache_path(groups, current, corner, variant, kit_name, cache)
-        if path and path.is_file():
-            found[corner, variant] = read_cached(path)
-        elif (corner, variant) not in found:
-            missing[corner][variant] = path
+        missing.setdefault(corner, [])
+        keys[corner, variant] = item_key(groups, current, corner, variant, kit_name)
+        known = spice.remembered(cache, keys[corner, variant])
+        if known is not None:
+            found[corner, variant] = known
+        elif variant not in missing[corner]:
+            missing[corner].append(variant)
 
     def one(corner):
-        variants = list(missing[corner])
-        runs = run_corner(groups, current, corner, variants, kit_name) if variants else []
-        for variant, trace in zip(variants, runs):
-            if missing[corner][variant]:
-                write_cached(trace, missing[corner][variant])
+        variants = missing[corner]
+        if not variants:
+            if progress:
+                progress.step(f"ideal-sink crossings at {corner} known")
+            return {}
+        path = spice.batch_path(cache, "crossings", batch_deck(groups, current, corner, variants, kit_name)[0])
+        names = trace_names()
+        if path and path.is_file():
+            arrays = spice.read_arrays(path, [f"{index}:{name}" for index in range(len(variants)) for name in names])
+            runs = [{name: arrays[f"{index}:{name}"] for name in names} for index in range(len(variants))]
+            text = f"{len(variants)} ideal-sink crossings at {corner} from the cache"
+        else:
+            runs = run_corner(groups, current, corner, variants, kit_name)
+            if path:
+                spice.write_arrays(path, {f"{index}:{name}": run[name] for index, run in enumerate(runs)
+                                          for name in names})
+            text = f"{len(variants)} ideal-sink crossings at {corner}"
         if progress:
-            progress.step(f"{len(variants)} ideal-sink crossings at {corner}" if variants
-                          else f"ideal-sink crossings at {corner} cached")
-        return {(corner, variant): trace for variant, trace in zip(variants, runs)}
+            progress.step(text)
+        return {(corner, variant): run for variant, run in zip(variants, runs)}
 
     for runs in spice.parallel(one, list(missing)):
-        found.update(runs)
+        for job, run in runs.items():
+            spice.remember(cache, keys[job], run)
+            found[job] = run
     return [found[job] for job in jobs]
 
 

@@ -1,9 +1,6 @@
 """VTH, ISH and n of one device by the gm/ID method, from an ngspice sweep."""
-import hashlib
 import math
 import numbers
-import os
-import threading
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
@@ -77,13 +74,10 @@ def check_request(request, kit_name):
     kit.check_delvto(request.delvto)
 
 
-def cache_path(request, kit_name, cache):
-    """The cache file of a sweep, named by a hash of the one-device deck that would run it alone."""
+def item_key(request, kit_name):
+    """A sweep's own key: the hash of the deck that would run it alone."""
     r = request
-    deck = sweep_deck(r.device, r.w, r.l, r.corner, r.temp, kit_name, r.delvto, r.vsb)
-    digest = hashlib.sha256(deck.encode()).hexdigest()[:16]
-    key = f"{kit_name}_{r.device}_w{r.w:.6g}_l{r.l:.6g}_{r.corner}_{r.temp:g}_{digest}.csv"
-    return Path(cache) / key if cache else None
+    return spice.digest(sweep_deck(r.device, r.w, r.l, r.corner, r.temp, kit_name, r.delvto, r.vsb))
 
 
 def batch_deck(requests, corner, kit_name="sky130A"):
@@ -146,46 +140,53 @@ def run_corner(requests, corner, kit_name):
 
 
 def sweeps(requests, kit_name="sky130A", cache=CACHE, progress=None):
-    """|VGS| and |ID| at the source of every request, cached in build/ one file a sweep.
+    """|VGS| and |ID| at the source of every request.
 
-    The sweeps not yet cached run in one ngspice process a corner, the corners side by side.
+    The sweeps not yet known run in one ngspice process a corner, the corners side by side, and
+    each corner's batch is cached in build/ under a hash of its deck. cache=None runs them all.
     vsb (V) reverse-biases the bulk against the source: below it for an nfet, above it for a pfet.
     """
     requests = list(requests)
     for request in requests:
         check_request(request, kit_name)
+    keys = {request: item_key(request, kit_name) for request in requests}
     found, missing = {}, {}
     for request in requests:
-        missing.setdefault(request.corner, {})
-        path = cache_path(request, kit_name, cache)
-        if path and path.is_file():
-            found[request] = pd.read_csv(path)
-        elif request not in found:
-            missing[request.corner][request] = path
+        missing.setdefault(request.corner, [])
+        known = spice.remembered(cache, keys[request])
+        if known is not None:
+            found[request] = known
+        elif request not in missing[request.corner]:
+            missing[request.corner].append(request)
 
     def one(corner):
-        wanted = list(missing[corner])
-        tables = run_corner(wanted, corner, kit_name) if wanted else []
-        for request, table in zip(wanted, tables):
-            if missing[corner][request]:
-                write_cached(table, missing[corner][request])
+        wanted = missing[corner]
+        if not wanted:
+            if progress:
+                progress.step(f"gm/ID sweeps at {corner} known")
+            return {}
+        path = spice.batch_path(cache, "sweeps", batch_deck(wanted, corner, kit_name))
+        if path and path.is_file():
+            names = [f"{kind}{index}" for index in range(len(wanted)) for kind in ("vgs", "id")]
+            arrays = spice.read_arrays(path, names)
+            tables = [pd.DataFrame({"vgs": arrays[f"vgs{index}"], "id": arrays[f"id{index}"]})
+                      for index in range(len(wanted))]
+            text = f"{len(wanted)} gm/ID sweeps at {corner} from the cache"
+        else:
+            tables = run_corner(wanted, corner, kit_name)
+            if path:
+                spice.write_arrays(path, {f"{kind}{index}": table[kind].to_numpy()
+                                          for index, table in enumerate(tables) for kind in ("vgs", "id")})
+            text = f"{len(wanted)} gm/ID sweeps at {corner}"
         if progress:
-            progress.step(f"{len(wanted)} gm/ID sweeps at {corner}" if wanted else f"gm/ID sweeps at {corner} cached")
+            progress.step(text)
         return dict(zip(wanted, tables))
 
     for tables in spice.parallel(one, list(missing)):
-        found.update(tables)
+        for request, table in tables.items():
+            spice.remember(cache, keys[request], table)
+            found[request] = table
     return [found[request] for request in requests]
-
-
-def write_cached(table, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part")
-    try:
-        table.to_csv(partial, index=False)
-        os.replace(partial, path)
-    finally:
-        partial.unlink(missing_ok=True)
 
 
 def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0, vsb=0.0):

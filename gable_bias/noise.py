@@ -6,10 +6,7 @@ come from a one-device .noise run of the device's unit at the group's inversion 
 the VBN bias and the start-up are left out because a cascode's noise mostly returns to its own
 source node. In ngspice each of them stays below 1e-4 of the total at tt, 27 C.
 """
-import hashlib
 import math
-import os
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,15 +71,17 @@ def flicker_from_run(found, w, l):
     return Flicker(low / gm ** 2 * w * l, math.log10(low / high) / math.log10(HIGH_HZ / LOW_HZ))
 
 
-def read_cached(path):
+def read_cached(path, count):
+    """KF and EF of COUNT runs from a batch cache file; a garbled or short file fails."""
     try:
-        row = pd.read_csv(path).iloc[0]
-        kf, ef = float(row["kf"]), float(row["ef"])
-    except (pd.errors.ParserError, pd.errors.EmptyDataError, KeyError, IndexError, TypeError, ValueError):
-        raise NoiseError(f"{path} holds no KF and EF; remove it to run the flicker deck again") from None
-    if not (math.isfinite(kf) and kf > 0 and math.isfinite(ef)):
-        raise NoiseError(f"{path} holds KF = {kf!r} and EF = {ef!r}; remove it to run the flicker deck again")
-    return Flicker(kf, ef)
+        arrays = spice.read_arrays(path, ["kf", "ef"])
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from None
+    kf, ef = arrays["kf"], arrays["ef"]
+    if not (kf.shape == ef.shape == (count,) and np.all(np.isfinite(kf)) and np.all(kf > 0)
+            and np.all(np.isfinite(ef))):
+        raise NoiseError(f"{path} holds no {count} KF and EF; remove it to run the flicker deck again")
+    return [Flicker(float(k), float(e)) for k, e in zip(kf, ef)]
 
 
 @dataclass(frozen=True)
@@ -103,12 +102,9 @@ def check_request(request):
     kit.check_temperature(request.temp)
 
 
-def cache_path(request, kit_name, cache):
+def item_key(request, kit_name):
     r = request
-    deck = flicker_deck(r.device, r.w, r.l, r.current, r.corner, r.temp, kit_name)
-    digest = hashlib.sha256(deck.encode()).hexdigest()[:16]
-    key = f"{kit_name}_{r.device}_w{r.w:.6g}_l{r.l:.6g}_i{r.current:.4g}_{r.corner}_{r.temp:g}_{digest}.csv"
-    return Path(cache) / key if cache else None
+    return spice.digest(flicker_deck(r.device, r.w, r.l, r.current, r.corner, r.temp, kit_name))
 
 
 def batch_deck(requests, corner, kit_name="sky130A"):
@@ -160,42 +156,49 @@ def run_corner(requests, corner, kit_name="sky130A"):
     return results
 
 
-def write_cached(result, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part")
-    try:
-        pd.DataFrame([{"kf": result.kf, "ef": result.ef}]).to_csv(partial, index=False, float_format="%.8g")
-        os.replace(partial, path)
-    finally:
-        partial.unlink(missing_ok=True)
-
-
 def flickers(requests, kit_name="sky130A", cache=CACHE, progress=None):
-    """KF and EF of every request, cached in build/ like the gm/ID sweeps; the rest run one process a corner."""
+    """KF and EF of every request; the runs not yet known go one process a corner.
+
+    Each corner's batch is cached in build/ under a hash of its deck, like the gm/ID sweeps.
+    cache=None runs them all.
+    """
     requests = list(requests)
     for request in requests:
         check_request(request)
+    keys = {request: item_key(request, kit_name) for request in requests}
     found, missing = {}, {}
     for request in requests:
-        missing.setdefault(request.corner, {})
-        path = cache_path(request, kit_name, cache)
-        if path and path.is_file():
-            found[request] = read_cached(path)
-        elif request not in found:
-            missing[request.corner][request] = path
+        missing.setdefault(request.corner, [])
+        known = spice.remembered(cache, keys[request])
+        if known is not None:
+            found[request] = known
+        elif request not in missing[request.corner]:
+            missing[request.corner].append(request)
 
     def one(corner):
-        wanted = list(missing[corner])
-        results = run_corner(wanted, corner, kit_name) if wanted else []
-        for request, result in zip(wanted, results):
-            if missing[corner][request]:
-                write_cached(result, missing[corner][request])
+        wanted = missing[corner]
+        if not wanted:
+            if progress:
+                progress.step(f"flicker runs at {corner} known")
+            return {}
+        path = spice.batch_path(cache, "flicker", batch_deck(wanted, corner, kit_name))
+        if path and path.is_file():
+            results = read_cached(path, len(wanted))
+            text = f"{len(wanted)} flicker runs at {corner} from the cache"
+        else:
+            results = run_corner(wanted, corner, kit_name)
+            if path:
+                spice.write_arrays(path, {"kf": np.array([r.kf for r in results]),
+                                          "ef": np.array([r.ef for r in results])})
+            text = f"{len(wanted)} flicker runs at {corner}"
         if progress:
-            progress.step(f"{len(wanted)} flicker runs at {corner}" if wanted else f"flicker runs at {corner} cached")
+            progress.step(text)
         return dict(zip(wanted, results))
 
     for results in spice.parallel(one, list(missing)):
-        found.update(results)
+        for request, result in results.items():
+            spice.remember(cache, keys[request], result)
+            found[request] = result
     return [found[request] for request in requests]
 
 

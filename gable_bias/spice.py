@@ -1,5 +1,6 @@
 """Runs ngspice decks in their own folders and reads what they write."""
 import contextlib
+import hashlib
 import math
 import os
 import re
@@ -12,6 +13,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 from spicelib import RawRead, SpiceReadException
 
 # hang guard only: a run past it is killed and fails
@@ -272,3 +274,51 @@ def check_held(values, parameter, names, tag=""):
             raise SimulationError(f"the run printed no {parameter} read-back after its analyses for {name}")
         if abs(held - done) > 1e-9:
             raise SimulationError(f"{name} reads {parameter} {held:.12g} after its analyses, set to {done:.12g}")
+
+
+# caches
+# A result depends on the batch it ran in at the level of the solver's tolerance, so the disk
+# cache holds whole batches under a hash of their deck, and a command that builds the same
+# batches reads back the same figures. Within one process a result is reused by its item.
+MEMO = {}
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()[:20]
+
+
+def remembered(cache, key):
+    return MEMO.get((str(cache), key)) if cache else None
+
+
+def remember(cache, key, value):
+    if cache:
+        MEMO[(str(cache), key)] = value
+
+
+def batch_path(cache, kind, text):
+    return Path(cache) / f"{kind}_{digest(text)}.npz" if cache else None
+
+
+def write_arrays(path, arrays):
+    """Arrays by name into PATH, under a temporary name first, so no half-written file is left."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.part.npz")
+    try:
+        np.savez(partial, **arrays)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def read_arrays(path, names):
+    """The named arrays of a batch cache file; a missing or garbled file fails."""
+    try:
+        with np.load(path) as data:
+            arrays = {name: data[name] for name in data.files}
+    except (OSError, ValueError, EOFError) as error:
+        raise SimulationError(f"{path} is not a readable batch cache ({error}); remove it to run again") from None
+    missing = sorted(set(names) - set(arrays))
+    if missing:
+        raise SimulationError(f"{path} lacks {', '.join(missing[:3])}; remove it to run again")
+    return arrays

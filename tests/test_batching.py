@@ -239,9 +239,9 @@ def test_progress_line_names_the_step_its_count_and_the_time(capsys):
 
 
 def test_ctrl_c_ends_predict_within_seconds_and_writes_nothing(tmp_path):
-    stub = tmp_path / "bin"
+    stub, mark = tmp_path / "bin", tmp_path / "started"
     stub.mkdir()
-    (stub / "ngspice").write_text("#!/bin/sh\nsleep 60\n")
+    (stub / "ngspice").write_text(f"#!/bin/sh\necho $$ >> {mark}\nsleep 60\n")
     (stub / "ngspice").chmod(0o755)
     into, scratch = tmp_path / "into", tmp_path / "scratch"
     (into / "design").mkdir(parents=True)
@@ -249,25 +249,36 @@ def test_ctrl_c_ends_predict_within_seconds_and_writes_nothing(tmp_path):
     shutil.copy(SIZING, into / "design")
     environment = dict(os.environ, PATH=f"{stub}{os.pathsep}{os.environ['PATH']}", TMPDIR=str(scratch))
 
-    # a fresh cwd, so no cached sweep stands in for the stub
+    # a fresh cwd, so no cached batch stands in for the stub
     work = tmp_path / "work"
     (work / "design").mkdir(parents=True)
     shutil.copy(DESIGN, work / "design")
     process = subprocess.Popen([sys.executable, "-m", "gable_bias.cli", "predict", DESIGN, "--into", str(into)],
                                cwd=work, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    time.sleep(3)
-    assert process.poll() is None
-    sent = time.monotonic()
-    process.send_signal(signal.SIGINT)
-    _, error = process.communicate(timeout=30)
-    assert time.monotonic() - sent < 5
+    try:
+        # interrupt once ngspice runs, as a user would, not while python still imports
+        for _ in range(600):
+            if mark.is_file() or process.poll() is not None:
+                break
+            time.sleep(0.1)
+        assert mark.is_file() and process.poll() is None
+        time.sleep(0.5)
+        sent = time.monotonic()
+        process.send_signal(signal.SIGINT)
+        _, error = process.communicate(timeout=30)
+        took = time.monotonic() - sent
+    finally:
+        process.kill()
+        process.wait()
+    assert took < 5
     assert process.returncode != 0
     assert error.strip().splitlines() == ["gable-bias predict: interrupted; nothing was written"]
     assert not list(scratch.iterdir())
     assert not (into / "predictions").exists()
-    assert not list((work / "build").rglob("*")) if (work / "build").exists() else True
-    stopped = subprocess.run(["pgrep", "-f", f"{stub}/ngspice"], capture_output=True)
-    assert stopped.returncode == 1
+    assert not (work / "build").exists() or not [path for path in (work / "build").rglob("*") if path.is_file()]
+    started = [line for line in mark.read_text().split()]
+    alive = [pid for pid in started if Path(f"/proc/{pid}").exists()]
+    assert not alive
 
 
 @pytest.mark.parametrize("temp, delvto", [(100.5, 0.0), (-40.5, 0.0), (27, 0.01), (27, -1.01)])

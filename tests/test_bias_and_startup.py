@@ -73,16 +73,16 @@ def test_dosed_crossing_reads_every_sensor_back(committed):
 def test_sweep_cache_misses_when_the_deck_changes(tmp_path):
     extract.sweep(SENSOR, 10.0, 10.0, "tt", 27, cache=tmp_path)
     extract.sweep(SENSOR, 10.0, 10.0, "tt", 27, cache=tmp_path, delvto=DOSE)
-    files = sorted(tmp_path.glob("*.csv"))
+    files = sorted(tmp_path.glob("*.npz"))
     assert len(files) == 2
-    assert not list(tmp_path.glob("*.part"))
+    assert not list(tmp_path.glob("*.part*"))
 
 
 def test_sweep_cache_misses_when_vds_changes(tmp_path, monkeypatch):
     first = extract.sweep(SENSOR, 10.0, 10.0, "tt", 27, cache=tmp_path)
     monkeypatch.setattr(extract, "drain_volts", lambda device, temp: -0.5)
     second = extract.sweep(SENSOR, 10.0, 10.0, "tt", 27, cache=tmp_path)
-    assert len(list(tmp_path.glob("*.csv"))) == 2
+    assert len(list(tmp_path.glob("*.npz"))) == 2
     assert second["id"].iloc[-1] > 2 * first["id"].iloc[-1]
 
 

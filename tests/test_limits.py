@@ -102,7 +102,7 @@ def test_sweep_cache_tells_widths_0_01_um_apart(tmp_path):
     # widths on the 0.01 um grid past 100 um
     extract.sweep(SENSOR, 123.45, 10, "tt", 27, cache=tmp_path)
     extract.sweep(SENSOR, 123.46, 10, "tt", 27, cache=tmp_path)
-    assert len(list(tmp_path.glob("*.csv"))) == 2
+    assert len(list(tmp_path.glob("*.npz"))) == 2
 
 
 # ---- check's 25 mV, on the UICM figure and on the ideal-sink figure ----

@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import decks
@@ -198,13 +199,25 @@ def test_flicker_from_a_garbled_log_fails():
         noise.flicker_from_run(found, 2.0, 4.0)
 
 
-@pytest.mark.parametrize("text", ["", "kf,ef\n", "kf,ef\nabc,0.9\n", "kf,ef\n0,0.9\n", "kf\n1e-10\n", "\x00\x01"],
-                         ids=["empty", "header-only", "garbled", "zero-kf", "no-ef", "binary"])
-def test_a_garbled_cache_fails(text, tmp_path):
-    path = tmp_path / "flicker.csv"
-    path.write_text(text)
+@pytest.mark.parametrize("arrays", [None, "text", {"kf": [1e-10]}, {"kf": [0.0], "ef": [0.9]},
+                                    {"kf": [1e-10, 2e-10], "ef": [0.9, 0.9]}, {"kf": [float("nan")], "ef": [0.9]}],
+                         ids=["empty", "garbled", "no-ef", "zero-kf", "two-for-one", "nan-kf"])
+def test_a_garbled_cache_fails(arrays, tmp_path):
+    path = tmp_path / "flicker.npz"
+    if arrays is None:
+        path.write_bytes(b"")
+    elif arrays == "text":
+        path.write_text("kf,ef\nabc,0.9\n")
+    else:
+        np.savez(path, **{name: np.array(values) for name, values in arrays.items()})
     with pytest.raises(noise.NoiseError, match="remove it"):
-        noise.read_cached(path)
+        noise.read_cached(path, 1)
+
+
+def test_a_whole_cache_reads_back(tmp_path):
+    path = tmp_path / "flicker.npz"
+    np.savez(path, kf=np.array([1e-10, 2e-10]), ef=np.array([0.9, 1.1]))
+    assert noise.read_cached(path, 2) == [noise.Flicker(1e-10, 0.9), noise.Flicker(2e-10, 1.1)]
 
 
 def test_a_missing_ngspice_fails_the_flicker_run(tmp_path, monkeypatch):

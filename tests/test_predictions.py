@@ -5,6 +5,8 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
+import test_batching
+
 from gable_bias import acm, kit, predict, sbcs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -187,7 +189,8 @@ def test_vo_columns_against_the_hand_formula(table):
 
 
 def test_predict_point_reproduces_the_committed_row(table, committed):
+    # one point batched alone lands within the solver's tolerance of the table's batch of three
     rebuilt = predict.point(committed.groups, committed.k, committed.current, "tt", 27, switch=committed.modes["SN"])
-    row = predict.lookup(table, "tt", 27)
-    for column in predict.COLUMNS[2:]:
-        assert rebuilt[column] == pytest.approx(row[column], rel=1e-5, abs=1e-12), column
+    row = table[(table["corner"] == "tt") & (table["temp"] == 27)].reset_index(drop=True)
+    lines = test_batching.departures(pd.DataFrame([rebuilt], columns=predict.COLUMNS), row)
+    assert not lines, "\n".join(lines)
