@@ -231,6 +231,64 @@ Findings
      - The UICM's 7.71 stays a listed miss in tests/misses.txt.
      - covered
 
+Trial as a new user
+-------------------
+
+The tool was tried as a new user would try it, on a clean clone at 315efe7 on two shared cores. Each problem it showed has a row here in the same form as the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 22 12
+
+   * - \#
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - T1
+     - ``make`` fails in pip wherever the first python3 on PATH is 3.11, because numpy 2.5.5 needs 3.12 while pyproject.toml claimed 3.11, and only .ci/run named a newer interpreter.
+     - medium
+     - The Makefile takes the first of python3.13, python3.12 and python3 that runs and reports 3.12 or newer, and refuses in one line naming the version it found. pyproject.toml states the same floor, and .ci/run no longer names an interpreter.
+     - tests/test_setup.py, with stub interpreters reporting 3.11, 3.12 and 3.13, broken pyenv shims and an empty HOME.
+     - covered
+   * - T2
+     - ``gable-bias size`` took 84 s to refuse N = 1, J = 1, if3 = 5, where R12 < R34 with if3 > if1, and the refusal was a calibration message that named neither resistance.
+     - medium
+     - ``size`` computes R12 and R34 of the UICM sizing from the design file alone, before any run, and refuses R12 <= R34 naming both.
+     - tests/test_refusals.py::test_cli_size_refuses_r12_below_r34_before_any_run and ::test_cli_size_passes_r12_just_above_r34.
+     - covered
+   * - T3
+     - A temperature of 500 C reached ngspice and came back as "Vsat at current temperature ... not positive".
+     - low
+     - Temperatures outside -40 to 100 C, the span at which the kit characterises its cells, are refused before any run by the design file, ``extract`` and every batched run.
+     - tests/test_refusals.py (temperature tests), tests/test_batching.py::test_batches_refuse_a_temperature_or_dose_past_the_range_before_any_run.
+     - covered
+   * - T4
+     - ``extract --delvto 5`` printed "best spread nan%".
+     - low
+     - A delvto outside 0 to -1 V is refused before any run, and a sweep with no positive window names that instead of a NaN spread.
+     - tests/test_refusals.py (delvto tests).
+     - covered
+   * - T5
+     - Ctrl-C during ``predict`` took 74 s and ended in a traceback, because the worker threads waited for their ngspice runs.
+     - low
+     - An interrupt ends every running ngspice process group, drops the queued runs and prints one line. Tables and caches are written under a temporary name and renamed.
+     - tests/test_batching.py::test_ctrl_c_ends_predict_within_seconds_and_writes_nothing.
+     - covered
+   * - T6
+     - ``size`` and ``check`` printed nothing while they ran.
+     - low
+     - ``size``, ``predict`` and ``check`` print a line a step with its count and the time since the start.
+     - tests/test_batching.py::test_predict_prints_every_step_with_its_count_and_time and ::test_progress_line_names_the_step_its_count_and_the_time.
+     - covered
+   * - T7
+     - ``predict`` ran a fixed two workers and one ngspice process for every crossing and sweep, so a cold run had done 12 of 15 points after 15 minutes.
+     - medium
+     - The runs of a corner share one ngspice process, and the workers follow the CPU affinity. The figures before and after are in the CI time document.
+     - tests/test_batching.py: the batched tables against the unbatched ones (tests/cases/unbatched) within 0.01 mV and 0.1%, one point alone against a batch, and the worker count on one and four cores.
+     - covered
+
 Mutations of the tool
 ---------------------
 
@@ -303,3 +361,22 @@ Each row is a one-line change made to a worktree of commit 4fdf6bd and run again
    * - vo bench guards the loop of the sink load only
      - 1
      - test_predictions.py::test_vo_bench_reports_the_starved_loop_of_either_load[source]
+
+
+Mutations of the benches
+------------------------
+
+Each row is a one-line change to a bench or to the delvto read-back, made to a copy of commit e9d090a with tests/test_bench_figures.py added and run against that file alone. Before this file existed, each of them passed the whole test suite, and signoff could not see them because it takes the figure as printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - mutation
+     - the test that catches it
+   * - the vo bench's headroom_mv takes the greatest group instead of the least
+     - test_bench_figures.py::test_vo_headroom_is_the_least_group_in_either_order
+   * - the mob bench prints vo_shift_pct as a fraction, not in percent
+     - test_bench_figures.py::test_mob_shift_in_percent_of_vo and ::test_mob_prints_the_shift_as_signoff_reads_it
+   * - the delvto read-back computes the expected value instead of reading the device's own
+     - test_bench_figures.py::test_read_back_sees_an_alter_that_missed_the_device

@@ -253,8 +253,11 @@ def test_ctrl_c_ends_predict_within_seconds_and_writes_nothing(tmp_path):
     work = tmp_path / "work"
     (work / "design").mkdir(parents=True)
     shutil.copy(DESIGN, work / "design")
+    # a job started in the background of a shell inherits SIGINT ignored, and python then
+    # installs no handler of its own, so the child gets the default a terminal would give it
     process = subprocess.Popen([sys.executable, "-m", "gable_bias.cli", "predict", DESIGN, "--into", str(into)],
-                               cwd=work, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                               cwd=work, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         # interrupt once ngspice runs, as a user would, not while python still imports
         for _ in range(600):
