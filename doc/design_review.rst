@@ -149,7 +149,7 @@ Findings
    * - R22
      - The gm/ID sweep cache ignores the deck. Its key is kit, device, W, L, corner and temperature, so a sweep at VDS = 0.5 V instead of phi_t/2 passes all 106 tests on a warm cache and ``make size`` reuses stale sweeps. The cache file is not written atomically.
      - medium
-     - The cache key is a hash of the whole sweep deck, which holds the model library's path, VDS, W, L, corner, temperature and any delvto step. The file is written under a temporary name and renamed.
+     - A cache file holds one corner's batch of sweeps under a hash of the whole batch deck, which holds the model library's path and the VDS, W, L, temperature and any delvto step of every sweep in it. The file is written under a temporary name and renamed. The crossings and flicker runs are cached the same way.
      - tests/test_bias_and_startup.py, with these tests:
 
        * test_sweep_cache_misses_when_the_deck_changes (delvto)
@@ -203,9 +203,9 @@ Findings
    * - R30
      - CI has no room for the clocked benches. CI took 1645 s on two cores for the static rows alone, each ngspice start loads the kit's models in about 3 s, and about 90 clocked runs of 3 ms are still to come.
      - low
-     - None yet. The tool's runs are to be batched in step 3b.
-     - One 3 ms clocked run of the extracted top cell (benches/clocked.py) is timed in the CI time document.
-     - pending, step 3b (the tool's batched runs)
+     - The tool's runs of one corner share one ngspice process: its sweeps, ideal-sink crossings, flicker runs and headroom runs. Cold on two cores, ``gable-bias predict`` went from 1066 s and 363 ngspice processes to 90 s and 19, and the clean-clone CI job from 2330 s to 1240 s ("CI time").
+     - tests/test_batching.py holds the batched tables to the unbatched ones within 0.01 mV and 0.1%. One 3 ms clocked run of the extracted top cell (benches/clocked.py) is timed in the CI time document.
+     - covered for the tool's runs. The CI goal of 20 minutes for today's rows is missed by 40 s, and the clocked benches are pending, step 3d.
    * - R31
      - In PGI the well moves while the sensor gates float, and SN with SNL is an inverter on one gate signal. With POL = 1 and CLK rising, if the gate hold opens on the same edge as SN closes, G12 follows NWS up by about 0.9 V per volt and is clamped near VDD + 0.6 V by SG1's p+ drain, so forward_v fails. Each IR1 edge also passes SNL's on-current from VDD to VSS.
      - high

@@ -11,6 +11,16 @@ Two commands do everything on a fresh machine, from the project's root:
 | `make` | makes the Python venv, sizes and calibrates the cells, writes their netlists and predictions under build/views, runs `gable-bias check`, draws the layouts in Magic and runs the whole sign-off |
 | `make test` | makes the venv and runs the tests (pytest) |
 
+On two cores, from a clean clone, `make test` takes about 9 minutes and `make` after it about 12, of which the sign-off is about 9. `make` reads the predictions' batches that `make test` left in build/. A clean-clone CI job, which runs both, took 1240 s at commit 0ef00c5. The tool's commands print a line a step with its count and the time so far. Cold on two cores they take:
+
+| command | time | ngspice processes |
+|---|---|---|
+| `gable-bias size` | 119 s | 31 |
+| `gable-bias predict` | 90 s | 19 |
+| `gable-bias check` | 31 s | 10 |
+
+Every command uses one worker, with one ngspice thread, for each core it may run on (its CPU affinity), and Ctrl-C ends it within seconds with one line and writes nothing. The figures and their runs are in "CI time".
+
 `make views` copies the rebuilt sizing, netlist and predictions over the committed ones after a change of the design file. `.ci/run` is the CI job: it installs what it uses, runs `make test`, then `make`, and prints signoff/pending.
 
 Tools the project needs, on PATH: `signoff` (the sign-off command installed on the machine, read `signoff help`), ngspice 45, Magic 8.3, netgen, KLayout, GNU make 4.3 or newer, Python 3.12 or newer, and the kit sky130A under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, spicelib, pytest) come from PyPI into `.venv`. matplotlib is left out of them until a datasheet draws its figures with it.
@@ -25,7 +35,7 @@ The tool caches the simulations it reuses under build/:
 | build/noise | the flicker-noise runs |
 | build/crossings | the ideal-sink crossings |
 
-`make clean` removes build/ with these caches, the rebuilt views and the layouts. The venv is kept.
+Each file holds one corner's batch of runs under a hash of the batch's whole deck, so a command that builds the same batches reads back exactly the figures it would simulate, and a change of any model path, size, supply or step misses the cache. `make clean` removes build/ with these caches, the rebuilt views and the layouts. The venv is kept.
 
 Sign-off is `signoff run signoff/vth_extractor.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not yet built or met.
 

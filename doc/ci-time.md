@@ -1,6 +1,38 @@
 # CI time
 
-Wall times of the parts that the full set of rows will repeat. The clean-clone figures come from one run of `.ci/run` on a clean clone of main (commit c08afe1), with an empty HOME and the job held to two cores (`taskset -c 0,1`). The vo and startup figures come from ngspice on decks that signoff's benches wrote in the run of commit 55276ee (build/signoff/vth_extractor/spec, tt, 27 C), and the phase and clocked figures from runs on the extracted top cell of a signoff run of the working tree that became c08afe1, each run alone on one core.
+The specification gives CI 60 minutes on two cores, and the plan aims at 30. The clocked benches still to come need at least 90 runs of 3 ms on the extracted block, so the tool's own runs were batched first: the runs of one corner share one ngspice process, because each ngspice start spends about 4 s loading the kit's models and the analyses themselves take well under a second.
+
+## The tool, before and after batching
+
+Every figure in this table comes from one timing run (2026-12-24, 20:26 to 21:13), in which each command ran cold, one after another, held to two cores (`taskset -c 6,7`) with an empty HOME. "Before" is commit e9d090a and "after" is commit 0ef00c5, each in its own copy with its own venv. A cold run starts in an empty folder, so no cache under build/ exists. The ngspice processes were counted by a wrapper named ngspice, first on PATH, that logs each start and runs the real one. While the run was going, the machine's other cores held a clean-clone CI job and a pytest run.
+
+| command | before | ngspice processes | after | ngspice processes | goal |
+|---|---|---|---|---|---|
+| `gable-bias predict`, cold | 1066 s | 363 | 90 s | 19 | 120 s and 30 processes, met |
+| `gable-bias check`, cold | 230 s | 45 | 31 s | 10 | none |
+| pytest, cold (`python -m pytest -q` in the copy, build/ removed) | 519 s, 430 tests | 97 | 501 s, 568 tests | 106 | none |
+
+The pytest count leaves out the runs of tests that put a stub ngspice first on PATH. After batching, pytest holds 138 more tests. One of them runs `gable-bias predict` of the committed sizing in full (91 s cold on two cores) and compares its tables with the unbatched ones, and `make` then reads that command's batches from build/ instead of running them again. An earlier run of the same kind, at 19:21 on the same cores, gave 962 s and 363 processes for predict before and 218 s for check before.
+
+`gable-bias size`, cold on two cores at 0ef00c5, took 119 s with 31 ngspice processes (cores 6 and 7, after the timing run). Its calibration is a root search whose steps depend on each other, and SN is sized in up to four rounds of one sweep batch a corner, so it gains less from batching than predict.
+
+## The whole CI job
+
+Both runs are `.ci/run` on a clean clone of main beside the locked specification, held to two cores (`taskset -c 2,3`) with an empty HOME, while other cores of the machine ran the timing run above.
+
+| part | before, e9d090a | after, 0ef00c5 |
+|---|---|---|
+| pytest | 529 s, 430 passed, 7 listed misses | 544 s, 568 passed, 7 listed misses |
+| signoff spec | 322 s | 350 s |
+| signoff fault check (three entries) | 197 s | 167 s |
+| signoff drc, lvs and pex | 51 s | 45 s |
+| the whole job | 2330 s | 1240 s |
+
+The rest of each job is the venv, the sizing, the predictions, `gable-bias check` and the three layouts. They were not timed one by one. The goal of 20 minutes (1200 s) for today's rows is missed by 40 s. Both runs ended SIGNOFF OPEN, with only the locked pending rows supply_current, thin_oxide_voltage and junction_forward failing in spec.
+
+## Bench runs
+
+The vo and startup figures come from ngspice on decks that signoff's benches wrote in the run of commit 55276ee (build/signoff/vth_extractor/spec, tt, 27 C), and the phase and clocked figures from runs on the extracted top cell of a signoff run of the working tree that became c08afe1, each run alone on one core.
 
 | what | wall time | run |
 |---|---|---|
@@ -9,15 +41,7 @@ Wall times of the parts that the full set of rows will repeat. The clean-clone f
 | one phase bench run of the extracted top cell: six `.op` runs in one ngspice process | 6.0 s | tt, 27 C, netlist of the signoff run of c08afe1, one core |
 | the same with its 1 ms power-up transient (ff, 100 C and ss, -40 C only) | 10.7 s | ff, 100 C, same netlist |
 | one 3 ms clocked run of the extracted top cell, inputs from PWL sources in the clock's order (benches/clocked.py) | 5.9 to 6.9 s | tt, 27 C, 3.3 V, POL = 1 and 0; ff, 100 C, 3.6 V and ss, -40 C, 3.0 V, POL = 1; same netlist, one core |
-| pytest, cold sweep cache | 461 s | clean clone, c08afe1 |
-| the signoff checks without faults (drc 14 s, lvs 18 s, pex 17 s, spec 347 s with the vo, startup, line, track, mob and phase benches at 15 points and noise at tt) | 396 s | clean clone, c08afe1, report.json |
-| signoff's fault check (three entries) | 219 s | clean clone, c08afe1, report.json |
-| the whole CI job | 2240 s | clean clone, c08afe1 |
-
-The clean-clone run of c08afe1 was held to two cores (`taskset -c 0,1`) with an empty HOME, while the machine's other cores ran single-core bench runs. Its clone did not sit beside the locked specification, so signoff's lock check had nothing to compare (N/A in that run). The rest of the job, about 19 minutes, is the venv, the sizing (now with the ideal-sink crossings at 3.0 V at all 15 points that size SN), the predictions (with the switch overdrive sweeps), the check and the three layouts. The parts were not timed one by one.
-
-The run of 4fdf6bd, before the mode switches, took 1954 s with the machine's other cores busy, and 1583 s at 315efe7 with two free cores.
 
 ## Estimate for the full set of rows
 
-The clocked rows need at least 90 runs of 3 ms (vo at 3.3 V, supply and soa at 3.6 V over 15 points and both POL, and the dosed restart at 3.0 V). At 6 to 7 s a run on one core, measured above on the extracted top cell without the clock, they take about 10 minutes on one core and 5 on two. The clock cell will add its own edges and devices, so its runs will take longer. With the 37 minutes measured now, the whole job would stay under the 60-minute limit with some 15 minutes to spare, and the batched tool runs of step 3b are what brings it toward the 30-minute goal.
+The clocked rows need at least 90 runs of 3 ms (vo at 3.3 V, supply and soa at 3.6 V over 15 points and both POL, and the dosed restart at 3.0 V). At 6 to 7 s a run on one core, measured above on the extracted top cell without the clock, they take about 10 minutes on one core and 5 on two. The clock cell will add its own edges and devices, so its runs will take longer. With the 21 minutes measured now, the whole job would take about 26 minutes, inside the 30-minute goal and the 60-minute limit.
