@@ -137,46 +137,24 @@ def traces(groups, current, jobs, kit_name="sky130A", cache=CACHE, progress=None
     Each corner's batch is cached in build/ under a hash of its deck. cache=None runs them all.
     """
     jobs = list(jobs)
-    keys, found, missing = {}, {}, {}
     for corner, variant in jobs:
         kit.corner(corner)
         kit.check_temperature(variant.temp)
         kit.check_delvto(variant.delvto)
-        missing.setdefault(corner, [])
-        keys[corner, variant] = item_key(groups, current, corner, variant, kit_name)
-        known = spice.remembered(cache, keys[corner, variant])
-        if known is not None:
-            found[corner, variant] = known
-        elif variant not in missing[corner]:
-            missing[corner].append(variant)
+    names = trace_names()
 
-    def one(corner):
-        variants = missing[corner]
-        if not variants:
-            if progress:
-                progress.step(f"ideal-sink crossings at {corner} known")
-            return {}
-        path = spice.batch_path(cache, "crossings", batch_deck(groups, current, corner, variants, kit_name)[0])
-        names = trace_names()
-        if path and path.is_file():
-            arrays = spice.read_arrays(path, [f"{index}:{name}" for index in range(len(variants)) for name in names])
-            runs = [{name: arrays[f"{index}:{name}"] for name in names} for index in range(len(variants))]
-            text = f"{len(variants)} ideal-sink crossings at {corner} from the cache"
-        else:
-            runs = run_corner(groups, current, corner, variants, kit_name)
-            if path:
-                spice.write_arrays(path, {f"{index}:{name}": run[name] for index, run in enumerate(runs)
-                                          for name in names})
-            text = f"{len(variants)} ideal-sink crossings at {corner}"
-        if progress:
-            progress.step(text)
-        return {(corner, variant): run for variant, run in zip(variants, runs)}
+    def pack(runs):
+        return {f"{index}:{name}": run[name] for index, run in enumerate(runs) for name in names}
 
-    for runs in spice.parallel(one, list(missing)):
-        for job, run in runs.items():
-            spice.remember(cache, keys[job], run)
-            found[job] = run
-    return [found[job] for job in jobs]
+    def unpack(path, count):
+        arrays = spice.read_arrays(path, [f"{index}:{name}" for index in range(count) for name in names])
+        return [{name: arrays[f"{index}:{name}"] for name in names} for index in range(count)]
+
+    return spice.batched(jobs, "ideal-sink crossings", cache,
+                         lambda job: item_key(groups, current, *job, kit_name), lambda job: job[0],
+                         lambda wanted, corner: batch_deck(groups, current, corner, [v for _, v in wanted], kit_name)[0],
+                         lambda wanted, corner: run_corner(groups, current, corner, [v for _, v in wanted], kit_name),
+                         pack, unpack, progress)
 
 
 def locate(t, corner, temp, offset=0.0):

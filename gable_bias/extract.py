@@ -149,44 +149,18 @@ def sweeps(requests, kit_name="sky130A", cache=CACHE, progress=None):
     requests = list(requests)
     for request in requests:
         check_request(request, kit_name)
-    keys = {request: item_key(request, kit_name) for request in requests}
-    found, missing = {}, {}
-    for request in requests:
-        missing.setdefault(request.corner, [])
-        known = spice.remembered(cache, keys[request])
-        if known is not None:
-            found[request] = known
-        elif request not in missing[request.corner]:
-            missing[request.corner].append(request)
+    return spice.batched(requests, "gm/ID sweeps", cache, lambda r: item_key(r, kit_name), lambda r: r.corner,
+                         lambda wanted, corner: batch_deck(wanted, corner, kit_name),
+                         lambda wanted, corner: run_corner(wanted, corner, kit_name), pack, unpack, progress)
 
-    def one(corner):
-        wanted = missing[corner]
-        if not wanted:
-            if progress:
-                progress.step(f"gm/ID sweeps at {corner} known")
-            return {}
-        path = spice.batch_path(cache, "sweeps", batch_deck(wanted, corner, kit_name))
-        if path and path.is_file():
-            names = [f"{kind}{index}" for index in range(len(wanted)) for kind in ("vgs", "id")]
-            arrays = spice.read_arrays(path, names)
-            tables = [pd.DataFrame({"vgs": arrays[f"vgs{index}"], "id": arrays[f"id{index}"]})
-                      for index in range(len(wanted))]
-            text = f"{len(wanted)} gm/ID sweeps at {corner} from the cache"
-        else:
-            tables = run_corner(wanted, corner, kit_name)
-            if path:
-                spice.write_arrays(path, {f"{kind}{index}": table[kind].to_numpy()
-                                          for index, table in enumerate(tables) for kind in ("vgs", "id")})
-            text = f"{len(wanted)} gm/ID sweeps at {corner}"
-        if progress:
-            progress.step(text)
-        return dict(zip(wanted, tables))
 
-    for tables in spice.parallel(one, list(missing)):
-        for request, table in tables.items():
-            spice.remember(cache, keys[request], table)
-            found[request] = table
-    return [found[request] for request in requests]
+def pack(tables):
+    return {f"{kind}{index}": table[kind].to_numpy() for index, table in enumerate(tables) for kind in ("vgs", "id")}
+
+
+def unpack(path, count):
+    arrays = spice.read_arrays(path, [f"{kind}{index}" for index in range(count) for kind in ("vgs", "id")])
+    return [pd.DataFrame({"vgs": arrays[f"vgs{index}"], "id": arrays[f"id{index}"]}) for index in range(count)]
 
 
 def sweep(device, w, l, corner, temp, kit_name="sky130A", cache=CACHE, delvto=0.0, vsb=0.0):

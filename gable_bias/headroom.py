@@ -54,24 +54,6 @@ def probe_lines(groups, suffix=""):
     return probes
 
 
-def deck(groups, point, corner, temp, vdd, kit_name="sky130A"):
-    return "\n".join([
-        f"sbcs opened at its calibrated point, {corner}, {temp} C, {vdd} V",
-        f".lib {kit.model_library(kit_name)} {corner}",
-        f".temp {temp}",
-        ".option abstol=1e-15 reltol=1e-6",
-        *condition_lines(groups, point, vdd),
-        ".control",
-        "set num_threads=1",
-        "set numdgt=8",
-        "op",
-        *probe_lines(groups),
-        "quit",
-        ".endc",
-        ".end",
-        ""])
-
-
 def batch_deck(groups, points, corner, conditions, kit_name="sky130A"):
     """Every condition of one corner in one deck, a copy of the opened sbcs each, one .op a temperature."""
     lines = [f"sbcs opened at its calibrated point, {corner}, {len(conditions)} conditions",

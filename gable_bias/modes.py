@@ -122,11 +122,6 @@ class Half:
         return self.vgs - self.vth
 
 
-def halves(cells, node_v, corner, temp, vdd, delvto, kit_name="sky130A", cache=extract.CACHE):
-    """Both halves of SD2 and SD4 closed, each with drain and source at its node's voltage."""
-    return overdrive_rows(cells, [((corner, temp, vdd, delvto), node_v)], kit_name, cache)
-
-
 def overdrive_rows(cells, conditions, kit_name="sky130A", cache=extract.CACHE, progress=None):
     """Halves at every (condition, node voltages), their body-biased sweeps batched by corner."""
     halves, requests = [], []

@@ -165,41 +165,12 @@ def flickers(requests, kit_name="sky130A", cache=CACHE, progress=None):
     requests = list(requests)
     for request in requests:
         check_request(request)
-    keys = {request: item_key(request, kit_name) for request in requests}
-    found, missing = {}, {}
-    for request in requests:
-        missing.setdefault(request.corner, [])
-        known = spice.remembered(cache, keys[request])
-        if known is not None:
-            found[request] = known
-        elif request not in missing[request.corner]:
-            missing[request.corner].append(request)
-
-    def one(corner):
-        wanted = missing[corner]
-        if not wanted:
-            if progress:
-                progress.step(f"flicker runs at {corner} known")
-            return {}
-        path = spice.batch_path(cache, "flicker", batch_deck(wanted, corner, kit_name))
-        if path and path.is_file():
-            results = read_cached(path, len(wanted))
-            text = f"{len(wanted)} flicker runs at {corner} from the cache"
-        else:
-            results = run_corner(wanted, corner, kit_name)
-            if path:
-                spice.write_arrays(path, {"kf": np.array([r.kf for r in results]),
-                                          "ef": np.array([r.ef for r in results])})
-            text = f"{len(wanted)} flicker runs at {corner}"
-        if progress:
-            progress.step(text)
-        return dict(zip(wanted, results))
-
-    for results in spice.parallel(one, list(missing)):
-        for request, result in results.items():
-            spice.remember(cache, keys[request], result)
-            found[request] = result
-    return [found[request] for request in requests]
+    return spice.batched(requests, "flicker runs", cache, lambda r: item_key(r, kit_name), lambda r: r.corner,
+                         lambda wanted, corner: batch_deck(wanted, corner, kit_name),
+                         lambda wanted, corner: run_corner(wanted, corner, kit_name),
+                         lambda results: {"kf": np.array([r.kf for r in results]),
+                                          "ef": np.array([r.ef for r in results])},
+                         read_cached, progress)
 
 
 def flicker(device, w, l, current, corner, temp, kit_name="sky130A", cache=CACHE):

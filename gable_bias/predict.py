@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import acm, calibrate, extract, kit, modes, noise, sbcs, spice
+from . import acm, calibrate, extract, kit, modes, noise, sbcs
 from .calibrate import Variant
 
 COLUMNS = ["corner", "temp", "vth", "ish", "n", "i_uicm_na", "if1", "if2", "if3", "if4", "vx_uicm_mv",
@@ -117,12 +117,6 @@ def live_current(groups, parameters):
         level = float(acm.F_inverse(-p.vth / (p.n * acm.thermal_voltage(p.temp))))
         total += p.ish * g.aspect * level
     return total
-
-
-def startup_live_current(groups, corner, temp, kit_name="sky130A", cache=extract.CACHE):
-    found = startup_groups(groups)
-    return live_current(found, extract.extract_many([extract.Request(g.model, g.w, g.l, corner, temp) for g in found],
-                                                    kit_name, cache))
 
 
 def steps(corners, headroom_corners=2, overdrive_corners=2):

@@ -322,3 +322,46 @@ def read_arrays(path, names):
     if missing:
         raise SimulationError(f"{path} lacks {', '.join(missing[:3])}; remove it to run again")
     return arrays
+
+
+def batched(items, kind, cache, key, corner, deck, run, pack, unpack, progress=None):
+    """The result of every item: reused within the process, else one batch a corner, read from the
+    disk cache when the same deck ran before and run otherwise, the corners side by side.
+
+    key(item) names an item, corner(item) its batch, deck(items, corner) the batch's deck text,
+    run(items, corner) its results, and pack(results) and unpack(path, count) its cache file.
+    """
+    keys = {item: key(item) for item in items}
+    found, missing = {}, {}
+    for item in items:
+        missing.setdefault(corner(item), [])
+        known = remembered(cache, keys[item])
+        if known is not None:
+            found[item] = known
+        elif item not in missing[corner(item)]:
+            missing[corner(item)].append(item)
+
+    def one(place):
+        wanted = missing[place]
+        if not wanted:
+            text = f"{kind} at {place} known"
+            results = []
+        else:
+            path = batch_path(cache, re.sub(r"\W+", "_", kind), deck(wanted, place))
+            if path and path.is_file():
+                results = unpack(path, len(wanted))
+                text = f"{len(wanted)} {kind} at {place} from the cache"
+            else:
+                results = run(wanted, place)
+                if path:
+                    write_arrays(path, pack(results))
+                text = f"{len(wanted)} {kind} at {place}"
+        if progress:
+            progress.step(text)
+        return dict(zip(wanted, results))
+
+    for part in parallel(one, list(missing)):
+        for item, result in part.items():
+            remember(cache, keys[item], result)
+            found[item] = result
+    return [found[item] for item in items]
