@@ -30,17 +30,6 @@ def solve(groups, k, sensor, wilson):
     return sbcs.require_stable(op)
 
 
-def uicm(groups, k, corner, temp, kit_name="sky130A", cache=extract.CACHE):
-    """M1's parameters and the UICM operating point at one corner and temperature.
-
-    M1 and M5 are both extracted at the point itself, M5 for the Wilson offset.
-    """
-    m1, m5 = groups["M1"], groups["M5"]
-    sensor, wilson = extract.extract_many([extract.Request(m1.model, m1.w, m1.l, corner, temp),
-                                           extract.Request(m5.model, m5.w, m5.l, corner, temp)], kit_name, cache)
-    return sensor, solve(groups, k, sensor, wilson)
-
-
 def rows(groups, k, current, points, kit_name="sky130A", cache=extract.CACHE, progress=None):
     """Rows at every (corner, temp): the sweeps and the crossings each batched by corner."""
     points = list(points)

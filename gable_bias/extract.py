@@ -13,7 +13,6 @@ STEP_V = 0.001
 PLATEAU_SPAN_V = 0.060
 PLATEAU_FLATNESS = 0.02
 CACHE = Path("build/gmid")
-TRACES = ("v(g)", "i(vs)")
 
 
 class ExtractionError(ValueError):
@@ -101,17 +100,16 @@ def batch_deck(requests, corner, kit_name="sky130A"):
     for index in dosed:
         lines += spice.dose_lines([f"@m.xm{index}.m{requests[index].device}"], requests[index].delvto,
                                   tag=f"_r{index}")
-    temp = None
-    for index in sorted(range(len(requests)), key=lambda i: list(dict.fromkeys(r.temp for r in requests)).index(
-            requests[i].temp)):
-        r = requests[index]
-        info = kit.device(r.device)
-        sign = -1.0 if info["polarity"] == "p" else 1.0
-        if r.temp != temp:
-            temp = r.temp
-            lines.append(f"option temp={temp}")
-        vectors = f"v(g{index}) i(vs{index})" + (f" i(vd{index})" if r.vsb else "")
-        lines += [f"dc vg{index} 0 {sign * info['vmax']:.4g} {sign * STEP_V:.4g}", f"write sweep{index}.raw {vectors}"]
+    for temp in dict.fromkeys(r.temp for r in requests):
+        lines.append(f"option temp={temp}")
+        for index, r in enumerate(requests):
+            if r.temp != temp:
+                continue
+            info = kit.device(r.device)
+            sign = -1.0 if info["polarity"] == "p" else 1.0
+            vectors = f"v(g{index}) i(vs{index})" + (f" i(vd{index})" if r.vsb else "")
+            lines += [f"dc vg{index} 0 {sign * info['vmax']:.4g} {sign * STEP_V:.4g}",
+                      f"write sweep{index}.raw {vectors}"]
     for index in dosed:
         lines += spice.held_lines([f"@m.xm{index}.m{requests[index].device}"], "delvto", f"_r{index}")
     lines += ["quit", ".endc", ".end", ""]
