@@ -5,7 +5,15 @@ GABLE := .venv/bin/gable-bias
 DESIGN := design/vth_extractor.toml
 VIEWS := build/views
 SIZING := $(VIEWS)/design/vth_extractor.sizing.toml
-NETLISTS := $(VIEWS)/cells/sbcs.spice $(VIEWS)/cells/modes.spice $(VIEWS)/cells/vth_extractor.spice
+CELLS := sbcs modes vth_extractor
+DRAWINGS := $(CELLS:%=xschem/%.sch)
+SYMBOLS := $(CELLS:%=xschem/%.sym)
+SIZED := $(CELLS:%=$(VIEWS)/xschem/%.sch)
+TOOL_NETLISTS := $(CELLS:%=$(VIEWS)/tool/%.spice)
+NETLISTS := $(CELLS:%=$(VIEWS)/cells/%.spice)
+FIGURES := $(CELLS:%=$(VIEWS)/doc/figures/%.svg)
+BENCH_DRAWINGS := line noise sbcs_dut vth_extractor_dut
+BENCH_DECKS := $(BENCH_DRAWINGS:%=build/benches/%.sp)
 PREDICTIONS := $(VIEWS)/predictions/vth_extractor.csv
 HEADROOM := $(VIEWS)/predictions/vth_extractor.headroom.csv
 SWITCHES := $(VIEWS)/predictions/vth_extractor.switches.csv
@@ -14,7 +22,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 
-.PHONY: all size netlist predict check views layout signoff test clean python-version
+.PHONY: all size netlist schematics figures benches predict check views layout signoff test clean python-version
 
 all: signoff
 
@@ -50,31 +58,56 @@ python-version:
 $(SIZING): $(DESIGN) .venv/.installed gable_bias/*.py
 	$(GABLE) size $(DESIGN) --into $(VIEWS)
 
-$(NETLISTS) &: $(SIZING)
+# W and L from the sizing into copies of the drawings, and the tool's own netlists
+$(SIZED) $(TOOL_NETLISTS) &: $(SIZING) $(DRAWINGS)
 	$(GABLE) netlist $(DESIGN) --into $(VIEWS)
+
+# the lvs schematics: xschem's netlists of the committed drawings
+$(VIEWS)/cells/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc .venv/.installed
+	$(GABLE) schematic $< --into $(VIEWS)/cells
+
+$(VIEWS)/cells/vth_extractor.spice: xschem/sbcs.sch xschem/modes.sch
+
+# testbench decks for signoff's deck benches and the wiring of the command benches
+build/benches/%.sp: xschem/benches/%.sch $(SYMBOLS) xschem/xschemrc .venv/.installed
+	$(GABLE) schematic $< --deck --into build/benches
+
+$(BENCH_DECKS): xschem/sbcs.sch
+build/benches/vth_extractor_dut.sp: xschem/modes.sch xschem/vth_extractor.sch
+
+$(VIEWS)/doc/figures/%.svg: xschem/%.sch $(SYMBOLS) xschem/xschemrc .venv/.installed
+	$(GABLE) schematic $< --svg --into $(VIEWS)/doc/figures
 
 $(PREDICTIONS) $(HEADROOM) $(SWITCHES) &: $(SIZING)
 	$(GABLE) predict $(DESIGN) --into $(VIEWS)
 
 size: $(SIZING)
-netlist: $(NETLISTS)
+netlist: $(SIZED) $(TOOL_NETLISTS)
+schematics: $(NETLISTS)
+figures: $(FIGURES)
+benches: $(BENCH_DECKS)
 predict: $(PREDICTIONS)
 
 # the committed as-drawn sizes before any bench; the rebuilt views are signoff's to compare
-check: .venv/.installed
-	$(GABLE) check $(DESIGN)
+check: .venv/.installed $(VIEWS)/cells/sbcs.spice
+	$(GABLE) check $(DESIGN) --netlist $(VIEWS)/cells/sbcs.spice
 
 # after a design change: take the rebuilt views into the committed tree
-views: $(SIZING) $(NETLISTS) $(PREDICTIONS) $(HEADROOM) $(SWITCHES)
+views: $(SIZING) $(SIZED) $(PREDICTIONS) $(HEADROOM) $(SWITCHES)
 	cp $(SIZING) design/
+	cp $(SIZED) xschem/
+	$(GABLE) schematic $(DRAWINGS) --into $(VIEWS)/cells
+	$(GABLE) schematic $(DRAWINGS) --svg --into $(VIEWS)/doc/figures
 	cp $(NETLISTS) cells/
+	cp $(FIGURES) doc/figures/
 	cp $(PREDICTIONS) $(HEADROOM) $(SWITCHES) predictions/
 
 include layout/layout.mk
 
 layout: build/layout/sbcs.gds build/layout/modes.gds build/layout/vth_extractor.gds
 
-signoff: $(SIZING) $(NETLISTS) $(PREDICTIONS) $(HEADROOM) $(SWITCHES) check layout
+signoff: $(SIZING) $(SIZED) $(TOOL_NETLISTS) $(NETLISTS) $(FIGURES) $(BENCH_DECKS) $(PREDICTIONS) $(HEADROOM) \
+		$(SWITCHES) check layout
 	signoff run signoff/vth_extractor.toml
 
 test: .venv/.installed

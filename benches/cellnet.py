@@ -16,7 +16,7 @@ SENSOR_GATES = ("vg", "g34")
 SENSOR_BULK = "nws"
 DOSE_V = predict.DOSE_V
 RAMP_S = 10e-6
-INSTANCE = "xdut VDD VSS NWS VG VG G34 G34 VX VR VDD VSS sbcs"
+DUT = Path("build/benches/sbcs_dut.sp")
 CELLS = Path("cells")
 LOADS = {"sink": 1e-9, "source": -1e-9}
 ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
@@ -265,14 +265,40 @@ def top_devices(cell, schematic, names):
 
 # decks
 
+def dut_lines(path, cell):
+    """Element lines of a netlisted bench drawing that lie outside its .subckt copies: the cell and its own sources."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no netlisted bench drawing at {path}; run gable-bias schematic "
+                         f"xschem/benches/{path.stem}.sch --deck --into {path.parent}")
+    lines, inside, control = [], False, False
+    for number, line in logical_lines(path.read_text())[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif keyword in (".subckt", ".ends"):
+            inside = keyword == ".subckt"
+        elif control or inside or keyword == ".end":
+            continue
+        elif keyword.startswith("."):
+            raise BenchError(f"{path}:{number}: {line.strip()!r} is not an element line; "
+                             f"the drawing must hold only the wiring of {cell}")
+        else:
+            lines.append(" ".join(words))
+    if not any(line.split()[0].lower() == "xdut" and line.split()[-1].lower() == cell.lower() for line in lines):
+        raise BenchError(f"{path} holds no xdut line of {cell}")
+    return lines
+
+
 def deck(title, header, netlist, supply, load, control):
     lines = [title,
              f".include {header}",
              f".include {netlist}",
              f"vdd VDD 0 dc {supply:g} pwl(0 0 {RAMP_S * 1e6:g}u {supply:g})",
-             "vss VSS 0 0",
-             "vnws VDD NWS 0",
-             INSTANCE,
+             *dut_lines(DUT, "sbcs"),
              f"iload VG VSS dc {LOADS[load]:g}",
              ".control",
              "set num_threads=1",

@@ -12,6 +12,7 @@ SUBSTRATE = "VSS"
 LOAD_A = cellnet.LOADS["sink"]
 IRRADIATION_VDD = (3.6, predict.DOSED_VDD)
 BIAS_NETS = ("vx", "vr", "d2", "d4")
+DUT = Path("build/benches/vth_extractor_dut.sp")
 
 # control levels as shares of VDD
 STATES = {
@@ -40,9 +41,9 @@ def inner(net):
 
 
 def top_deck(title, setup, netlist, sources, control):
-    """A deck of the top cell with the 1 nA sink at VG: SETUP lines, the netlist, the supply and input SOURCES."""
-    lines = [title, *setup, f".include {netlist}", *sources, "vss VSS 0 0",
-             f"xdut {' '.join(INSTANCE_NODES)} {TOP}",
+    """A deck of the top cell with the 1 nA sink at VG: SETUP lines, the netlist, the supply and input SOURCES,
+    and the wiring of the netlisted drawing xschem/benches/vth_extractor_dut.sch."""
+    lines = [title, *setup, f".include {netlist}", *sources, *cellnet.dut_lines(DUT, TOP),
              f"iload VG VSS dc {LOAD_A:g}",
              ".control", "set num_threads=1", "set numdgt=12", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -102,7 +102,7 @@ Findings
      - The CI and issue budgets are unsized. About 90 clocked 6 ms runs of the extracted block at 25 to 50 s each take 19 to 38 min on 2 cores before install, DRC, LVS and Monte Carlo, and "a few seconds a run" is 10 times low.
      - low
      - The parts of a CI run are timed.
-     - The CI time document gives the wall time of one static run, of one 6 ms transient of the extracted sbcs and of the whole CI run.
+     - The CI time document gives the wall time of one static run, of one 3 ms clocked run of the extracted top cell and of the whole CI run.
      - covered
    * - R13
      - The noise row reads through devices that the kit makes noise-negative. Fully-on nfet_g5v0d10v5 switches give negative thermal noise, so .noise reads low or NaN.

@@ -1,13 +1,14 @@
-"""gable-bias: extract, size, netlist, predict, check."""
+"""gable-bias: extract, size, netlist, schematic, predict, check."""
 import argparse
 import sys
 from pathlib import Path
 
-from . import (calibrate, check, design, extract, headroom, kit, modes, netlist, predict, sbcs, sizing_file, spice)
+from . import (calibrate, check, design, extract, headroom, kit, modes, netlist, predict, sbcs, sizing_file, spice,
+               xschem)
 
 ERRORS = (design.DesignError, kit.KitError, extract.ExtractionError, sbcs.SizingError,
           calibrate.CalibrationError, netlist.NetlistError, sizing_file.SizingFileError,
-          spice.SimulationError, headroom.HeadroomError, FileNotFoundError, ValueError, KeyError)
+          spice.SimulationError, headroom.HeadroomError, xschem.DrawingError, FileNotFoundError, ValueError, KeyError)
 
 
 def paths(design_path, into="."):
@@ -75,11 +76,31 @@ def command_size(args):
 
 
 def command_netlist(args):
-    sizing_path = paths(args.design, args.into)[0]
-    sizing = sizing_file.read(sizing_path)
-    for cell in ("sbcs", "modes", netlist.TOP):
-        netlist.write(sizing, cell_path(cell, args.into), cell, paths(args.design)[0].as_posix())
-        print(f"wrote {cell_path(cell, args.into)}")
+    sizing = sizing_file.read(paths(args.design, args.into)[0])
+    source = paths(args.design)[0].as_posix()
+    drawn = {"sbcs": sizing.groups, "modes": sizing.modes, netlist.TOP: {}}
+    for cell, groups in drawn.items():
+        tool = Path(args.into) / "tool" / f"{cell}.spice"
+        netlist.write(sizing, tool, cell, source)
+        print(f"wrote {tool}")
+        drawing = Path(args.drawings) / f"{cell}.sch"
+        if not drawing.is_file():
+            raise xschem.DrawingError(f"no drawing at {drawing}")
+        sized = xschem.set_sizes(drawing.read_text(), groups, drawing.as_posix())
+        target = Path(args.into) / "xschem" / f"{cell}.sch"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(sized)
+        print(f"wrote W and L into {target}")
+
+
+def command_schematic(args):
+    for drawing in args.drawings:
+        name = Path(drawing).stem
+        if args.svg:
+            print(f"wrote {xschem.svg(drawing, Path(args.into) / f'{name}.svg')}")
+        else:
+            suffix = ".sp" if args.deck else ".spice"
+            print(f"wrote {xschem.netlist(drawing, Path(args.into) / f'{name}{suffix}', deck=args.deck)}")
 
 
 def command_predict(args):
@@ -139,7 +160,8 @@ def main(argv=None):
                    help="added to the device's own delvto, in V (default %(default)g, -0.4 for a dosed sensor)")
     e.set_defaults(run=command_extract)
     for name, run, text in (("size", command_size, "size every transistor, with the kit calibration"),
-                            ("netlist", command_netlist, "write the sized subcircuit"),
+                            ("netlist", command_netlist, "write W and L into the xschem drawings, and the tool's own "
+                             "netlists"),
                             ("predict", command_predict, "write the predictions at every corner and temperature"),
                             ("check", command_check, "solve the as-drawn sizes by the UICM and by ideal-sink runs at every "
                              "corner and temperature, and refuse what fails")):
@@ -148,10 +170,18 @@ def main(argv=None):
         p.add_argument("--into", default=".", help="folder that holds design/, cells/ and predictions/ (default .)")
         if name == "check":
             p.add_argument("--netlist", help="netlist to read back (default cells/sbcs.spice)")
+        if name == "netlist":
+            p.add_argument("--drawings", default="xschem", help="folder of the xschem drawings (default %(default)s)")
         p.set_defaults(run=run)
+    s = sub.add_parser("schematic", help="netlist xschem drawings in batch mode, or draw them as SVG")
+    s.add_argument("drawings", nargs="+", help="xschem/NAME.sch")
+    s.add_argument("--into", required=True, help="folder for NAME.spice, NAME.sp or NAME.svg")
+    s.add_argument("--deck", action="store_true", help="a testbench: a plain deck NAME.sp with no top .subckt")
+    s.add_argument("--svg", action="store_true", help="an SVG view NAME.svg in place of a netlist")
+    s.set_defaults(run=command_schematic)
     args = parser.parse_args(argv)
     try:
-        if args.command != "extract":
+        if args.command not in ("extract", "schematic"):
             design.load(args.design)
         args.run(args)
     except ERRORS as error:

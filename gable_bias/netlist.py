@@ -1,4 +1,4 @@
-"""Writes the sized SPICE subcircuits (the LVS schematics) and reads one back as drawn."""
+"""The tool's own sized SPICE subcircuits, and the reading of a drawn netlist (the tool's or xschem's) back into groups."""
 import re
 from pathlib import Path
 
@@ -11,7 +11,8 @@ PORTS = {"sbcs": CORE,
          "vth_extractor": ("VDD", "VSS", "VG") + CONTROLS}
 TOP = "vth_extractor"
 PARTS = (("XCORE", "sbcs"), ("XMODES", "modes"))
-INSTANCE = re.compile(r"^X([A-Z0-9]+)_(\d+)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)\s*$", re.I)
+INSTANCE = re.compile(r"^X([A-Z0-9]+)_(\d+)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\w+=\S+)+)\s*$", re.I)
+PARAMETER = re.compile(r"(\w+)=(\S+)")
 
 
 class NetlistError(ValueError):
@@ -77,10 +78,16 @@ def read(path, cell="sbcs"):
         if not match:
             raise NetlistError(f"{path}:{number}: cannot read instance line {line!r}")
         name, level, unit, d, g, s, b, model = match.groups()[:8]
+        values = {key.upper(): value for key, value in PARAMETER.findall(match.group(9))}
         try:
-            w, l = float(match.group(9)), float(match.group(10))
+            w, l = float(values["W"]), float(values["L"])
+            spare = {key: float(values[key]) for key in ("NF", "M", "MULT") if key in values}
+        except KeyError:
+            raise NetlistError(f"{path}:{number}: no W or L in {line!r}") from None
         except ValueError:
-            raise NetlistError(f"{path}:{number}: W or L is not a number in {line!r}") from None
+            raise NetlistError(f"{path}:{number}: W, L, nf or m is not a number in {line!r}") from None
+        if any(value != 1 for value in spare.values()):
+            raise NetlistError(f"{path}:{number}: {line.split()[0]} has nf or m other than 1; draw units as instances")
         rows.setdefault(name, []).append((int(level), int(unit), d, g, s, b, model, w, l))
     if not rows:
         raise NetlistError(f"{path} has no subcircuit {cell} with devices")
@@ -104,3 +111,66 @@ def read(path, cell="sbcs"):
         groups[name] = Group(name, first[6], first[2], first[3], last[4], first[5], first[7], first[8],
                              levels, units)
     return groups
+
+
+
+def devices(path, cell):
+    """Ports and devices of one subcircuit by name, each as (model, W, L, nets); a subcell has no W or L."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist at {path}")
+    ports, found, inside = None, {}, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                if ports is not None:
+                    raise NetlistError(f"{path}:{number}: a second subcircuit {cell}")
+                ports = tuple(words[2:])
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        values = {key.upper(): value for key, value in PARAMETER.findall(line)}
+        if not words[0].upper().startswith("X") or len(nodes) < 2 or len(set(values) & {"W", "L"}) == 1:
+            raise NetlistError(f"{path}:{number}: not a device or subcell line: {line!r}")
+        if words[0] in found:
+            raise NetlistError(f"{path}:{number}: a second device {words[0]}")
+        try:
+            w, l = (float(values["W"]), float(values["L"])) if "W" in values else (None, None)
+        except ValueError:
+            raise NetlistError(f"{path}:{number}: W or L is not a number in {line!r}") from None
+        if w is not None and len(nodes) != 5:
+            raise NetlistError(f"{path}:{number}: a transistor needs four nets and a model: {line!r}")
+        found[words[0]] = (nodes[-1], w, l, tuple(nodes[:-1]))
+    if ports is None:
+        raise NetlistError(f"{path} has no subcircuit {cell}")
+    return ports, found
+
+
+def differences(first, second, cell):
+    """What tells two netlists of CELL apart, device by device: ports, models, W, L and the nets in order."""
+    (ports_a, devices_a), (ports_b, devices_b) = devices(first, cell), devices(second, cell)
+    found = []
+    if ports_a != ports_b:
+        found.append(f"ports {' '.join(ports_a)} against {' '.join(ports_b)}")
+    for name in sorted(set(devices_a) - set(devices_b)):
+        found.append(f"{name} only in {first}")
+    for name in sorted(set(devices_b) - set(devices_a)):
+        found.append(f"{name} only in {second}")
+    for name in sorted(set(devices_a) & set(devices_b)):
+        (model_a, w_a, l_a, nets_a), (model_b, w_b, l_b, nets_b) = devices_a[name], devices_b[name]
+        if model_a != model_b:
+            found.append(f"{name} model {model_a} against {model_b}")
+        for field, a, b in (("W", w_a, w_b), ("L", l_a, l_b)):
+            if (a is None) != (b is None) or (a is not None and abs(a - b) > 1e-9 * max(abs(a), abs(b))):
+                found.append(f"{name} {field} {a} against {b}")
+        if nets_a != nets_b:
+            found.append(f"{name} nets {' '.join(nets_a)} against {' '.join(nets_b)}")
+    return found

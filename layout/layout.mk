@@ -1,4 +1,4 @@
-# layouts drawn by magic from their lvs schematics
+# layouts drawn by magic from the lvs schematics that xschem writes
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # draw CELL: runs layout/CELL.tcl and prints its summary lines
@@ -9,12 +9,12 @@ define draw_cell
 	grep '^$(1).tcl:' build/layout/$(1).log
 endef
 
-build/layout/sbcs.gds build/layout/sbcs.mag &: layout/sbcs.tcl layout/lib.tcl cells/sbcs.spice
+build/layout/sbcs.gds build/layout/sbcs.mag &: layout/sbcs.tcl layout/lib.tcl $(VIEWS)/cells/sbcs.spice
 	$(call draw_cell,sbcs)
 
-build/layout/modes.gds build/layout/modes.mag &: layout/modes.tcl layout/lib.tcl cells/modes.spice
+build/layout/modes.gds build/layout/modes.mag &: layout/modes.tcl layout/lib.tcl $(VIEWS)/cells/modes.spice
 	$(call draw_cell,modes)
 
 build/layout/vth_extractor.gds build/layout/vth_extractor.mag &: layout/vth_extractor.tcl layout/lib.tcl \
-		cells/vth_extractor.spice build/layout/sbcs.mag build/layout/modes.mag
+		$(VIEWS)/cells/vth_extractor.spice build/layout/sbcs.mag build/layout/modes.mag
 	$(call draw_cell,vth_extractor)

@@ -55,7 +55,7 @@ proc num {v} {
 
 # schematic: ports, device units and subcell instances
 proc read_netlist {file} {
-    global ports units unit insts
+    global ports units unit insts cell
     if {[catch {open $file} fh]} {fail "cannot read $file"}
     set text [read $fh]
     close $fh
@@ -63,17 +63,24 @@ proc read_netlist {file} {
     set ports {}
     set units {}
     set insts {}
+    set inside 0
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} continue
         set tok [regexp -all -inline {\S+} $line]
         set name [lindex $tok 0]
         set key [string tolower $name]
+        # xschem writes the subcells' own subcircuits after the top one
         if {$key eq ".subckt"} {
-            set ports [lrange $tok 2 end]
+            set inside [expr {[lindex $tok 1] eq $cell}]
+            if {$inside} {set ports [lrange $tok 2 end]}
             continue
         }
-        if {[string index $key 0] ne "x"} continue
+        if {$key eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $key 0] ne "x"} continue
         if {![string match sky130_fd_pr__* [lindex $tok 5]]} {
             set nets [lmap t [lrange $tok 1 end] {expr {[string match *=* $t] ? [continue] : $t}}]
             lappend insts [list $name [lindex $nets end] [lrange $nets 0 end-1]]
@@ -108,7 +115,7 @@ proc read_netlist {file} {
         set unit($id) [list $d $g $s $b $model $w $l]
         lappend units $id
     }
-    if {$ports eq ""} {fail "no .subckt line in $file"}
+    if {$ports eq ""} {fail "no .subckt $cell line in $file"}
 }
 
 # Units of one level become one device of nf fingers, except in the

@@ -2,7 +2,7 @@ source layout/lib.tcl
 guard [info script]
 
 start modes
-read_netlist cells/modes.spice
+read_netlist build/views/cells/modes.spice
 gather {}
 
 # one low row, pins on top toward the core above it in vth_extractor

@@ -2,7 +2,7 @@ source layout/lib.tcl
 guard [info script]
 
 start sbcs
-read_netlist cells/sbcs.spice
+read_netlist build/views/cells/sbcs.spice
 gather {M5 M6}
 
 # sensors fill the top row, in their own well apart from VDD's

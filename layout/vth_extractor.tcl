@@ -2,7 +2,7 @@ source layout/lib.tcl
 guard [info script]
 
 start vth_extractor
-read_netlist cells/vth_extractor.spice
+read_netlist build/views/cells/vth_extractor.spice
 
 # core pins face down, the mode switches' face up
 stack XCORE XMODES

@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -85,3 +87,30 @@ def sensor_tt27(drawn):
 @pytest.fixture(scope="session")
 def device_10_10():
     return extract.extract("sky130_fd_pr__pfet_g5v0d10v5", 10.0, 10.0, "tt", 27)
+
+
+# bench drawings
+
+BENCH_DRAWINGS = ("line", "noise", "sbcs_dut", "vth_extractor_dut")
+BENCH_DECKS = Path("build/benches")
+
+
+def netlist_benches(drawings, folder):
+    """gable-bias schematic --deck on the drawings, each into FOLDER/NAME.sp."""
+    done = subprocess.run([sys.executable, "-m", "gable_bias.cli", "schematic", *map(str, drawings), "--deck",
+                           "--into", str(folder)], capture_output=True, text=True)
+    if done.returncode:
+        pytest.fail(f"gable-bias schematic --deck failed: {(done.stderr or done.stdout).strip()}", pytrace=False)
+    return {Path(drawing).stem: Path(folder) / f"{Path(drawing).stem}.sp" for drawing in drawings}
+
+
+@pytest.fixture(scope="session")
+def bench_netlist():
+    return netlist_benches
+
+
+@pytest.fixture(scope="session", autouse=True)
+def bench_decks():
+    # cellnet and phase take the dut wiring of every deck from build/benches, so the bench drawings are
+    # netlisted before the first test
+    return netlist_benches([Path("xschem/benches") / f"{name}.sch" for name in BENCH_DRAWINGS], BENCH_DECKS)

@@ -31,3 +31,17 @@ def stub_ngspice(folder, monkeypatch, script=None):
 def tool_folders():
     """Names under the folder where spice.run makes its fresh run folders."""
     return set(os.listdir(tempfile.gettempdir()))
+
+
+def bench_lines(path):
+    """A netlisted testbench deck without the cells' .subckt copies, which signoff drops before a run."""
+    lines, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif not inside:
+            lines.append(line)
+    return lines

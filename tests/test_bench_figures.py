@@ -7,6 +7,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
+import decks
 from gable_bias import kit, predict, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -360,7 +361,7 @@ def test_phase_loop_ratio_takes_the_least_extraction(least, flat_top, sensor_cou
 
 def plain_run(bench, folder, cell, parameters):
     """A plain bench as signoff puts it together: title, temperature, parameters and cell ahead of its body."""
-    title, *body = (ROOT / "benches" / bench).read_text().splitlines()
+    title, *body = decks.bench_lines(ROOT / "build" / "benches" / bench)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / bench).write_text("\n".join([title, ".temp 27", f".param {parameters}",
                                            f".include {CASES / cell}", *body]) + "\n")

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 import sizings
-from gable_bias import check, cli, netlist
+from gable_bias import check, cli, netlist, xschem
 
 DESIGN = "design/vth_extractor.toml"
 CONFIG = Path("signoff/vth_extractor.toml")
@@ -19,15 +19,15 @@ class PatchError(RuntimeError):
 
 
 def patched(folder, patch):
-    """A copy of cells/sbcs.spice in FOLDER, patched by PATCH once a dry run of it has passed."""
-    (folder / "cells").mkdir(parents=True)
-    shutil.copy("cells/sbcs.spice", folder / "cells")
+    """xschem's netlist of a copy of xschem/sbcs.sch in FOLDER, patched by PATCH once a dry run of it has passed."""
+    (folder / "xschem").mkdir(parents=True)
+    shutil.copy("xschem/sbcs.sch", folder / "xschem")
     for extra in (["--dry-run"], []):
         done = subprocess.run(["patch", "-p1", "--batch", "--forward", *extra, "-i", str(Path(patch).resolve())],
                               cwd=folder, capture_output=True, text=True, timeout=60)
         if done.returncode:
             raise PatchError(f"{patch} does not apply: {done.stdout}{done.stderr}")
-    return folder / "cells" / "sbcs.spice"
+    return xschem.netlist(folder / "xschem" / "sbcs.sch", folder / "cells" / "sbcs.spice")
 
 
 def faults(config=CONFIG):
@@ -64,7 +64,8 @@ def test_scm_swapped_whole_refused_by_check_naming_r12_and_r34(tmp_path, capsys)
     assert faults()["scm_swapped_whole"]["says"] in error
 
 
-@pytest.mark.parametrize("edit", [lambda text: text.replace("-XM1_1_1 VX VG NWS NWS", "-XM1_1_1 VX VG VX NWS"),
+@pytest.mark.parametrize("edit", [lambda text: text.replace("-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1_1_1 W=19.17",
+                                                                   "-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1_1_1 W=19.18"),
                                   lambda text: "no diff here\n"],
                          ids=["stale-hunk", "garbage"])
 def test_patch_that_does_not_apply_fails(tmp_path, edit):

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import decks
 from gable_bias import kit, predict, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -161,7 +162,7 @@ def benches(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         header = bench_environment(patch, folder)
         measured = {"track": track.measure(), "mob": mob.measure()}
-    deck = (ROOT / "benches" / "line.sp").read_text().splitlines()
+    deck = decks.bench_lines(ROOT / "build" / "benches" / "line.sp")
     text = "\n".join([deck[0], f".include {header}", f".include {CELL}", *deck[1:]]) + "\n"
     (folder / "line").mkdir()
     (folder / "line" / "line.sp").write_text(text)

@@ -176,8 +176,7 @@ def test_modes_netlist_reads_back_with_its_nets(cells):
 
 
 def test_top_netlist_joins_the_two_cells_by_name():
-    lines = [line.split() for line in Path("cells/vth_extractor.spice").read_text().splitlines()
-             if line.startswith("X")]
-    assert [words[-1] for words in lines] == ["sbcs", "modes"]
-    assert lines[0][1:-1] == list(netlist.PORTS["sbcs"])
-    assert lines[1][1:-1] == list(netlist.PORTS["modes"])
+    ports, parts = netlist.devices("cells/vth_extractor.spice", netlist.TOP)
+    assert ports == netlist.PORTS[netlist.TOP]
+    assert [(name, model, nets) for name, (model, _, _, nets) in parts.items()] == [
+        ("XCORE", "sbcs", netlist.PORTS["sbcs"]), ("XMODES", "modes", netlist.PORTS["modes"])]

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ import decks
 from gable_bias import acm, kit, noise, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "noise.sp"
+BENCH = ROOT / "build" / "benches" / "noise.sp"
 SCHEMATIC = ROOT / "cells" / "sbcs.spice"
 TOLERANCE = 0.3
 PMOS = ("M1", "M2", "M3", "M4", "M5", "M6")
@@ -20,7 +21,7 @@ def agrees(measured, model):
 
 def bench_deck(cell, corner="tt", temp=27, vdd=3.3):
     """The noise bench as signoff puts it together: the kit, the temperature and the cell ahead of the deck's body, vdd after it."""
-    title, *body = BENCH.read_text().splitlines()
+    title, *body = decks.bench_lines(BENCH)
     body = [line for line in body if line.strip().lower() != ".end"]
     return "\n".join([title, f".lib {kit.model_library()} {corner}", f".temp {temp}", f".include {cell}",
                       *body, f".param vdd={vdd}", ".end", ""])
@@ -75,7 +76,8 @@ def ac_gains(drawn, tmp_path_factory):
         ends = (group.s, group.d) if name in PMOS else (group.d, group.s)
         sources.append(f"iadd_{name.lower()} {ends[0]} {ends[1]} dc 0 ac {{ac_{name.lower()}}}")
     cell = folder / "sbcs.spice"
-    cell.write_text(SCHEMATIC.read_text().replace(".ends sbcs", "\n".join(sources) + "\n.ends sbcs"))
+    cell.write_text(re.sub(r"^\.ends\b", "\n".join(sources).replace("\\", "\\\\") + "\n.ends", SCHEMATIC.read_text(),
+                           count=1, flags=re.M))
     switches = " ".join(f"ac_{name.lower()}=0" for name in noise.DEVICES)
     return decks.run("noise_gain.sp", folder, [".temp 27", f".param {switches}", f".include {cell}"])
 
@@ -127,7 +129,7 @@ def test_deck_fails_on_a_nan_density(tmp_path):
 
 def check_lines():
     """The bench's check lines, from its first compose to the plot of the integrated noise."""
-    lines = BENCH.read_text().splitlines()
+    lines = decks.bench_lines(BENCH)
     start = next(i for i, line in enumerate(lines) if line.startswith("compose"))
     stop = lines.index("setplot noise2")
     return lines[start:stop]

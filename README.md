@@ -1,6 +1,6 @@
 # gable-bias
 
-gable-bias sizes MOSFET circuits from the all-region (UICM/ACM) model and inversion levels. It is proved on the threshold-voltage extractor of a wireless MOSFET dosimeter on SKY130 (sky130A, models `libs.tech/combined/sky130.lib.spice`): the tool extracts VTH, ISH and n of each device by the gm/ID method in ngspice, sizes the self-biased current source and its mode switches, calibrates them against the kit, writes their SPICE netlists and predictions, and the cells are drawn in Magic and signed off after extraction.
+gable-bias sizes MOSFET circuits from the all-region (UICM/ACM) model and inversion levels. It is proved on the threshold-voltage extractor of a wireless MOSFET dosimeter on SKY130 (sky130A, models `libs.tech/combined/sky130.lib.spice`): the tool extracts VTH, ISH and n of each device by the gm/ID method in ngspice, sizes the self-biased current source and its mode switches, calibrates them against the kit, writes W and L into their xschem schematics and writes its predictions. xschem netlists the schematics into the LVS schematics, the layouts are drawn in Magic from those netlists, and the cells are signed off after extraction.
 
 ## Set-up and use
 
@@ -8,7 +8,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python venv, sizes and calibrates the cells, writes their netlists and predictions under build/views, runs `gable-bias check`, draws the layouts in Magic and runs the whole sign-off |
+| `make` | makes the Python venv, sizes and calibrates the cells, writes W and L into copies of the drawings and the predictions under build/views, netlists the drawings and the testbenches with xschem, runs `gable-bias check`, draws the layouts in Magic and runs the whole sign-off |
 | `make test` | makes the venv and runs the tests (pytest) |
 
 On two cores, from a clean clone, `make test` takes about 9 minutes and `make` after it about 12, of which the sign-off is about 9. `make` reads the predictions' batches that `make test` left in build/. A clean-clone CI job, which runs both, took 1240 s at commit 0ef00c5. The tool's commands print a line a step with its count and the time so far. Cold on two cores they take:
@@ -21,9 +21,9 @@ On two cores, from a clean clone, `make test` takes about 9 minutes and `make` a
 
 Every command uses one worker, with one ngspice thread, for each core it may run on (its CPU affinity), and Ctrl-C ends it within seconds with one line and writes nothing. The figures and their runs are in "CI time".
 
-`make views` copies the rebuilt sizing, netlist and predictions over the committed ones after a change of the design file. `.ci/run` is the CI job: it installs what it uses, runs `make test`, then `make`, and prints signoff/pending.
+`make views` copies the rebuilt sizing, drawings, netlists, schematic figures and predictions over the committed ones after a change of the design file. `.ci/run` is the CI job: it installs what it uses, runs `make test`, then `make`, and prints signoff/pending.
 
-Tools the project needs, on PATH: `signoff` (the sign-off command installed on the machine, read `signoff help`), ngspice 45, Magic 8.3, netgen, KLayout, GNU make 4.3 or newer, Python 3.12 or newer, and the kit sky130A under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, spicelib, pytest) come from PyPI into `.venv`. matplotlib is left out of them until a datasheet draws its figures with it.
+Tools the project needs, on PATH: `signoff` (the sign-off command installed on the machine, read `signoff help`), ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, GNU make 4.3 or newer, Python 3.12 or newer, and the kit sky130A under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, spicelib, pytest) come from PyPI into `.venv`. matplotlib is left out of them until a datasheet draws its figures with it.
 
 The venv is made with the first of `python3.13`, `python3.12` and `python3` on PATH that runs and reports Python 3.12 or newer, the floor of the pinned numpy and scipy. A pyenv shim that is on PATH but whose version is not installed for the current pyenv setting fails to run, so it is passed over. `VENV_PYTHON`, on the command line or in the environment, names the interpreter instead and is held to the same floor. When nothing new enough is found, `make` stops with one line that names the version it found (for example `need Python 3.12 or newer; python3 is 3.11.7`). `make python-version` prints the choice.
 
@@ -45,7 +45,10 @@ Sign-off is `signoff run signoff/vth_extractor.toml`. Only its last line `SIGNOF
 gable-bias extract --device sky130_fd_pr__pfet_g5v0d10v5 --w 10 --l 10 --corner tt --temp 27
 gable-bias extract --device sky130_fd_pr__pfet_g5v0d10v5 --w 10 --l 10 --delvto -0.4   # a dosed sensor
 gable-bias size design/vth_extractor.toml       # W/L of every transistor, calibration k
-gable-bias netlist design/vth_extractor.toml    # cells/sbcs.spice, cells/modes.spice, cells/vth_extractor.spice
+gable-bias netlist design/vth_extractor.toml    # W and L into xschem/*.sch, and the tool's own netlists in tool/
+gable-bias schematic xschem/sbcs.sch --into build/views/cells    # xschem's netlist, the LVS schematic
+gable-bias schematic xschem/benches/line.sch --deck --into build/benches    # a testbench deck
+gable-bias schematic xschem/sbcs.sch --svg --into doc/figures    # the schematic as SVG
 gable-bias predict design/vth_extractor.toml    # predictions/vth_extractor.csv, .headroom.csv and .switches.csv
 gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by the UICM and by ideal-sink runs
 ```
@@ -56,12 +59,13 @@ gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by t
 |---|---|
 | gable_bias/ | the tool |
 | design/ | the design file and the generated sizing |
-| cells/ | generated subcircuits (the LVS schematics) |
+| xschem/ | the schematics and symbols of sbcs, modes and vth_extractor, the testbenches in xschem/benches, and the start-up file xschemrc |
+| cells/ | the netlists that xschem writes of the schematics (the LVS schematics), committed copies |
 | layout/ | Magic Tcl: the layout library lib.tcl and one short script for each cell |
-| benches/ | the plain decks line.sp and noise.sp with their post step loop_post.py, the command benches vo, startup, track and mob on sbcs and phase on the top cell, the modules they share (cellnet.py for netlists and ngspice runs, soa.py for device safety), and clocked.py, which times one clocked run |
+| benches/ | the post step loop_post.py of the line and noise testbenches, the command benches vo, startup, track and mob on sbcs and phase on the top cell, the modules they share (cellnet.py for netlists and ngspice runs, soa.py for device safety), and clocked.py, which times one clocked run |
 | predictions/ | generated predictions |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| doc/ | the datasheets of sbcs (sbcs.md) and of the mode switches and top cell (modes.md), the review tables (design_review.rst, plan-review.md), CI times (ci-time.md) |
+| doc/ | the datasheets of sbcs (sbcs.md) and of the mode switches and top cell (modes.md) with the schematic figures in doc/figures, the review tables (design_review.rst, plan-review.md), CI times (ci-time.md) |
 | tests/ | pytest, own cases in tests/cases/, listed misses in tests/misses.txt |
 | tests/faults/ | deliberate test bugs as patches, which the [[fault]] entries of signoff/vth_extractor.toml plant in a copy of the project |
 

@@ -82,6 +82,16 @@ R29's floating drains are real on the layout. While the start-up lifts VBN to ab
 
 benches/clocked.py drives the inputs of the extracted top cell in the clock's order from PWL sources (power-up into extraction, CLK falling at 1 ms with gaps of 5 us, CLK rising at 2 ms, 3 ms in all) and prints VO at the end. At tt, 27 C, 3.3 V, VO returned to 1.07586 V after PGI irradiation and to 1.07588 V after NGI, 0.4 mV above the tool's VTH. doc/ci-time.md gives its wall time. Its decks are not part of the signoff run.
 
+## Schematics
+
+modes and vth_extractor are drawn in xschem as sbcs is (xschem/modes.sch and xschem/vth_extractor.sch, each with its symbol). Each switch is one instance named GROUP_1_1 from the kit's symbols, with W and L written by `gable-bias netlist`. The top cell holds the symbols of sbcs and modes, joined by net labels, and its ports are the control inputs with VDD, VSS and VG. xschem netlists the top cell with both subcells below it, and the LVS of the top cell compares the layout with that netlist.
+
+![modes schematic](figures/modes.svg)
+
+![vth_extractor schematic](figures/vth_extractor.svg)
+
+The figures are written by `gable-bias schematic xschem/modes.sch xschem/vth_extractor.sch --svg --into doc/figures`.
+
 ## Layout
 
 The three cells are drawn by layout/lib.tcl, a small library of Magic Tcl procedures that places the kit's device generators in rows, interleaves unit fingers in a given order, routes each row to its own metal-3 tracks, joins the tracks by metal-2 trunks and labels ports and probes. Each cell has one short script (layout/sbcs.tcl, layout/modes.tcl, layout/vth_extractor.tcl). In sbcs the nine units of M5 and the nine of M6 are interleaved about MPB in the order ABBAABBAA MPB BBABAABBA, whose two centroids coincide. The top cell places sbcs above modes and joins their ports in the channel between them.

@@ -1,6 +1,6 @@
 # sbcs: self-biased current source
 
-The cell holds the two sensor self-cascodes, the Wilson follower with its cascodes, the current sinks, a wide-swing bias for the nmos cascodes, a start-up, and the loop cut and parks that let the mode switches take the sensors into irradiation. The sensors' well NWS, the sensor drains D2 and D4 and the enables EN and ENB are ports. The static testbenches of this cell tie them by wires (NWS to VDD, D2 to VG, D4 to G34, EN to VDD, ENB to VSS). The cell modes and the top cell vth_extractor, which replace the wires by switches, are described in modes.md.
+The cell holds the two sensor self-cascodes, the Wilson follower with its cascodes, the current sinks, a wide-swing bias for the nmos cascodes, a start-up, and the loop cut and parks that let the mode switches take the sensors into irradiation. The sensors' well NWS, the sensor drains D2 and D4 and the enables EN and ENB are ports. The static testbenches of this cell tie them by wires (NWS to VDD, D2 to VG, D4 to G34, EN to VDD, ENB to VSS). The cell modes and the top cell vth_extractor, which replace the wires by switches, are described in "modes: mode switches, and the top cell vth_extractor".
 
 ## Circuit
 
@@ -32,11 +32,21 @@ M5 and M6 take their sources from S5 and S6. The equal pfet_g5v0d10v5 switches M
 
 Y5, Y6, GW, VBN, SG, N7, N8, S5 and S6 are labelled in the layout for probing. The largest DC load at VG is 1 nA, sunk or sourced, and the vo bench applies it both ways.
 
+## Schematic
+
+The schematic is drawn in xschem (xschem/sbcs.sch, with the symbol xschem/sbcs.sym) from the PDK's device symbols. Every unit finger and every series level is an instance of its own, named GROUP_LEVEL_UNIT as in the sizing (M7_2_1 is the second level of M7), and every net carries a label, so the netlist keeps the names that the benches probe. `gable-bias netlist` writes W and L of each instance from the sizing and changes nothing else in the drawing. A drawing that does not hold exactly the sizing's devices is refused, and must be redrawn in xschem.
+
+`make` netlists the drawing with xschem in batch mode into build/views/cells/sbcs.spice. That netlist is the LVS schematic, the layout script draws from it, and `make check` reads the sizes back from it. signoff holds the committed cells/sbcs.spice and the committed drawing equal to the ones rebuilt. A test holds xschem's netlist equal to the tool's own netlist device by device (model, W, L and the four nets).
+
+![sbcs schematic](figures/sbcs.svg)
+
+The figure is written by `gable-bias schematic xschem/sbcs.sch --svg --into doc/figures` (`make views` copies it from build/).
+
 ## Sizing
 
 `gable-bias size design/vth_extractor.toml` writes design/vth_extractor.sizing.toml. The target current is 40 nA at tt, 27 C, with if1 = 3, N = 1, if3 = 70, J = 8 and K = 1. Gate areas follow the kit's Pelgrom coefficients, and lengths beyond 20 um become series levels. The kit calibration k = 1.276 on S3 and S4 puts VSG1 = VTH at the ideal-sink crossing at tt, 27 C, where the loop then runs at 50.5 nA. The bias and start-up sizes come from the [bias] and [startup] tables of the design file, and MPB and MPS copy M5's finger.
 
-`gable-bias check` reads the sizes back from cells/sbcs.spice and solves the loop at every corner and temperature in two ways: by the UICM with the committed k, and by ideal-sink ngspice runs of the drawn sensors. M1 and M5 are extracted at each point. A point fails where either gives abs(VO - VTH) above 25 mV, and the check refuses a sizing with R12 <= R34. In the CI run of commit e521946 it gave:
+`gable-bias check` reads the sizes back from the drawing's netlist and solves the loop at every corner and temperature in two ways: by the UICM with the committed k, and by ideal-sink ngspice runs of the drawn sensors. M1 and M5 are extracted at each point. A point fails where either gives abs(VO - VTH) above 25 mV, and the check refuses a sizing with R12 <= R34. In the CI run of commit e521946 it gave:
 
 | corner | VO - VTH, UICM, -40 / 27 / 100 C (mV) | VO - VTH, ideal-sink, -40 / 27 / 100 C (mV) |
 |---|---|---|
@@ -53,6 +63,8 @@ The UICM figure depends on I/ISH alone, so it stays at if1 = 2.997 and cannot se
 ## Results
 
 All figures in this section come from the signoff run of `.ci/run` on a clean clone of main at commit e521946, on the extracted layout (Magic, parasitic capacitance), unless a row names another run.
+
+The line and noise testbenches are xschem drawings (xschem/benches/line.sch and noise.sch), with their .control blocks in the drawings' code blocks. `make` netlists them into build/benches/, and signoff runs those decks. The command benches (vo, startup, track and mob) take the instance line of sbcs and its ties from the drawing xschem/benches/sbcs_dut.sch, and the phase bench takes the top cell's from xschem/benches/vth_extractor_dut.sch, each netlisted the same way. The netlisted line and noise decks hold the same cards as the decks that signoff ran before the drawings, apart from the title line, and at tt, 27 C, 3.3 V they print the same figures to all 13 digits (a run of both forms outside signoff, with the PDK's model include and the committed cells/sbcs.spice).
 
 ### VO against VTH
 
@@ -119,7 +131,7 @@ The first core's start-up is kept as tests/cases/first_core.spice. The vo bench 
 
 ### Supply line
 
-vo_line_pct is the larger spread of VO over two .dc sweeps of VDD, 3.0 to 3.6 V and back, as a share of VO at 3.3 V (benches/line.sp, 1 nA sunk at VG). The limit is 1%. The tool's figure is the spread of the ideal-sink crossings at 3.0 and 3.6 V. Figures from the signoff run of `.ci/run` at commit 55276ee, in percent.
+vo_line_pct is the larger spread of VO over two .dc sweeps of VDD, 3.0 to 3.6 V and back, as a share of VO at 3.3 V (the testbench xschem/benches/line.sch, 1 nA sunk at VG). The limit is 1%. The tool's figure is the spread of the ideal-sink crossings at 3.0 and 3.6 V. Figures from the signoff run of `.ci/run` at commit 55276ee, in percent.
 
 | corner | -40 C | 27 C | 100 C | tool, -40 / 27 / 100 C |
 |---|---|---|---|---|
@@ -161,7 +173,7 @@ The worst point is fs, 100 C (0.052 mV). The tool predicts the loop current's fa
 
 ### Noise
 
-vo_noise_uvrms is the noise of V(VDD) - V(VG) integrated from 1 Hz to 1 kHz by .noise at tt, 27 C (benches/noise.sp). The deck keeps every device's density squared with its sign and fails on a negative or NaN density. The limit is 300 uV.
+vo_noise_uvrms is the noise of V(VDD) - V(VG) integrated from 1 Hz to 1 kHz by .noise at tt, 27 C (the testbench xschem/benches/noise.sch). The deck keeps every device's density squared with its sign and fails on a negative or NaN density. The limit is 300 uV.
 
 | figure | uVrms | source |
 |---|---|---|
@@ -178,7 +190,7 @@ Every bench prints loop_current_ratio, the least loop current of its .op runs (t
 
 ### Planted faults
 
-The fault check of the same signoff run plants each patch of tests/faults/ in a copy of the project and its build.
+The fault check of the same signoff run plants each patch of tests/faults/ in a copy of the project and its build. Since the schematics are drawn in xschem, both patches change the drawing xschem/sbcs.sch, so the wide M1 reaches the LVS schematic, the layout and `make check` alike.
 
 | fault | entry | caught by |
 |---|---|---|
@@ -188,7 +200,7 @@ The fault check of the same signoff run plants each patch of tests/faults/ in a 
 
 ### Layout
 
-The layout is drawn by layout/sbcs.tcl with the shared library layout/lib.tcl (modes.md gives the library) from cells/sbcs.spice. The sensors fill the top row in their own NWS well. The nine units of M5 and the nine of M6 are interleaved about one unit of MPB in the order ABBAABBAA MPB BBABAABBA, so the two centroids coincide (43.130 um from the row's left end in both). The other groups are packed in rows by well. In the signoff run of `.ci/run` at commit c08afe1 the cell is clean in DRC (Magic full rules and the kit's KLayout deck) and LVS (94 devices, 11 ports), and its area is 30,337 um2.
+The layout is drawn by layout/sbcs.tcl with the shared library layout/lib.tcl (the modes document gives the library) from the netlist that xschem writes of the drawing. The sensors fill the top row in their own NWS well. The nine units of M5 and the nine of M6 are interleaved about one unit of MPB in the order ABBAABBAA MPB BBABAABBA, so the two centroids coincide (43.130 um from the row's left end in both). The other groups are packed in rows by well. In the signoff run of `.ci/run` at commit c08afe1 the cell is clean in DRC (Magic full rules and the kit's KLayout deck) and LVS (94 devices, 11 ports), and its area is 30,337 um2.
 
 ## Not run
 
