@@ -5,7 +5,7 @@ GABLE := .venv/bin/gable-bias
 DESIGN := design/vth_extractor.toml
 VIEWS := build/views
 SIZING := $(VIEWS)/design/vth_extractor.sizing.toml
-CELLS := sbcs modes vth_extractor
+CELLS := sbcs modes clock vth_extractor
 DRAWINGS := $(CELLS:%=xschem/%.sch)
 SYMBOLS := $(CELLS:%=xschem/%.sym)
 SIZED := $(CELLS:%=$(VIEWS)/xschem/%.sch)
@@ -17,6 +17,7 @@ BENCH_DECKS := $(BENCH_DRAWINGS:%=build/benches/%.sp)
 PREDICTIONS := $(VIEWS)/predictions/vth_extractor.csv
 HEADROOM := $(VIEWS)/predictions/vth_extractor.headroom.csv
 SWITCHES := $(VIEWS)/predictions/vth_extractor.switches.csv
+TIMING := $(VIEWS)/predictions/vth_extractor.clock.csv
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
@@ -78,7 +79,7 @@ build/benches/vth_extractor_dut.sp: xschem/modes.sch xschem/vth_extractor.sch
 $(VIEWS)/doc/figures/%.svg: xschem/%.sch $(SYMBOLS) xschem/xschemrc .venv/.installed
 	$(GABLE) schematic $< --svg --into $(VIEWS)/doc/figures
 
-$(PREDICTIONS) $(HEADROOM) $(SWITCHES) &: $(SIZING)
+$(PREDICTIONS) $(HEADROOM) $(SWITCHES) $(TIMING) &: $(SIZING)
 	$(GABLE) predict $(DESIGN) --into $(VIEWS)
 
 size: $(SIZING)
@@ -93,21 +94,25 @@ check: .venv/.installed $(VIEWS)/cells/sbcs.spice
 	$(GABLE) check $(DESIGN) --netlist $(VIEWS)/cells/sbcs.spice
 
 # after a design change: take the rebuilt views into the committed tree
-views: $(SIZING) $(SIZED) $(PREDICTIONS) $(HEADROOM) $(SWITCHES)
+views: $(SIZING) $(SIZED) $(PREDICTIONS) $(HEADROOM) $(SWITCHES) $(TIMING)
 	cp $(SIZING) design/
 	cp $(SIZED) xschem/
 	$(GABLE) schematic $(DRAWINGS) --into $(VIEWS)/cells
 	$(GABLE) schematic $(DRAWINGS) --svg --into $(VIEWS)/doc/figures
 	cp $(NETLISTS) cells/
 	cp $(FIGURES) doc/figures/
-	cp $(PREDICTIONS) $(HEADROOM) $(SWITCHES) predictions/
+	cp $(PREDICTIONS) $(HEADROOM) $(SWITCHES) $(TIMING) predictions/
 
 include layout/layout.mk
 
-layout: build/layout/sbcs.gds build/layout/modes.gds build/layout/vth_extractor.gds
+# the modes cell as extracted, which the clock bench takes as its load
+build/extracted/modes.spice: build/layout/modes.gds $(VIEWS)/cells/modes.spice signoff/vth_extractor.toml
+	signoff extract signoff/vth_extractor.toml modes
 
-signoff: $(SIZING) $(SIZED) $(TOOL_NETLISTS) $(NETLISTS) $(FIGURES) $(BENCH_DECKS) $(PREDICTIONS) $(HEADROOM) \
-		$(SWITCHES) check layout
+layout: build/layout/sbcs.gds build/layout/modes.gds build/layout/clock.gds build/layout/vth_extractor.gds
+
+signoff: $(SIZING) $(SIZED) $(TOOL_NETLISTS) $(NETLISTS) $(FIGURES) $(BENCH_DECKS) $(PREDICTIONS) $(HEADROOM) $(TIMING) \
+		$(SWITCHES) build/extracted/modes.spice check layout
 	signoff run signoff/vth_extractor.toml
 
 test: .venv/.installed

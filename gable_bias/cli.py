@@ -3,10 +3,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (calibrate, check, design, extract, headroom, kit, modes, netlist, predict, sbcs, sizing_file, spice,
-               xschem)
+from . import (calibrate, check, clock, design, extract, headroom, kit, modes, netlist, predict, sbcs, sizing_file,
+               spice, xschem)
 
-ERRORS = (design.DesignError, kit.KitError, extract.ExtractionError, sbcs.SizingError,
+ERRORS = (design.DesignError, clock.ClockError, kit.KitError, extract.ExtractionError, sbcs.SizingError,
           calibrate.CalibrationError, netlist.NetlistError, sizing_file.SizingFileError,
           spice.SimulationError, headroom.HeadroomError, xschem.DrawingError, FileNotFoundError, ValueError, KeyError)
 
@@ -23,6 +23,10 @@ def headroom_path(design_path, into="."):
 
 def switches_path(design_path, into="."):
     return Path(into) / "predictions" / f"{Path(design_path).stem}.switches.csv"
+
+
+def clock_path(design_path, into="."):
+    return Path(into) / "predictions" / f"{Path(design_path).stem}.clock.csv"
 
 
 def cell_path(cell, into="."):
@@ -51,7 +55,7 @@ def command_size(args):
             "only with R12 > R34")
 
     kit.model_library(d["process"]["kit"])
-    progress = spice.Progress("size", 4)
+    progress = spice.Progress("size", 5)
     first = sbcs.size(d, 1.0)
     m1 = first.groups["M1"]
     p = extract.extract(m1.model, m1.w, m1.l, d["process"]["corner"], d["process"]["temp"], d["process"]["kit"])
@@ -65,12 +69,16 @@ def command_size(args):
     final.modes, notes = modes.size(d, final.groups, final.current, d["process"]["kit"])
     final.notes.update(notes)
     progress.step("SN's width from its crossings and sweeps at every point")
+    final.clock, clock_notes = clock.size(d, d["process"]["kit"])
+    final.notes.update(clock_notes)
+    progress.step(f"the clock's stage capacitors, {clock_notes['clock_gap_units']} units a gap stage and "
+                  f"{clock_notes['clock_bbm_units']} a break stage")
     sizing_path = paths(args.design, args.into)[0]
     sizing_path.parent.mkdir(parents=True, exist_ok=True)
     sizing_file.write(final, sizing_path, args.design)
     print(f"k = {k:.4f} on S3, S4 puts VSG1 = VTH = {p.vth:.4f} V at the ideal-sink crossing")
     print(f"SN drops {notes['sn_drop_mv']:.3f} mV at 3.0 V at its worst point, {notes['sn_drop_worst']}")
-    for g in [*final.groups.values(), *final.modes.values()]:
+    for g in [*final.groups.values(), *final.modes.values(), *final.clock.values()]:
         print(f"{g.name:5s} {g.model:30s} W={g.w:<7g} L={g.l:<7g} levels={g.levels} units={g.units}")
     print(f"wrote {sizing_path}")
 
@@ -78,7 +86,7 @@ def command_size(args):
 def command_netlist(args):
     sizing = sizing_file.read(paths(args.design, args.into)[0])
     source = paths(args.design)[0].as_posix()
-    drawn = {"sbcs": sizing.groups, "modes": sizing.modes, netlist.TOP: {}}
+    drawn = {"sbcs": sizing.groups, "modes": sizing.modes, "clock": sizing.clock, netlist.TOP: {}}
     for cell, groups in drawn.items():
         tool = Path(args.into) / "tool" / f"{cell}.spice"
         netlist.write(sizing, tool, cell, source)
@@ -125,6 +133,13 @@ def command_predict(args):
     predict.write_overdrive(gates, switches_path(args.design, args.into), paths(args.design)[0].as_posix())
     print(f"wrote {switches_path(args.design, args.into)}")
     failures = modes.judge_overdrive(gates, least)
+    timing = clock.table(design.load(args.design), sizing.clock, kit_name, progress=progress)
+    clock.write(timing, clock_path(args.design, args.into), paths(args.design)[0].as_posix())
+    print("clock gaps and break before make, worst of every corner, temperature and supply:")
+    for name, (value, corner, temp, vdd) in clock.worst(timing).items():
+        print(f"  {name} = {value:.4g} at {corner} {temp:g} C {vdd:g} V")
+    print(f"wrote {clock_path(args.design, args.into)}")
+    failures += clock.judge(timing)
     for line in failures:
         print("FAIL", line)
     if failures:

@@ -8,6 +8,7 @@ CORE = ("VDD", "VSS", "NWS", "VG", "D2", "G34", "D4", "VX", "VR", "EN", "ENB")
 CONTROLS = ("EN", "ENB", "TI", "TIB", "T0", "T1B", "SNB", "NL")
 PORTS = {"sbcs": CORE,
          "modes": CORE[:-2] + CONTROLS,
+         "clock": ("VDD", "VSS", "CLK", "POL") + CONTROLS,
          "vth_extractor": ("VDD", "VSS", "VG") + CONTROLS}
 TOP = "vth_extractor"
 PARTS = (("XCORE", "sbcs"), ("XMODES", "modes"))
@@ -31,7 +32,7 @@ def header(source):
 
 
 def text(sizing, cell, source):
-    groups = sizing.modes if cell == "modes" else sizing.groups
+    groups = {"modes": sizing.modes, "clock": sizing.clock}.get(cell, sizing.groups)
     lines = [header(source), f".subckt {cell} {' '.join(PORTS[cell])}"]
     for group in groups.values():
         lines += group_lines(group)

@@ -120,8 +120,9 @@ def live_current(groups, parameters):
 
 
 def steps(corners, headroom_corners=2, overdrive_corners=2):
-    """Lines that predict prints: crossings, sweeps and flicker runs a corner, then headroom and overdrive."""
-    return 3 * len(corners) + 2 * headroom_corners + 2 * overdrive_corners
+    """Lines that predict prints: crossings, sweeps and flicker runs a corner, headroom and overdrive, then the
+    clock's stage curves a corner."""
+    return 4 * len(corners) + 2 * headroom_corners + 2 * overdrive_corners
 
 
 def table(sizing, kit_name="sky130A", corners=kit.CORNERS, temps=kit.TEMPERATURES, progress=None):

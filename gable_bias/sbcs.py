@@ -52,6 +52,7 @@ class Sizing:
     k: float = 1.0
     notes: dict = field(default_factory=dict)
     modes: dict = field(default_factory=dict)
+    clock: dict = field(default_factory=dict)
 
 
 def snap(value):

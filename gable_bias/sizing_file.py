@@ -21,7 +21,7 @@ def write(sizing, path, source):
              f'name = "{sizing.name}"', f"current_na = {sizing.current * 1e9:.6g}",
              f"k = {sizing.k:.6g}", "", "[notes]"]
     lines += [f"{key} = {value(v if isinstance(v, str) else float(v))}" for key, v in sizing.notes.items()]
-    for table, groups in (("group", sizing.groups), ("modes", sizing.modes)):
+    for table, groups in (("group", sizing.groups), ("modes", sizing.modes), ("clock", sizing.clock)):
         for group in groups.values():
             lines += ["", f"[[{table}]]"] + [f"{key} = {value(v)}" for key, v in asdict(group).items()]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -35,6 +35,8 @@ def read(path):
         data = tomllib.loads(path.read_text())
         groups = {g["name"]: Group(**g) for g in data["group"]}
         modes = {g["name"]: Group(**g) for g in data["modes"]}
-        return Sizing(data["name"], groups, data["current_na"] * 1e-9, data["k"], data.get("notes", {}), modes)
+        clock = {g["name"]: Group(**g) for g in data.get("clock", [])}
+        return Sizing(data["name"], groups, data["current_na"] * 1e-9, data["k"], data.get("notes", {}), modes,
+                      clock)
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise SizingFileError(f"{path} is not a sizing file: {error!r}") from None

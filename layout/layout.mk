@@ -15,6 +15,9 @@ build/layout/sbcs.gds build/layout/sbcs.mag &: layout/sbcs.tcl layout/lib.tcl $(
 build/layout/modes.gds build/layout/modes.mag &: layout/modes.tcl layout/lib.tcl $(VIEWS)/cells/modes.spice
 	$(call draw_cell,modes)
 
+build/layout/clock.gds build/layout/clock.mag &: layout/clock.tcl layout/lib.tcl $(VIEWS)/cells/clock.spice
+	$(call draw_cell,clock)
+
 build/layout/vth_extractor.gds build/layout/vth_extractor.mag &: layout/vth_extractor.tcl layout/lib.tcl \
 		$(VIEWS)/cells/vth_extractor.spice build/layout/sbcs.mag build/layout/modes.mag
 	$(call draw_cell,vth_extractor)

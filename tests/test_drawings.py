@@ -8,7 +8,7 @@ import pytest
 from gable_bias import cli, netlist, sizing_file, xschem
 
 SIZING = "design/vth_extractor.sizing.toml"
-CELLS = ("sbcs", "modes", netlist.TOP)
+CELLS = ("sbcs", "modes", "clock", netlist.TOP)
 CASES = Path("tests/cases")
 
 
@@ -30,7 +30,7 @@ def drawn_netlist(drawing, folder):
 
 
 def sized(cell, sizing):
-    return {"sbcs": sizing.groups, "modes": sizing.modes, netlist.TOP: {}}[cell]
+    return {"sbcs": sizing.groups, "modes": sizing.modes, "clock": sizing.clock, netlist.TOP: {}}[cell]
 
 
 # xschem's netlist against the tool's

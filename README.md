@@ -1,6 +1,6 @@
 # gable-bias
 
-gable-bias sizes MOSFET circuits from the all-region (UICM/ACM) model and inversion levels. It is proved on the threshold-voltage extractor of a wireless MOSFET dosimeter on SKY130 (sky130A, models `libs.tech/combined/sky130.lib.spice`): the tool extracts VTH, ISH and n of each device by the gm/ID method in ngspice, sizes the self-biased current source and its mode switches, calibrates them against the kit, writes W and L into their xschem schematics and writes its predictions. xschem netlists the schematics into the LVS schematics, the layouts are drawn in Magic from those netlists, and the cells are signed off after extraction.
+gable-bias sizes MOSFET circuits from the all-region (UICM/ACM) model and inversion levels. It is proved on the threshold-voltage extractor of a wireless MOSFET dosimeter on SKY130 (sky130A, models `libs.tech/combined/sky130.lib.spice`): the tool extracts VTH, ISH and n of each device by the gm/ID method in ngspice, sizes the self-biased current source, its mode switches and the clock that orders them, calibrates them against the kit, writes W and L into their xschem schematics and writes its predictions. xschem netlists the schematics into the LVS schematics, the layouts are drawn in Magic from those netlists, and the cells are signed off after extraction.
 
 ## Set-up and use
 
@@ -49,7 +49,7 @@ gable-bias netlist design/vth_extractor.toml    # W and L into xschem/*.sch, and
 gable-bias schematic xschem/sbcs.sch --into build/views/cells    # xschem's netlist, the LVS schematic
 gable-bias schematic xschem/benches/line.sch --deck --into build/benches    # a testbench deck
 gable-bias schematic xschem/sbcs.sch --svg --into doc/figures    # the schematic as SVG
-gable-bias predict design/vth_extractor.toml    # predictions/vth_extractor.csv, .headroom.csv and .switches.csv
+gable-bias predict design/vth_extractor.toml    # predictions/vth_extractor.csv, .headroom.csv, .switches.csv and .clock.csv
 gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by the UICM and by ideal-sink runs
 ```
 
@@ -59,13 +59,13 @@ gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by t
 |---|---|
 | gable_bias/ | the tool |
 | design/ | the design file and the generated sizing |
-| xschem/ | the schematics and symbols of sbcs, modes and vth_extractor, the testbenches in xschem/benches, and the start-up file xschemrc |
+| xschem/ | the schematics and symbols of sbcs, modes, clock and vth_extractor, the testbenches in xschem/benches, and the start-up file xschemrc |
 | cells/ | the netlists that xschem writes of the schematics (the LVS schematics), committed copies |
 | layout/ | Magic Tcl: the layout library lib.tcl and one short script for each cell |
-| benches/ | the post step loop_post.py of the line and noise testbenches, the command benches vo, startup, track and mob on sbcs and phase on the top cell, the modules they share (cellnet.py for netlists and ngspice runs, soa.py for device safety), and clocked.py, which times one clocked run |
+| benches/ | the post step loop_post.py of the line and noise testbenches, the command benches vo, startup, track and mob on sbcs, phase on the top cell and clock on the clock cell (with clock_figure.py, which draws its timing diagram), the modules they share (cellnet.py for netlists and ngspice runs, soa.py for device safety), and clocked.py, which times one clocked run |
 | predictions/ | generated predictions |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| doc/ | the datasheets of sbcs (sbcs.md) and of the mode switches and top cell (modes.md) with the schematic figures in doc/figures, the review tables (design_review.rst, plan-review.md), CI times (ci-time.md) |
+| doc/ | the datasheets of sbcs (sbcs.md), of the mode switches and top cell (modes.md) and of the clock (clock.md), with the figures in doc/figures, the review tables (design_review.rst, plan-review.md), CI times (ci-time.md) |
 | tests/ | pytest, own cases in tests/cases/, listed misses in tests/misses.txt |
 | tests/faults/ | deliberate test bugs as patches, which the [[fault]] entries of signoff/vth_extractor.toml plant in a copy of the project |
 
