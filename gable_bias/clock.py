@@ -63,11 +63,11 @@ def curve_deck(table, corner, temps, kit_name):
     lines = [f"clock stage currents at {corner}", f".lib {kit.model_library(kit_name)} {corner}",
              "vsup sup 0 3.3", "vx x 0 0"]
     for role in ("gap", "bbm"):
-        levels = table[f"{role}_levels"]
         lines += [f"vn{role} x dn{role} 0", f"vp{role} dp{role} x 0"]
-        lines += stack_lines(f"n{role}", NFET, f"dn{role}", "sup", "0", "0", table["slow_wn"], table["slow_l"], levels)
+        lines += stack_lines(f"n{role}", NFET, f"dn{role}", "sup", "0", "0", table["slow_wn"], table["slow_l"],
+                             table[f"{role}_levels_n"])
         lines += stack_lines(f"p{role}", PFET, f"dp{role}", "0", "sup", "sup", table["slow_wp"], table["slow_l"],
-                             levels)
+                             table[f"{role}_levels_p"])
     lines += [f"xrn y x 0 0 {NFET} w={table['restore_w']:.6g} l={table['restore_l']:.6g}",
               f"xrp y x sup sup {PFET} w={table['restore_w']:.6g} l={table['restore_l']:.6g}",
               f"xcn 0 x 0 0 {NFET} w={table['cap_w']:.6g} l={table['cap_l']:.6g}",
@@ -189,8 +189,8 @@ def groups(table, units):
 
     def stage(name, a, y, role):
         node = f"{name}X"
-        device(f"{name}SP", PFET, node, a, "VDD", table["slow_wp"], table["slow_l"], table[f"{role}_levels"])
-        device(f"{name}SN", NFET, node, a, "VSS", table["slow_wn"], table["slow_l"], table[f"{role}_levels"])
+        device(f"{name}SP", PFET, node, a, "VDD", table["slow_wp"], table["slow_l"], table[f"{role}_levels_p"])
+        device(f"{name}SN", NFET, node, a, "VSS", table["slow_wn"], table["slow_l"], table[f"{role}_levels_n"])
         device(f"{name}CN", NFET, "VSS", node, "VSS", table["cap_w"], table["cap_l"], 1, units[role])
         device(f"{name}CP", PFET, "VDD", node, "VDD", table["cap_w"], table["cap_l"], 1, units[role])
         inverter(f"{name}R", node, y, table["restore_w"], table["restore_w"], table["restore_l"])

@@ -13,20 +13,36 @@ proc polarity {kind ids} {
     lmap id $ids {expr {[string match $kind* [well_key $id]] ? $id : [continue]}}
 }
 
-# each stage's stack and restoring inverter share a row, pmos over nmos
-set rows {}
-foreach stage {DE DT DS} {
-    lappend rows [groups "${stage}SP ${stage}RP"] [groups "${stage}SN ${stage}RN"]
+# both polarities of the named gates, in netlist order
+proc gates {names} {
+    lsearch -all -inline -regexp $::items "^([join $names |])\[PN\]\[0-9\]*_"
 }
 
-# gates and inverters beside the short stacks, output gates beside the caps
-set outputs [groups {G0P1 G0P2 G1P1 G1P2 G0N1 G0N2 G1N1 G1N2}]
-set short [groups {BNSP BNRP BSSP BSRP BNSN BNRN BSSN BSRN}]
-set caps [groups {DECP DTCP DSCP BNCP BSCP DECN DTCN DSCN BNCN BSCN}]
-set logic [without $items [concat {*}$rows $outputs $short $caps]]
-foreach part [list [concat $short $logic] [concat $caps $outputs]] {
+# Every row is held to about five stack levels (116 um), the length of half
+# a gap stage's nmos stack, so that no single row sets the cell width.
+
+# logic, with the break pmos and restoring nmos that fit
+set first [concat [gates {IC GT IT G0 G1}] [groups {BNSP BNRP DERN DTRN}]]
+set second [concat [gates {ICB GE IDT IE GS IS GN IN}] [groups {BSSP}]]
+set rows {}
+foreach part [list $first $second] {
     lappend rows [polarity P $part] [polarity N $part]
 }
+
+# caps
+lappend rows [groups {DECP DTCP}] [groups {DECN DTCN}]
+lappend rows [groups {DSCP BNCP BSCP BSRP}] [groups {DSCN BNCN BSCN DSRN}]
+
+# gap stages, nmos stacks in two halves
+foreach stage {DE DT DS} {
+    lappend rows [groups "${stage}SP ${stage}RP"] [lrange [members ${stage}SN] 0 4]
+}
+foreach stage {DE DT DS} {
+    lappend rows [lrange [members ${stage}SN] 5 end]
+}
+
+# break stages
+lappend rows [groups {BNSN BNRN}] [groups {BSSN BSRN}]
 
 draw $rows bottom
 label_ports

@@ -112,8 +112,8 @@ def test_committed_predictions_hold_every_point():
 
 def test_sized_cell_has_one_stack_and_capacitor_count_per_role(sized, table):
     for stage, (_, _, role) in clock.STAGES.items():
-        assert sized[f"{stage}SN"].levels == table[f"{role}_levels"]
-        assert sized[f"{stage}SP"].levels == table[f"{role}_levels"]
+        assert sized[f"{stage}SN"].levels == table[f"{role}_levels_n"]
+        assert sized[f"{stage}SP"].levels == table[f"{role}_levels_p"]
         assert sized[f"{stage}CN"].units == sized[f"{stage}CP"].units
     assert sized["DECN"].units != sized["BSCN"].units
     assert all(group.model.endswith("g5v0d10v5") for group in sized.values())
@@ -178,9 +178,9 @@ def test_settled_outputs_match_the_states_of_the_mode_switches(sized, clk, pol):
 
 def test_ports_of_the_tool_netlist_and_the_design_file_refusals(tmp_path):
     assert netlist.PORTS["clock"] == clock.PORTS
-    text = open(DESIGN).read().replace("gap_levels = 10", "gap_levels = 0")
+    text = open(DESIGN).read().replace("gap_levels_n = 10", "gap_levels_n = 0")
     (tmp_path / "bad.toml").write_text(text)
-    with pytest.raises(design.DesignError, match="gap_levels must be a whole number"):
+    with pytest.raises(design.DesignError, match="gap_levels_n must be a whole number"):
         design.load(tmp_path / "bad.toml")
     text = open(DESIGN).read().replace("[clock]", "[clocks]")
     (tmp_path / "none.toml").write_text(text)

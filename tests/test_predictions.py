@@ -122,10 +122,18 @@ def test_vo_bench_reports_the_starved_loop_of_either_load(monkeypatch, tmp_path,
     assert measured["vo_error_mv"] == pytest.approx(0.0)
 
 
+# benches of a cell without the loop
+LOOPLESS = {"clock"}
+
+
 def test_every_bench_has_a_loop_row_at_half_the_prediction():
     config = tomllib.loads((ROOT / "signoff" / "vth_extractor.toml").read_text())
     rows = {row["figure"]: row for row in config["spec"]}
+    assert LOOPLESS <= {bench["name"] for bench in config["bench"]}
     for bench in config["bench"]:
+        if bench["name"] in LOOPLESS:
+            assert bench.get("cell") not in ("sbcs", "vth_extractor"), bench["name"]
+            continue
         row = rows.get(f"{bench['name']}.loop_current_ratio")
         assert row is not None, bench["name"]
         assert row["min"] == 0.5 and "max" not in row and not row.get("stretch", False)
