@@ -30,6 +30,29 @@ Both runs are `.ci/run` on a clean clone of main beside the locked specification
 
 The rest of each job is the venv, the sizing, the predictions, `gable-bias check` and the three layouts. They were not timed one by one. The goal of 20 minutes (1200 s) for today's rows is missed by 40 s. Both runs ended SIGNOFF OPEN, with only the locked pending rows supply_current, thin_oxide_voltage and junction_forward failing in spec.
 
+## The drawings and the clock
+
+Three later clean-clone runs of `.ci/run`, each with an empty HOME and held to two cores (`taskset -c 2,3` for the first, `taskset -c 0,1` for the other two), show what the xschem drawings and the clock cell added.
+
+| part | 057033c | 21b7dab, xschem drawings | 99f750c, clock cell and bench |
+|---|---|---|---|
+| pytest | 591 s, 568 passed | 452 s, 625 passed | 550 s, 684 passed |
+| signoff drc, pex and lvs | not recorded | 46 s, 3 cells | 80 s, 4 cells |
+| signoff spec | not recorded | 358 s | 607 s |
+| signoff fault check | not recorded | 202 s | 175 s |
+| the whole job | 1384 s | 1183 s | 1567 s |
+
+The runs that these added are short except the clock bench:
+
+| run | count in `make` | time |
+|---|---|---|
+| xschem in batch mode: the four cell netlists, the four bench decks and the four schematic figures | 12 | 3.7 s for three cell netlists and 1.7 s for three figures, on the command line at 21b7dab |
+| `signoff extract` of modes, the clock bench's load | 1 | 3 s |
+| the clock's stage curves, one ngspice process a corner, in `size` (one corner) and `predict` (five) | 6 | about 6 s for one corner |
+| the clock bench in signoff, four transients of 4.1 ms in one process, extracted netlists | 15 | 100 s for the three temperatures of ff on one core (`signoff sim`, working tree of 99f750c) |
+
+The clock bench took the spec check from 358 s to 607 s. The pytest time moves by tens of seconds from run to run on this machine (591 s and 452 s for much the same tests), and the clock bench's tests run three transients of the schematic, about 40 s.
+
 ## Bench runs
 
 The vo and startup figures come from ngspice on decks that signoff's benches wrote in the run of commit 55276ee (build/signoff/vth_extractor/spec, tt, 27 C), and the phase and clocked figures from runs on the extracted top cell of a signoff run of the working tree that became c08afe1, each run alone on one core.
@@ -44,4 +67,4 @@ The vo and startup figures come from ngspice on decks that signoff's benches wro
 
 ## Estimate for the full set of rows
 
-The clocked rows need at least 90 runs of 3 ms (vo at 3.3 V, supply and soa at 3.6 V over 15 points and both POL, and the dosed restart at 3.0 V). At 6 to 7 s a run on one core, measured above on the extracted top cell without the clock, they take about 10 minutes on one core and 5 on two. The clock cell will add its own edges and devices, so its runs will take longer. With the 21 minutes measured now, the whole job would take about 26 minutes, inside the 30-minute goal and the 60-minute limit.
+The clocked rows need at least 90 runs of 3 ms (vo at 3.3 V, supply and soa at 3.6 V over 15 points and both POL, and the dosed restart at 3.0 V). At 6 to 7 s a run on one core, measured above on the extracted top cell without the clock, they take about 10 minutes on one core and 5 on two. The clock cell will add its own edges and devices, so its runs will take longer. With the 26 minutes measured at 99f750c, the whole job would take about 31 minutes, a minute over the 30-minute goal and inside the 60-minute limit.

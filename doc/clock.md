@@ -69,6 +69,41 @@ The figure is written by `gable-bias schematic xschem/clock.sch --svg --into doc
 
 `gable-bias predict` writes every gap and break at every corner, temperature and supply of 3.0, 3.3 and 3.6 V into predictions/vth_extractor.clock.csv, and fails where a gap leaves 1 to 20 us or a break is under 100 ns.
 
+## Results
+
+The clock bench (benches/clock.py) runs the extracted clock with the extracted modes as its load, over two periods of CLK at 500 Hz (CLK high from the start, falling at 1 and 3 ms and rising at 2 and 4 ms, edges of 100 ns), at VDD = 3.0 and 3.6 V and POL = 0 and 1, four transients in one ngspice process. It fails when EN and TI are both above VDD/2, when SN and SNL are both on (VDD - V(SNB) and V(NL) both above 0.5 V), and when an event is missing or comes twice. The figures come from the signoff run of `.ci/run` on a clean clone at commit 99f750c. Each is the worst of the four transients at its point.
+
+| corner, temperature | gap_min (us) | gap_max (us) | bbm (ns) | clock_idd (nA) |
+|---|---|---|---|---|
+| tt, -40 C | 4.34 | 6.32 | 669 | 23.2 |
+| tt, 27 C | 5.55 | 7.99 | 843 | 25.3 |
+| tt, 100 C | 6.64 | 10.40 | 1006 | 28.1 |
+| ss, -40 C | 4.98 | 7.21 | 760 | 22.8 |
+| ss, 27 C | 6.28 | 9.20 | 955 | 24.9 |
+| ss, 100 C | 7.51 | 11.88 | 1138 | 27.7 |
+| ff, -40 C | 3.83 | 5.58 | 594 | 23.7 |
+| ff, 27 C | 4.94 | 7.04 | 750 | 25.8 |
+| ff, 100 C | 5.93 | 9.22 | 897 | 28.6 |
+| sf, -40 C | 4.24 | 6.59 | 688 | 23.1 |
+| sf, 27 C | 5.66 | 8.03 | 862 | 25.2 |
+| sf, 100 C | 6.74 | 10.13 | 1024 | 28.0 |
+| fs, -40 C | 4.29 | 6.12 | 652 | 23.3 |
+| fs, 27 C | 5.44 | 8.27 | 825 | 25.4 |
+| fs, 100 C | 6.55 | 10.73 | 990 | 28.2 |
+| limit | at least 1 | at most 20 | at least 100 | at most 50 |
+
+gap_min and bbm are least at ff, -40 C and 3.6 V, and gap_max is greatest at ss, 100 C and 3.0 V, the same points at which the tool predicts them, but the tool's figures are short.
+
+| figure | tool, worst point | bench, worst point | bench over tool |
+|---|---|---|---|
+| gap_min | 2.39 us | 3.83 us | 1.60 |
+| gap_max | 7.09 us | 11.88 us | 1.68 |
+| bbm | 224 ns | 594 ns | 2.65 |
+
+On the schematics at tt, 27 C, 3.3 V (tests/test_clock_bench.py) the bench gives 1.22 to 1.33 times the tool's gaps and 1.56 to 1.62 times its breaks, and the test holds that ratio between 1.1 and 1.7. The tool leaves out the stacks' own channel charge and every wiring capacitance, which weigh most in the small break stages, so its prediction is a lower bound rather than an estimate. It still places every gap and break within the bounds with room to spare.
+
+No order was broken, no overlap was found and no event was missing at any point. The mean supply current over a period at 3.6 V is greatest at ff, 100 C (28.6 nA), against 50 nA. Much of it is the charge of the stage capacitors and of the stacks' gates, which every period takes once from the supply, so narrowing the pmos stacks lowered it (see Circuit).
+
 ## Timing
 
 ![clock timing diagram](figures/clock_timing.svg)
@@ -78,3 +113,11 @@ The diagram is drawn by `benches/clock_figure.py --netlist build/extracted/clock
 ## Layout
 
 layout/clock.tcl draws the cell with the layout library in 19 rows of one well kind each, about five stack levels long, so the nmos stacks of the gap stages take two rows each. The bounding box is 138.1 x 228.7 um (31,580 um2). About half of the height is routing channel, because the library gives every net of a row a track of its own. The cell is clean in DRC (Magic full rules and the PDK's KLayout deck) and LVS (172 devices, 12 ports) in the signoff runs listed below.
+
+## Not run
+
+- The clock is not yet placed in the top cell vth_extractor, so no bench runs it together with sbcs, and the clocked benches of the top cell (vo, startup, supply and soa over a period) are still pending.
+- The bench starts with VDD already up. A power-up ramp of the clock was not run.
+- The bench judges CLK, EN, TI, SNB and NL. ENB, TIB, T0 and T1B follow through one gate each and are not judged.
+- CLK edges slower than 100 ns, and mismatch, were not run.
+- The overlap check does not fail a copy of the cell without the stage DE, because EN still falls about 20 ns before TI rises. gap_min fails that copy instead, and the test that asks for the overlap check to fail is a listed miss.

@@ -1,6 +1,6 @@
 # modes: mode switches, and the top cell vth_extractor
 
-The cell modes holds the switches that move the sensors between extraction and the two irradiation biases. Every device is a g5v0d10v5 device, because each switch swings the whole supply, which a 1.8 V oxide cannot hold. The sizes come from the design file's switch tables, and `gable-bias size` sizes SN. The top cell vth_extractor joins sbcs and modes by net name. Until the clock cell exists, the control inputs are pins of the top cell, and the benches drive them from their own sources.
+The cell modes holds the switches that move the sensors between extraction and the two irradiation biases. Every device is a g5v0d10v5 device, because each switch swings the whole supply, which a 1.8 V oxide cannot hold. The sizes come from the design file's switch tables, and `gable-bias size` sizes SN. The top cell vth_extractor joins sbcs and modes by net name. The cell clock, which makes the control inputs from CLK and POL, is described in "clock: the ordered control signals of the mode switches". It is not yet placed in the top cell, so the control inputs are pins of the top cell and the benches drive them from their own sources.
 
 ## Switches
 
@@ -106,4 +106,4 @@ All three are clean in DRC (Magic full rules and the kit's KLayout deck) and LVS
 
 ## Not run
 
-The clock cell and the clocked benches (vo at the end of each phase, supply and soa over a period, both POL) are not built, so the phase changes themselves are judged only by benches/clocked.py, which was run once for its time. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist.
+The clock cell is built and judged by its own bench, but it is not yet placed in the top cell, and the clocked benches of the top cell (vo at the end of each phase, supply and soa over a period, both POL) are not built. The phase changes of sbcs and modes are therefore judged only by benches/clocked.py, which was run once for its time. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist.
