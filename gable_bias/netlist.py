@@ -53,28 +53,40 @@ def write(sizing, path, cell="sbcs", source="design"):
     Path(path).write_text(top_text(source) if cell == TOP else text(sizing, cell, source))
 
 
-def read(path, cell="sbcs"):
-    """Device groups of a netlist written in this form, with the sizes as they stand in it."""
+def block(path, cell):
+    """Ports of the subcircuit CELL and its lines, each with its number; comments and blank lines are left out."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist at {path}")
-    rows, inside = {}, False
+    ports, lines, inside = None, [], False
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or line.startswith("*"):
             continue
         if words[0].lower() == ".subckt":
-            if len(words) < 2 or words[1] != cell:
-                continue
-            if tuple(words[2:]) != PORTS[cell]:
-                raise NetlistError(f"{path}:{number}: ports {words[2:]} are not {list(PORTS[cell])}")
-            inside = True
-            continue
-        if words[0].lower() == ".ends":
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                if ports is not None:
+                    raise NetlistError(f"{path}:{number}: a second subcircuit {cell}")
+                ports = tuple(words[2:])
+                ports_line = number
+        elif words[0].lower() == ".ends":
             inside = False
-            continue
-        if not inside:
-            continue
+        elif inside:
+            lines.append((number, line))
+    if ports is None:
+        raise NetlistError(f"{path} has no subcircuit {cell}")
+    return ports, ports_line, lines
+
+
+def read(path, cell="sbcs"):
+    """Device groups of a netlist written in this form, with the sizes as they stand in it."""
+    path = Path(path)
+    ports, ports_line, lines = block(path, cell)
+    if ports != PORTS[cell]:
+        raise NetlistError(f"{path}:{ports_line}: ports {list(ports)} are not {list(PORTS[cell])}")
+    rows = {}
+    for number, line in lines:
         match = INSTANCE.match(line)
         if not match:
             raise NetlistError(f"{path}:{number}: cannot read instance line {line!r}")
@@ -118,25 +130,10 @@ def read(path, cell="sbcs"):
 def devices(path, cell):
     """Ports and devices of one subcircuit by name, each as (model, W, L, nets); a subcell has no W or L."""
     path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"no netlist at {path}")
-    ports, found, inside = None, {}, False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    ports, _, lines = block(path, cell)
+    found = {}
+    for number, line in lines:
         words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            if inside:
-                if ports is not None:
-                    raise NetlistError(f"{path}:{number}: a second subcircuit {cell}")
-                ports = tuple(words[2:])
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
         nodes = [word for word in words[1:] if "=" not in word]
         values = {key.upper(): value for key, value in PARAMETER.findall(line)}
         if not words[0].upper().startswith("X") or len(nodes) < 2 or len(set(values) & {"W", "L"}) == 1:
@@ -150,8 +147,6 @@ def devices(path, cell):
         if w is not None and len(nodes) != 5:
             raise NetlistError(f"{path}:{number}: a transistor needs four nets and a model: {line!r}")
         found[words[0]] = (nodes[-1], w, l, tuple(nodes[:-1]))
-    if ports is None:
-        raise NetlistError(f"{path} has no subcircuit {cell}")
     return ports, found
 
 

@@ -15,9 +15,9 @@ On two cores, from a clean clone, `make test` takes about 9 minutes and `make` a
 
 | command | time | ngspice processes |
 |---|---|---|
-| `gable-bias size` | 119 s | 31 |
-| `gable-bias predict` | 90 s | 19 |
-| `gable-bias check` | 31 s | 10 |
+| `gable-bias size` | 106 s | 32 |
+| `gable-bias predict` | 101 s | 24 |
+| `gable-bias check` | 29 s | 10 |
 
 Every command uses one worker, with one ngspice thread, for each core it may run on (its CPU affinity), and Ctrl-C ends it within seconds with one line and writes nothing. The figures and their runs are in "CI time".
 

@@ -51,7 +51,7 @@ The runs that these added are short except the clock bench:
 | the clock's stage curves, one ngspice process a corner, in `size` (one corner) and `predict` (five) | 6 | about 6 s for one corner |
 | the clock bench in signoff, four transients of 4.1 ms in one process, extracted netlists | 15 | 100 s for the three temperatures of ff on one core (`signoff sim`, working tree of 99f750c) |
 
-The clock bench took the spec check from 358 s to 607 s. The pytest time moves by tens of seconds from run to run on this machine (591 s and 452 s for much the same tests), and the clock bench's tests run three transients of the schematic, about 40 s.
+The clock bench took the spec check from 358 s to 607 s. At c237151, cold in a clone with no build/ folder, held to two cores (`taskset -c 4,5`) with an empty HOME while a CI job ran on two other cores, `gable-bias size` took 106 s with 32 ngspice processes, `predict` 101 s with 24 and `check` 29 s with 10. The clock added one process to size and five to predict. The pytest time moves by tens of seconds from run to run on this machine (591 s and 452 s for much the same tests), and the clock bench's tests run three transients of the schematic, about 40 s.
 
 ## Bench runs
 

@@ -34,7 +34,7 @@ Y5, Y6, GW, VBN, SG, N7, N8, S5 and S6 are labelled in the layout for probing. T
 
 ## Schematic
 
-The schematic is drawn in xschem (xschem/sbcs.sch, with the symbol xschem/sbcs.sym) from the PDK's device symbols. Every unit finger and every series level is an instance of its own, named GROUP_LEVEL_UNIT as in the sizing (M7_2_1 is the second level of M7), and every net carries a label, so the netlist keeps the names that the benches probe. `gable-bias netlist` writes W and L of each instance from the sizing and changes nothing else in the drawing. A drawing that does not hold exactly the sizing's devices is refused, and must be redrawn in xschem.
+The schematic is drawn in xschem (xschem/sbcs.sch, with the symbol xschem/sbcs.sym) from the PDK's device symbols. Every unit finger and every series level is an instance of its own, named GROUP_LEVEL_UNIT as in the sizing (M7_2_1 is the second level of M7), and every net carries a label, so the netlist keeps the names that the benches probe. `gable-bias netlist` writes W and L of each instance from the sizing and changes nothing else in the drawing. A drawing that does not hold exactly the sizing's devices is refused, and must be redrawn in xschem. The drawings of every cell and testbench were placed with xschem's own commands (instance, wire, text) in batch mode, one label on each device terminal, and the placing scripts were not kept. The drawings are the sources from then on.
 
 `make` netlists the drawing with xschem in batch mode into build/views/cells/sbcs.spice. That netlist is the LVS schematic, the layout script draws from it, and `make check` reads the sizes back from it. signoff holds the committed cells/sbcs.spice and the committed drawing equal to the ones rebuilt. A test holds xschem's netlist equal to the tool's own netlist device by device (model, W, L and the four nets).
 
