@@ -97,8 +97,7 @@ check: .venv/.installed $(VIEWS)/cells/sbcs.spice
 views: $(SIZING) $(SIZED) $(PREDICTIONS) $(HEADROOM) $(SWITCHES) $(TIMING)
 	cp $(SIZING) design/
 	cp $(SIZED) xschem/
-	$(GABLE) schematic $(DRAWINGS) --into $(VIEWS)/cells
-	$(GABLE) schematic $(DRAWINGS) --svg --into $(VIEWS)/doc/figures
+	$(MAKE) $(NETLISTS) $(FIGURES)
 	cp $(NETLISTS) cells/
 	cp $(FIGURES) doc/figures/
 	cp $(PREDICTIONS) $(HEADROOM) $(SWITCHES) $(TIMING) predictions/

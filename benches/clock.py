@@ -70,17 +70,10 @@ def where(supply, pol):
 
 def check_ports(path, cell, ports):
     """The subcircuit must exist with exactly these ports in this order, because the deck wires it by position."""
-    path = Path(path)
-    if not path.is_file():
-        raise cellnet.BenchError(f"no netlist at {path}")
-    for _, line in cellnet.logical_lines(path.read_text()):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            found = tuple(word.upper() for word in words[2:])
-            if found != ports:
-                raise cellnet.BenchError(f"{cell} in {path} has ports {' '.join(found)}, not {' '.join(ports)}")
-            return path
-    raise cellnet.BenchError(f"{path} has no subcircuit {cell}")
+    found = tuple(port.upper() for port in cellnet.read_cell(path, cell).ports)
+    if found != ports:
+        raise cellnet.BenchError(f"{cell} in {path} has ports {' '.join(found)}, not {' '.join(ports)}")
+    return Path(path)
 
 
 def load_netlist(path):

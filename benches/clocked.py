@@ -1,6 +1,6 @@
 """One 3 ms clocked run of the extractor, the control inputs driven by the deck's own sources in the clock's order.
 
-The clock cell does not exist yet, so PWL sources stand for its outputs. The run is the timing
+The clock cell is not yet placed in the top cell, so PWL sources stand for its outputs. The run is the timing
 reference for the clocked benches:
 
     .venv/bin/python benches/clocked.py NETLIST CORNER TEMP VDD POL FOLDER

@@ -29,10 +29,6 @@ def clock_path(design_path, into="."):
     return Path(into) / "predictions" / f"{Path(design_path).stem}.clock.csv"
 
 
-def cell_path(cell, into="."):
-    return Path(into) / "cells" / f"{cell}.spice"
-
-
 def command_extract(args):
     kit.check_temperature(args.temp, "--temp")
     kit.check_delvto(args.delvto, "--delvto")
@@ -114,7 +110,8 @@ def command_schematic(args):
 def command_predict(args):
     sizing_path, _, predictions_path = paths(args.design, args.into)
     sizing = sizing_file.read(sizing_path)
-    kit_name = design.load(args.design)["process"]["kit"]
+    d = design.load(args.design)
+    kit_name = d["process"]["kit"]
     progress = spice.Progress("predict", predict.steps(kit.CORNERS, len({c[0] for c in headroom.CONDITIONS}),
                                                        len({c[0] for c in modes.OVERDRIVE_CONDITIONS})))
     frame = predict.table(sizing, kit_name, progress=progress)
@@ -128,12 +125,12 @@ def command_predict(args):
     print(headroom.least(rows)[["group", "corner", "delvto", "vds_mv", "vdsat_mv", "headroom_mv"]]
           .to_string(index=False, float_format="%.1f"))
     print(f"wrote {headroom_path(args.design, args.into)}")
-    least = design.load(args.design)["transmission"]["min_overdrive_mv"]
+    least = d["transmission"]["min_overdrive_mv"]
     gates = modes.overdrive_table(sizing.modes, sizing.groups, sizing.current, kit_name, progress=progress)
     predict.write_overdrive(gates, switches_path(args.design, args.into), paths(args.design)[0].as_posix())
     print(f"wrote {switches_path(args.design, args.into)}")
     failures = modes.judge_overdrive(gates, least)
-    timing = clock.table(design.load(args.design), sizing.clock, kit_name, progress=progress)
+    timing = clock.table(d, sizing.clock, kit_name, progress=progress)
     clock.write(timing, clock_path(args.design, args.into), paths(args.design)[0].as_posix())
     print("clock gaps and break before make, worst of every corner, temperature and supply:")
     for name, (value, corner, temp, vdd) in clock.worst(timing).items():

@@ -23,12 +23,9 @@ CHARGES = {name: f"@m.x{name}.m{model}[qg]" for name, model in
 STAGES = {"DE": ("ENB", "DENB", "gap"), "DT": ("TI", "DTI", "gap"), "DS": ("SNB", "DSNB", "gap"),
           "BN": ("NL", "DNL", "bbm"), "BS": ("SNB", "DSN2", "bbm")}
 
-# each gap of the order of events: the stage and the edge of its node that sets it
-EVENTS = {"en_ti": ("DE", "fall", "EN falls, TI rises"),
-          "ti_sn": ("DT", "fall", "TI rises, SN opens (POL = 1)"),
-          "sn_ti": ("DS", "rise", "SN closes, TI falls (POL = 1)"),
-          "ti_en": ("DT", "rise", "TI falls, EN rises")}
-BREAKS = {"sn_nl": ("BS", "fall", "SN opens, NL rises"), "nl_sn": ("BN", "rise", "NL falls, SN closes")}
+# each gap of the order of events (first event, second event): the stage and the edge of its node that sets it
+EVENTS = {"en_ti": ("DE", "fall"), "ti_sn": ("DT", "fall"), "sn_ti": ("DS", "rise"), "ti_en": ("DT", "rise")}
+BREAKS = {"sn_nl": ("BS", "fall"), "nl_sn": ("BN", "rise")}
 
 
 class ClockError(SizingError):
@@ -103,6 +100,7 @@ def curves(table, points, kit_name, progress=None):
     """Curves of every (corner, temp) point at each supply, one ngspice process a corner."""
     corners = list(dict.fromkeys(corner for corner, _ in points))
     temps = {corner: [temp for c, temp in points if c == corner] for corner in corners}
+
     def one(corner):
         found = run_curves(table, corner, temps[corner], kit_name)
         if progress:
@@ -247,7 +245,7 @@ def delays(point, table, groups_found, vdd):
     """Every gap and break of the order of events (s) at one point."""
     units = {"gap": groups_found["DECN"].units, "bbm": groups_found["BSCN"].units}
     edges = {}
-    for name, (stage, edge, _) in {**EVENTS, **BREAKS}.items():
+    for name, (stage, edge) in {**EVENTS, **BREAKS}.items():
         role = STAGES[stage][2]
         fall, rise = stage_delays(point, table, role, units[role], vdd)
         edges[name] = fall if edge == "fall" else rise

@@ -126,7 +126,6 @@ def read(path, cell="sbcs"):
     return groups
 
 
-
 def devices(path, cell):
     """Ports and devices of one subcircuit by name, each as (model, W, L, nets); a subcell has no W or L."""
     path = Path(path)

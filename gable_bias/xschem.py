@@ -10,7 +10,6 @@ from xml.etree import ElementTree
 
 RC = Path("xschem/xschemrc")
 BOUND_S = 300
-DEVICE = re.compile(r"^([A-Z0-9]+)_(\d+)_(\d+)$")
 KIT_DEVICE = re.compile(r"^sky130_fd_pr/([np]fet_\w+)\.sym$")
 SIZE = re.compile(r'(?<![\w@])(W|L)=("(?:[^"\\]|\\.)*"|[^\s"]+)')
 SETTING = re.compile(r'(?<![\w@])(\w+)=("(?:[^"\\]|\\.)*"|[^\s"]+)')
@@ -31,7 +30,6 @@ class Instance:
     name: str
     props: str
     start: int
-    end: int
 
 
 def blocks(text, source):
@@ -89,7 +87,7 @@ def instances(text, source="drawing"):
         names = [value for key, value in SETTING.findall(props[0][1:-1]) if key == "name"]
         if len(names) != 1:
             raise DrawingError(f"{source}: instance of {symbol} has {len(names)} names")
-        found.append(Instance(symbol, names[0], props[0][1:-1], props[1] + 1, props[2] - 1))
+        found.append(Instance(symbol, names[0], props[0][1:-1], props[1] + 1))
     return found
 
 

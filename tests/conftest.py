@@ -1,12 +1,10 @@
 import os
-import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
 import pytest
 
-from gable_bias import extract, netlist, sizing_file
+from gable_bias import extract, netlist, sizing_file, xschem
 
 ROOT = Path(__file__).resolve().parent.parent
 MISSES = Path(__file__).with_name("misses.txt")
@@ -96,12 +94,12 @@ BENCH_DECKS = Path("build/benches")
 
 
 def netlist_benches(drawings, folder):
-    """gable-bias schematic --deck on the drawings, each into FOLDER/NAME.sp."""
-    done = subprocess.run([sys.executable, "-m", "gable_bias.cli", "schematic", *map(str, drawings), "--deck",
-                           "--into", str(folder)], capture_output=True, text=True)
-    if done.returncode:
-        pytest.fail(f"gable-bias schematic --deck failed: {(done.stderr or done.stdout).strip()}", pytrace=False)
-    return {Path(drawing).stem: Path(folder) / f"{Path(drawing).stem}.sp" for drawing in drawings}
+    """xschem's testbench deck of each drawing, into FOLDER/NAME.sp."""
+    try:
+        return {Path(drawing).stem: xschem.netlist(drawing, Path(folder) / f"{Path(drawing).stem}.sp", deck=True)
+                for drawing in drawings}
+    except xschem.DrawingError as error:
+        pytest.fail(f"a bench drawing does not netlist: {error}", pytrace=False)
 
 
 @pytest.fixture(scope="session")
