@@ -297,6 +297,7 @@ def deck(title, header, netlist, supply, load, control):
     lines = [title,
              f".include {header}",
              f".include {netlist}",
+             ".option method=gear",
              f"vdd VDD 0 dc {supply:g} pwl(0 0 {RAMP_S * 1e6:g}u {supply:g})",
              *dut_lines(DUT, "sbcs"),
              f"iload VG VSS dc {LOADS[load]:g}",

@@ -99,7 +99,8 @@ def powerup_deck(signoff, cell, supply, thin_count):
                "print powerup_end",
                *soa.transient_lines(cell, INSTANCE_NODES, "powerup", SUBSTRATE, thin_count)]
     return top_deck(f"phase bench: power-up of {TOP} into the extraction state, VDD {supply:g} V",
-                    [f".include {signoff.header}"], signoff.netlist, [f"vdd VDD 0 {ramp}", *inputs], control)
+                    [f".include {signoff.header}", ".option method=gear"], signoff.netlist,
+                    [f"vdd VDD 0 {ramp}", *inputs], control)
 
 
 def powerup(signoff, cell, thin_count):

@@ -1,9 +1,17 @@
-"""Device safety at an operating point: voltage across the 1.8 V devices and forward bias of the junctions."""
+"""Device safety: voltage across the 1.8 V devices and forward bias of the junctions, at an operating point and
+over the clocked runs of the top cell (the soa bench)."""
+import argparse
 import itertools
 import math
 import re
+import sys
+from dataclasses import dataclass
+from time import monotonic
+
+import numpy as np
 
 import cellnet
+import clocked
 from gable_bias import kit
 
 THIN_VMAX = 1.8
@@ -204,3 +212,151 @@ def transient_worst(found, cell, tag, substrate, expected):
     if worst["thin"] is None or worst["forward"] is None:
         raise cellnet.BenchError("the cell has no 1.8 V device pair or no junction to judge")
     return worst["thin"], (max(worst["forward"][0], 0.0), worst["forward"][1])
+
+
+# over the solver's own time points of a saved run
+
+@dataclass(frozen=True)
+class Peak:
+    value: float
+    what: str
+    first: str
+    second: str
+    at: float
+
+    def describe(self, difference="between"):
+        pair = f"V({self.first}) - V({self.second})" if difference == "less" else f"{self.first} and {self.second}"
+        return f"{self.value:.4f} V, {self.what}, {pair}, at {self.at * 1e6:.2f} us"
+
+
+def wave(waves, net, what):
+    if net not in waves:
+        raise cellnet.BenchError(f"the run holds no voltage of {net} ({what})")
+    return waves[net]
+
+
+def peak(time, waves, first, second, what, start=0.0, absolute=False):
+    """Greatest V(first) - V(second), or its magnitude, at the time points from START on."""
+    span = wave(waves, first, what) - wave(waves, second, what)
+    if absolute:
+        span = np.abs(span)
+    after = np.flatnonzero(np.asarray(time) >= start)
+    if after.size == 0:
+        raise cellnet.BenchError(f"the run has no time point after {start * 1e6:g} us for {what}")
+    index = after[int(np.argmax(span[after]))]
+    return Peak(float(span[index]), what, first, second, float(time[index]))
+
+
+def peaks(time, waves, found_pairs):
+    """Greatest of each kind over a run, as {kind: Peak}; the pairs are those of pairs()."""
+    worst = {}
+    for kind_, first, second, what in found_pairs:
+        candidate = peak(time, waves, first, second, what, absolute=kind_ == "thin")
+        if kind_ not in worst or candidate.value > worst[kind_].value:
+            worst[kind_] = candidate
+    if "thin" not in worst or "forward" not in worst:
+        raise cellnet.BenchError("the cell has no 1.8 V device pair or no junction to judge")
+    return worst
+
+
+def rise(time, wave, level, start):
+    """First time point from START on at which WAVE has risen through LEVEL."""
+    time, wave = np.asarray(time), np.asarray(wave)
+    up = np.flatnonzero((time >= start) & (wave >= level))
+    up = [index for index in up if index > 0 and wave[index - 1] < level]
+    if not up:
+        raise cellnet.BenchError(f"the wave never rises through {level:g} V after {start * 1e6:g} us")
+    return float(time[up[0]])
+
+
+# the soa bench
+
+NAMED = ("vdd", "vg", "g34", "d2", "nws", "en")
+
+
+def named_cases(time, waves, top, supply, pol):
+    """The forward bias of SG1's drains after CLK's rise (POL = 1), and D2 over NWS from EN's rise on."""
+    node = {net: top[net] for net in NAMED}
+    cases = {}
+    if pol:
+        drains = [peak(time, waves, node[net], node["vdd"], f"SG1's drain on {net.upper()} over VDD",
+                       start=clocked.RISE_S) for net in ("vg", "g34")]
+        cases["sg1_drain_v"] = max(drains, key=lambda item: item.value)
+    start = rise(time, wave(waves, node["en"], "EN"), supply / 2, clocked.RISE_S)
+    cases["d2_nws_v"] = peak(time, waves, node["d2"], node["nws"], "D2 over NWS from EN's rise", start=start)
+    return cases
+
+
+def judge(folder, cell, top, found_pairs, runs=clocked.RUNS):
+    """{tag: {figure: Peak}} of every run in FOLDER; forward_v is not yet clamped."""
+    nodes = sorted(set(clocked.nets(cell)) | {top[net] for net in NAMED})
+    judged = {}
+    for supply, pol in runs:
+        time, waves = clocked.waves(folder / f"{clocked.tag(supply, pol)}.raw", nodes, supply)
+        worst = peaks(time, waves, found_pairs)
+        judged[supply, pol] = {"thin_oxide_v": worst["thin"], "forward_v": worst["forward"],
+                               **named_cases(time, waves, top, supply, pol)}
+    return judged
+
+
+def figures(judged):
+    """Worst of each figure at 3.6 V (no suffix) and 3.0 V (_3v0), and each run's own (_3v6_pol0)."""
+    measured, log = {}, []
+    names = ("thin_oxide_v", "forward_v", "sg1_drain_v", "d2_nws_v")
+    for name in names:
+        for supply in clocked.SUPPLIES:
+            runs = {pol: peaks_[name] for (volts, pol), peaks_ in judged.items() if volts == supply and name in peaks_}
+            if not runs:
+                continue
+            pol = max(runs, key=lambda key: runs[key].value)
+            suffix = "" if supply == 3.6 else f"_{cellnet.volts(supply)}"
+            value = max(runs[pol].value, 0.0) if name == "forward_v" else runs[pol].value
+            measured[f"{name}{suffix}"] = value
+            log.append(f"worst {name}{suffix} ({clocked.where(supply, pol)}): "
+                       f"{runs[pol].describe('between' if name == 'thin_oxide_v' else 'less')}")
+    for (supply, pol), peaks_ in judged.items():
+        for name in names:
+            if name in peaks_:
+                value = peaks_[name].value
+                measured[f"{name}_{clocked.tag(supply, pol)}"] = max(value, 0.0) if name == "forward_v" else value
+                log.append(f"{name}_{clocked.tag(supply, pol)}: "
+                           f"{peaks_[name].describe('between' if name == 'thin_oxide_v' else 'less')}")
+    return measured, log
+
+
+def measure(schematic=cellnet.SCHEMATIC, max_step=clocked.MAX_STEP_S, reltol=clocked.RELTOL, cache=clocked.CACHE):
+    signoff = cellnet.environment()
+    thin_count = sum(1 for item in cellnet.read_cell(schematic).devices if is_thin(item))
+    lines = clocked.wiring(signoff.netlist)
+    cell, top = clocked.circuit(signoff.netlist, lines)
+    missing = [net for net in NAMED if net not in top]
+    if missing:
+        raise cellnet.BenchError(f"the top cell has no net {', '.join(missing)}")
+    found_pairs = pairs(cell, top["vss"], thin_count)
+
+    title = (f"soa bench: clocked runs of {clocked.TOP}, {signoff.corner}, {signoff.temp:g} C, "
+             f"VDD {' and '.join(f'{supply:g}' for supply in clocked.SUPPLIES)} V, POL 0 and 1")
+    nodes = sorted(set(clocked.nets(cell)) | {top[net] for net in NAMED})
+    text = clocked.deck(title, signoff.header, signoff.netlist, lines, nodes, max_step=max_step, reltol=reltol)
+    (signoff.folder / "clocked.sp").write_text(text)
+    start = monotonic()
+    folder, cached = clocked.simulate(text, cache=cache)
+    took = "read from the cache" if cached else f"run in {monotonic() - start:.1f} s"
+    print(f"clocked runs of {len(clocked.RUNS)} transients in {folder}, {took}")
+
+    measured, log = figures(judge(folder, cell, top, found_pairs))
+    for line in log:
+        print(line)
+    return measured
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="the soa bench; signoff runs it with no arguments")
+    parser.add_argument("--max-step", type=float, default=clocked.MAX_STEP_S, help="step ceiling in s")
+    parser.add_argument("--reltol", type=float, default=clocked.RELTOL)
+    options = parser.parse_args(arguments)
+    cellnet.main(lambda: measure(max_step=options.max_step, reltol=options.reltol))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -199,7 +199,7 @@ def traces(raw_path, names):
     try:
         raw = RawRead(str(raw_path), verbose=False)
         return {name: raw.get_trace(name).get_wave(0) for name in names}
-    except (SpiceReadException, IndexError, ValueError, RuntimeError) as error:
+    except (SpiceReadException, IndexError, KeyError, ValueError, RuntimeError, EOFError) as error:
         reason = " ".join(str(error).split())
         raise SimulationError(f"cannot read {', '.join(names)} from {raw_path}: {reason}") from None
 

@@ -34,8 +34,9 @@ The tool caches the simulations it reuses under build/:
 | build/gmid | the gm/ID sweeps |
 | build/noise | the flicker-noise runs |
 | build/crossings | the ideal-sink crossings |
+| build/clocked | the clocked runs of the top cell, one folder of raw files for each deck |
 
-Each file holds one corner's batch of runs under a hash of the batch's whole deck, so a command that builds the same batches reads back exactly the figures it would simulate, and a change of any model path, size, supply or step misses the cache. `make clean` removes build/ with these caches, the rebuilt views and the layouts. The venv is kept.
+Each file holds one corner's batch of runs under a hash of the batch's whole deck, so a command that builds the same batches reads back exactly the figures it would simulate, and a change of any model path, size, supply or step misses the cache. A clocked run is kept under a hash of its deck with the text of every file it includes (the kit's header and the extracted netlist), so two benches that write the same deck at one point share one run. `make clean` removes build/ with these caches, the rebuilt views and the layouts. The venv is kept.
 
 Sign-off is `signoff run signoff/vth_extractor.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not yet built or met.
 
@@ -62,7 +63,7 @@ gable-bias check design/vth_extractor.toml      # the as-drawn sizes solved by t
 | xschem/ | the schematics and symbols of sbcs, modes, clock and vth_extractor, the testbenches in xschem/benches, and the start-up file xschemrc |
 | cells/ | the netlists that xschem writes of the schematics (the LVS schematics), committed copies |
 | layout/ | Magic Tcl: the layout library lib.tcl and one short script for each cell |
-| benches/ | the post step loop_post.py of the line and noise testbenches, the command benches vo, startup, track and mob on sbcs, phase on the top cell and clock on the clock cell (with clock_figure.py, which draws its timing diagram), the modules they share (cellnet.py for netlists and ngspice runs, soa.py for device safety), and clocked.py, which times one clocked run |
+| benches/ | the post step loop_post.py of the line and noise testbenches, the command benches vo, startup, track and mob on sbcs, phase and soa on the top cell and clock on the clock cell (with clock_figure.py, which draws its timing diagram), and the modules they share: cellnet.py for netlists and ngspice runs, soa.py for device safety, and clocked.py, which writes and runs the clocked deck of the top cell |
 | predictions/ | generated predictions |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | doc/ | the datasheets of sbcs (sbcs.md), of the mode switches and top cell (modes.md) and of the clock (clock.md), with the figures in doc/figures, the review tables (design_review.rst, plan-review.md), CI times (ci-time.md) |
