@@ -67,14 +67,14 @@ $(SIZED) $(TOOL_NETLISTS) &: $(SIZING) $(DRAWINGS)
 $(VIEWS)/cells/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc .venv/.installed
 	$(GABLE) schematic $< --into $(VIEWS)/cells
 
-$(VIEWS)/cells/vth_extractor.spice: xschem/sbcs.sch xschem/modes.sch
+$(VIEWS)/cells/vth_extractor.spice: xschem/sbcs.sch xschem/modes.sch xschem/clock.sch
 
 # testbench decks for signoff's deck benches and the wiring of the command benches
 build/benches/%.sp: xschem/benches/%.sch $(SYMBOLS) xschem/xschemrc .venv/.installed
 	$(GABLE) schematic $< --deck --into build/benches
 
 $(BENCH_DECKS): xschem/sbcs.sch
-build/benches/vth_extractor_dut.sp: xschem/modes.sch xschem/vth_extractor.sch
+build/benches/vth_extractor_dut.sp: xschem/modes.sch xschem/clock.sch xschem/vth_extractor.sch
 
 $(VIEWS)/doc/figures/%.svg: xschem/%.sch $(SYMBOLS) xschem/xschemrc .venv/.installed
 	$(GABLE) schematic $< --svg --into $(VIEWS)/doc/figures

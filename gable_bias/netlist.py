@@ -9,9 +9,9 @@ CONTROLS = ("EN", "ENB", "TI", "TIB", "T0", "T1B", "SNB", "NL")
 PORTS = {"sbcs": CORE,
          "modes": CORE[:-2] + CONTROLS,
          "clock": ("VDD", "VSS", "CLK", "POL") + CONTROLS,
-         "vth_extractor": ("VDD", "VSS", "VG") + CONTROLS}
+         "vth_extractor": ("VDD", "VSS", "CLK", "POL", "VG")}
 TOP = "vth_extractor"
-PARTS = (("XCORE", "sbcs"), ("XMODES", "modes"))
+PARTS = (("XCORE", "sbcs"), ("XMODES", "modes"), ("XCLOCK", "clock"))
 INSTANCE = re.compile(r"^X([A-Z0-9]+)_(\d+)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\w+=\S+)+)\s*$", re.I)
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 
@@ -41,7 +41,7 @@ def text(sizing, cell, source):
 
 
 def top_text(source):
-    """The top cell: sbcs and modes joined by net name, the control inputs as pins."""
+    """The top cell: sbcs, modes and clock joined by net name, the control nets inside."""
     lines = [header(source), f".subckt {TOP} {' '.join(PORTS[TOP])}"]
     lines += [f"{name} {' '.join(PORTS[cell])} {cell}" for name, cell in PARTS]
     lines.append(f".ends {TOP}")

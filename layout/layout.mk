@@ -19,5 +19,5 @@ build/layout/clock.gds build/layout/clock.mag &: layout/clock.tcl layout/lib.tcl
 	$(call draw_cell,clock)
 
 build/layout/vth_extractor.gds build/layout/vth_extractor.mag &: layout/vth_extractor.tcl layout/lib.tcl \
-		$(VIEWS)/cells/vth_extractor.spice build/layout/sbcs.mag build/layout/modes.mag
+		$(VIEWS)/cells/vth_extractor.spice build/layout/sbcs.mag build/layout/modes.mag build/layout/clock.mag
 	$(call draw_cell,vth_extractor)

@@ -630,84 +630,155 @@ proc subcell {name} {
     list $bb [lmap p [lsort -integer -index 0 $pins] {lrange $p 1 end}]
 }
 
+# a subcell instance: its cell, box and pins as {net x y} on the given edge
+proc instance_pins {inst edge} {
+    set i [lsearch -exact -index 0 $::insts $inst]
+    if {$i < 0} {fail "no instance $inst"}
+    lassign [lindex $::insts $i] name sub nets
+    lassign [subcell $sub] bb pins
+    if {[llength $pins] != [llength $nets]} {
+        fail "$sub has [llength $pins] pins, $inst in the schematic [llength $nets]"
+    }
+    set y [lindex $bb [expr {$edge eq "bottom" ? 1 : 3}]]
+    set found {}
+    foreach box $pins n $nets {
+        lassign $box x1 y1 x2 y2
+        if {($edge eq "bottom" ? $y1 : $y2) != $y} {fail "$sub has a pin off its $edge edge"}
+        lappend found [list $n [expr {($x1 + $x2) / 2}] $y]
+    }
+    list $sub $bb $found
+}
+
+# One m3 track per net at the heights given, and an m2 stub from each end
+# {net x y} to its net's track.
+proc tracks {heights ends} {
+    global M2W TW lab
+    foreach {n ty} $heights {
+        set xs {}
+        foreach e $ends {
+            lassign $e net x y
+            if {$net ne $n} continue
+            rect m2 [expr {$x - $M2W / 2}] [expr {min($y, $ty - 38)}] \
+                [expr {$x + $M2W / 2}] [expr {max($y, $ty + 38)}]
+            via2 $x $ty
+            lappend xs $x
+        }
+        if {$xs eq ""} {fail "net $n reaches no pin"}
+        set xs [lsort -integer $xs]
+        rect m3 [expr {[lindex $xs 0] - 100}] [expr {$ty - $TW / 2}] \
+            [expr {[lindex $xs end] + 40}] [expr {$ty + $TW / 2}]
+        if {![info exists lab($n)]} {set lab($n) [list metal3 [expr {[lindex $xs 0] - 70}] $ty]}
+    }
+}
+
 # Two subcells stacked, upper with pins on its bottom edge and lower with
 # pins on its top edge, joined by net name through one m3 track per net in
-# the channel between them.
-proc stack {upper lower} {
-    global cell insts lab M2W TW TP MARG CHMIN TRP
-    set order $::ports
-    foreach inst [list $upper $lower] {
-        set i [lsearch -exact -index 0 $insts $inst]
-        if {$i < 0} {fail "no instance $inst"}
-        lassign [lindex $insts $i] name sub($inst) nets
-        lassign [subcell $sub($inst)] bb($inst) pins
-        if {[llength $pins] != [llength $nets]} {
-            fail "$sub($inst) has [llength $pins] pins, $inst in the schematic [llength $nets]"
+# the channel between them. A third subcell, beside, may stand right of the
+# upper one with its pins on its bottom edge. Its own channel runs along the
+# foot of the cell, and its nets that the first channel also carries rise on
+# m2 between the lower cell and the upper cell's pins.
+proc stack {upper lower {beside ""}} {
+    global cell ports TW TP MARG CHMIN TRX TRP GAP_APART
+    set parts [list $upper $lower]
+    if {$beside ne ""} {lappend parts $beside}
+    foreach inst $parts {
+        set edge [expr {$inst eq $lower ? "top" : "bottom"}]
+        lassign [instance_pins $inst $edge] sub($inst) bb($inst) conn($inst)
+    }
+
+    # nets of each channel, the cell's ports first
+    set order {}
+    foreach n [concat $ports [lmap c [concat $conn($upper) $conn($lower)] {lindex $c 0}]] {
+        if {$n ni $order && [lsearch -exact -index 0 [concat $conn($upper) $conn($lower)] $n] >= 0} {
+            lappend order $n
         }
-        set conn($inst) {}
-        foreach box $pins n $nets {
-            lassign $box x1 y1 x2 y2
-            set y [expr {$inst eq $upper ? $y1 : $y2}]
-            lappend conn($inst) [list $n [expr {($x1 + $x2) / 2}] $y]
-            if {$n ni $order} {lappend order $n}
+    }
+    set foot {}
+    set risen {}
+    if {$beside ne ""} {
+        foreach c $conn($beside) {
+            set n [lindex $c 0]
+            if {$n in $foot} continue
+            lappend foot $n
+            if {$n in $order} {lappend risen $n}
         }
     }
 
-    # the lower cell sits left of the upper cell's pins
+    # the lower cell sits left of the risers, which sit left of the upper cell's pins
     lassign $bb($lower) lx1 ly1 lx2 ly2
     lassign $bb($upper) ux1 uy1 ux2 uy2
-    foreach c $conn($lower) {
-        if {[lindex $c 2] != $ly2} {fail "$sub($lower) has a pin off its top edge"}
-    }
-    foreach c $conn($upper) {
-        if {[lindex $c 2] != $uy1} {fail "$sub($upper) has a pin off its bottom edge"}
-    }
-    set upx [lmap c $conn($upper) {lindex $c 1}]
-    set lox [lmap c $conn($lower) {lindex $c 1}]
+    set first [tcl::mathfunc::min {*}[lmap c $conn($upper) {lindex $c 1}]]
     set dx($upper) 0
-    set dx($lower) [expr {[tcl::mathfunc::min {*}$upx] - $TRP - [tcl::mathfunc::max {*}$lox]}]
-    set ntrack [llength $order]
+    if {$risen eq ""} {
+        set last [tcl::mathfunc::max {*}[lmap c $conn($lower) {lindex $c 1}]]
+        set dx($lower) [expr {$first - $TRP - $last}]
+    } else {
+        set xr [expr {$first - [llength $risen] * $TRP}]
+        set dx($lower) [expr {$xr - $TRX - $lx2}]
+        foreach n $risen {
+            set riser($n) $xr
+            incr xr $TRP
+        }
+    }
     set base [expr {$ly2 + $MARG + $TW / 2}]
     set dy($lower) 0
-    set dy($upper) [expr {max($base + ($ntrack - 1) * $TP + $TW / 2 + $MARG, $ly2 + $CHMIN) - $uy1}]
+    set dy($upper) [expr {max($base + ([llength $order] - 1) * $TP + $TW / 2 + $MARG, $ly2 + $CHMIN) - $uy1}]
+    if {$beside ne ""} {
+        lassign $bb($beside) bx1 by1 bx2 by2
+        set low [expr {$ly1 + $MARG + $TW / 2}]
+        set top [expr {$low + ([llength $foot] - 1) * $TP + $TW / 2 + $MARG}]
+        if {$top > $ly2} {fail "the foot channel of $sub($beside) rises past $sub($lower)"}
+        set dx($beside) [expr {$ux2 + $GAP_APART - $bx1}]
+        set dy($beside) [expr {$top - $by1}]
+    }
 
     cellname create $cell
     load $cell
-    foreach inst [list $upper $lower] {
+    foreach inst $parts {
         box values 0 0 0 0
         getcell $sub($inst) child 0 0 parent $dx($inst) $dy($inst)
         identify $inst
         select clear
     }
 
-    # pins to tracks
+    # track heights, pins and risers
+    set heights {}
     set k 0
     foreach n $order {
-        set ty [expr {$base + $k * $TP}]
+        lappend heights $n [expr {$base + $k * $TP}]
         incr k
-        set xs {}
-        foreach inst [list $upper $lower] {
-            foreach c $conn($inst) {
-                lassign $c net px py
-                if {$net ne $n} continue
-                set px [expr {$px + $dx($inst)}]
-                set py [expr {$py + $dy($inst)}]
-                if {$inst eq $upper} {
-                    rect m2 [expr {$px - $M2W / 2}] [expr {$ty - 38}] [expr {$px + $M2W / 2}] $py
-                } else {
-                    rect m2 [expr {$px - $M2W / 2}] $py [expr {$px + $M2W / 2}] [expr {$ty + 38}]
-                }
-                via2 $px $ty
-                lappend xs $px
-            }
-        }
-        if {$xs eq ""} {fail "net $n reaches no pin"}
-        set xs [lsort -integer $xs]
-        rect m3 [expr {[lindex $xs 0] - 100}] [expr {$ty - $TW / 2}] \
-            [expr {[lindex $xs end] + 40}] [expr {$ty + $TW / 2}]
-        set lab($n) [list metal3 [expr {[lindex $xs 0] - 70}] $ty]
     }
-    say "$sub($upper) over $sub($lower), $ntrack tracks between"
+    set footh {}
+    set k 0
+    foreach n $foot {
+        lappend footh $n [expr {$low + $k * $TP}]
+        incr k
+    }
+    set ends {}
+    foreach inst [list $upper $lower] {
+        foreach c $conn($inst) {
+            lassign $c n x y
+            lappend ends [list $n [expr {$x + $dx($inst)}] [expr {$y + $dy($inst)}]]
+        }
+    }
+    set footends {}
+    if {$beside ne ""} {
+        foreach c $conn($beside) {
+            lassign $c n x y
+            lappend footends [list $n [expr {$x + $dx($beside)}] [expr {$y + $dy($beside)}]]
+        }
+    }
+    foreach n $risen {
+        lappend ends [list $n $riser($n) [dict get $footh $n]]
+        lappend footends [list $n $riser($n) [dict get $heights $n]]
+    }
+    tracks $heights $ends
+    tracks $footh $footends
+    set text "$sub($upper) over $sub($lower), [llength $order] tracks between"
+    if {$beside ne ""} {
+        append text "; $sub($beside) beside, [llength $foot] tracks below it, [llength $risen] risers"
+    }
+    say $text
 }
 
 # lower left corner to the origin, then save, write and check

@@ -18,7 +18,7 @@ SWAPPED = Path("tests/cases/line_swapped.sch")
 TITLES = {"line": "line bench: VO of sbcs over VDD 3.0 to 3.6 V and back, 1 nA sink at VG",
           "noise": "sbcs output noise of VO = V(VDD) - V(VG) from 1 Hz to 1 kHz, extraction mode"}
 SBCS_WIRING = ["vss VSS 0 0", "vnws VDD NWS 0", "xdut VDD VSS NWS VG VG G34 G34 VX VR VDD VSS sbcs"]
-TOP_WIRING = ["vss VSS 0 0", "xdut VDD VSS VG EN ENB TI TIB T0 T1B SNB NL vth_extractor"]
+TOP_WIRING = ["vss VSS 0 0", "xdut VDD VSS CLK POL VG vth_extractor"]
 
 
 @dataclass(frozen=True)

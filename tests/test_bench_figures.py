@@ -287,6 +287,7 @@ def phase_state(tag, supply, state, cell=PHASE_CELL, nets=QUIET_NETS):
     gate = phase.GATE_SIGN.get(state, 0.0) * supply
     found.update({f"g12_{tag}": gate, f"g34_{tag}": gate})
     found.update({f"{net}_{tag}": 0.001 for net in phase.BIAS_NETS})
+    found.update({phase.clock_name(net, tag): level * supply for net, level in phase.CLOCK_OUTPUTS[state].items()})
     found.update({soa.vector(tag, index): nets[net] for index, net in enumerate(soa.nets(cell, phase.SUBSTRATE))})
     return found
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from gable_bias import design, kit, modes, netlist, spice
+from gable_bias import design, kit, modes, netlist, spice, xschem
 from gable_bias.sbcs import SizingError
 
 DESIGN = Path("design/vth_extractor.toml")
@@ -175,8 +175,12 @@ def test_modes_netlist_reads_back_with_its_nets(cells):
     assert all(group.model.endswith("g5v0d10v5") for group in cells.values())
 
 
-def test_top_netlist_joins_the_two_cells_by_name():
-    ports, parts = netlist.devices("cells/vth_extractor.spice", netlist.TOP)
-    assert ports == netlist.PORTS[netlist.TOP]
+def test_top_netlist_holds_the_three_cells_and_five_pins(tmp_path):
+    drawn = xschem.netlist("xschem/vth_extractor.sch", tmp_path / "vth_extractor.spice")
+    ports, parts = netlist.devices(drawn, netlist.TOP)
+    assert ports == ("VDD", "VSS", "CLK", "POL", "VG") == netlist.PORTS[netlist.TOP]
     assert [(name, model, nets) for name, (model, _, _, nets) in parts.items()] == [
-        ("XCORE", "sbcs", netlist.PORTS["sbcs"]), ("XMODES", "modes", netlist.PORTS["modes"])]
+        ("XCORE", "sbcs", netlist.PORTS["sbcs"]), ("XMODES", "modes", netlist.PORTS["modes"]),
+        ("XCLOCK", "clock", netlist.PORTS["clock"])]
+    assert "*.PININFO VDD:B VSS:B CLK:I POL:I VG:B" in drawn.read_text().splitlines()
+    assert not set(netlist.CONTROLS) & set(ports)

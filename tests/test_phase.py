@@ -35,11 +35,11 @@ def schematic_run(folder, monkeypatch, corner="tt", temp=27, drop=()):
 def test_phase_on_the_schematic_meets_every_row(tmp_path, monkeypatch, figure):
     measured = schematic_run(tmp_path, monkeypatch)
     for name in ("vo_error_mv", "idd_ua", "thin_oxide_v", "forward_v", "bias_error_mv", "nws_drop_mv",
-                 "loop_current_ratio"):
+                 "loop_current_ratio", "clock_rail_mv"):
         figure(f"phase bench on the schematic, tt 27 C, {name}", measured[name])
     assert measured["vo_error_mv"] <= 25 and measured["bias_error_mv"] <= 10
     assert measured["idd_ua"] <= 2 and measured["thin_oxide_v"] <= 1.95 and measured["forward_v"] <= 0.3
-    assert measured["loop_current_ratio"] >= 0.5
+    assert measured["loop_current_ratio"] >= 0.5 and measured["clock_rail_mv"] <= phase.RAIL_V * 1e3
     assert measured["nws_drop_mv"] == pytest.approx(measured["nws_drop_predicted_mv"], rel=0.1)
 
 
@@ -47,6 +47,61 @@ def test_bias_check_fails_without_the_tie_to_vx(tmp_path, monkeypatch, figure):
     measured = schematic_run(tmp_path, monkeypatch, drop=TIE_TO_VX)
     figure("phase bench without the tie to VX, tt 27 C, bias_error_mv", measured["bias_error_mv"], "mV")
     assert measured["bias_error_mv"] > 10
+
+
+def test_phase_fails_when_clk_does_not_set_the_state_asked_for(tmp_path, monkeypatch):
+    swapped = {**phase.STATES, "extraction": {"CLK": 0, "POL": 0}}
+    monkeypatch.setattr(phase, "STATES", swapped)
+    with pytest.raises(cellnet.BenchError, match=r"the clock's EN sits at 0\.000 V in the fresh run, not within "
+                                                 r"0\.01 V of VDD: CLK = 0, POL = 0 did not settle"):
+        schematic_run(tmp_path, monkeypatch)
+
+
+# the clock's outputs against the state asked for
+
+def clock_found(tag, state, supply, off=None):
+    found = {phase.clock_name(net, tag): level * supply for net, level in phase.CLOCK_OUTPUTS[state].items()}
+    for net, departure in (off or {}).items():
+        found[phase.clock_name(net, tag)] += departure
+    return found
+
+
+@pytest.mark.parametrize("state", sorted(phase.CLOCK_OUTPUTS))
+@pytest.mark.parametrize("net", ["EN", "TI", "SNB", "NL"])
+@pytest.mark.parametrize("sense", [1, -1], ids=["above", "below"])
+def test_clock_output_just_past_its_rail_fails(state, net, sense):
+    level = phase.CLOCK_OUTPUTS[state][net]
+    inside = clock_found("x", state, 3.6, {net: sense * 0.0099})
+    assert phase.clock_departure(inside, "x", state, 3.6) == pytest.approx(0.0099, abs=1e-9)
+    past = clock_found("x", state, 3.6, {net: sense * 0.0101})
+    rail = "VDD" if level else "VSS"
+    with pytest.raises(cellnet.BenchError, match=f"the clock's {net} sits at .* in the x run, not within 0.01 V "
+                                                 f"of {rail}"):
+        phase.clock_departure(past, "x", state, 3.6)
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.005), (0.005, 0.002)], ids=["worst-last", "worst-first"])
+def test_clock_departure_takes_the_greater_of_two_outputs(first, second):
+    found = clock_found("x", "pgi", 3.0, {"EN": first, "NL": -second})
+    assert phase.clock_departure(found, "x", "pgi", 3.0) == pytest.approx(max(first, second), abs=1e-9)
+
+
+def test_clock_output_in_the_state_of_the_other_polarity_fails():
+    found = clock_found("x", "ngi", 3.6)
+    with pytest.raises(cellnet.BenchError, match="the clock's SNB sits at 0.000 V .* did not settle the clock in "
+                                                 "the pgi state"):
+        phase.clock_departure(found, "x", "pgi", 3.6)
+
+
+@pytest.mark.parametrize("value", [None, "nan", float("inf")], ids=["missing", "garbled", "infinite"])
+def test_clock_output_missing_or_garbled_fails(value):
+    found = clock_found("x", "extraction", 3.3)
+    if value is None:
+        del found[phase.clock_name("TI", "x")]
+    else:
+        found[phase.clock_name("TI", "x")] = value
+    with pytest.raises(cellnet.BenchError, match="clock_ti_x"):
+        phase.clock_departure(found, "x", "extraction", 3.3)
 
 
 def bias_found(tag, gate, ties):
@@ -82,8 +137,8 @@ def test_bias_error_of_a_missing_node_fails():
 def test_flatten_names_inner_nets_as_magic_does(tmp_path):
     cell = cellnet.flatten(ROOT / "cells" / "vth_extractor.spice", phase.TOP)
     nets = {node for item in cell.devices for node in (item.d, item.g, item.s, item.b)}
-    assert {"xcore_gw", "xcore_sg", "NWS", "VX", "G34"} <= nets
-    parts = [cellnet.read_cell(ROOT / "cells" / f"{name}.spice", name) for name in ("sbcs", "modes")]
+    assert {"xcore_gw", "xcore_sg", "xclock_dti", "NWS", "VX", "G34", "EN", "TI"} <= nets
+    parts = [cellnet.read_cell(ROOT / "cells" / f"{name}.spice", name) for name in ("sbcs", "modes", "clock")]
     assert len(cell.devices) == sum(len(part.devices) for part in parts)
 
 
