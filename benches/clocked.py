@@ -10,8 +10,6 @@ import cellnet
 from gable_bias import netlist, spice
 
 TOP = netlist.TOP
-CLOCK = "clock"
-CLOCK_PORTS = netlist.PORTS[CLOCK]
 DUT = Path("build/benches/vth_extractor_dut.sp")
 CACHE = Path("build/clocked")
 
@@ -42,14 +40,9 @@ def where(supply, pol):
 
 # wiring
 
-def wiring(path):
-    """Element lines of the netlisted drawing of the top cell, and the clock's instance while it sits outside."""
-    lines = cellnet.dut_lines(DUT, TOP)
-    ports = {port.lower() for port in cellnet.read_cell(path, TOP).ports}
-    if "clk" not in ports:
-        # the clock cell drives the control inputs until it is placed inside the top cell
-        lines.append(f"xclock {' '.join(CLOCK_PORTS)} {CLOCK}")
-    return lines
+def wiring():
+    """Element lines of the netlisted drawing of the top cell, which leaves CLK and POL to the deck."""
+    return cellnet.dut_lines(DUT, TOP)
 
 
 def instances(lines):

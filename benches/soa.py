@@ -324,10 +324,11 @@ def figures(judged):
     return measured, log
 
 
-def measure(schematic=cellnet.SCHEMATIC, max_step=clocked.MAX_STEP_S, reltol=clocked.RELTOL, cache=clocked.CACHE):
+def measure(top=cellnet.CELLS / f"{clocked.TOP}.spice", max_step=clocked.MAX_STEP_S, reltol=clocked.RELTOL,
+            cache=clocked.CACHE):
     signoff = cellnet.environment()
-    thin_count = sum(1 for item in cellnet.read_cell(schematic).devices if is_thin(item))
-    lines = clocked.wiring(signoff.netlist)
+    thin_count = sum(1 for item in cellnet.flatten(top, clocked.TOP).devices if is_thin(item))
+    lines = clocked.wiring()
     cell, top = clocked.circuit(signoff.netlist, lines)
     missing = [net for net in NAMED if net not in top]
     if missing:

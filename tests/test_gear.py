@@ -42,14 +42,11 @@ def captured(monkeypatch, module, name, call):
 
 
 def top_netlist(folder):
-    """The flattened schematics of the top cell and the clock in one file, as signoff hands the soa bench."""
-    top, clock_cell = folder / "top.spice", folder / "clock.spice"
+    """The flattened schematic of the top cell, as signoff hands its extraction to the benches."""
+    top = folder / "cells.spice"
     cellnet.write_cell(cellnet.flatten(ROOT / "cells" / "vth_extractor.spice", phase.TOP, ROOT / "cells"),
                        phase.TOP, top)
-    cellnet.write_cell(cellnet.read_cell(ROOT / "cells" / "clock.spice", "clock"), "clock", clock_cell)
-    both = folder / "cells.spice"
-    both.write_text(top.read_text() + clock_cell.read_text())
-    return both
+    return top
 
 
 def vo_decks(tmp_path, monkeypatch):
@@ -72,7 +69,7 @@ def clock_decks(tmp_path, monkeypatch):
 
 def clocked_decks(tmp_path, monkeypatch):
     netlist = top_netlist(tmp_path)
-    lines = clocked.wiring(netlist)
+    lines = clocked.wiring()
     cell, _ = clocked.circuit(netlist, lines)
     return [clocked.deck("title", "header.spice", netlist, lines, clocked.nets(cell))]
 
