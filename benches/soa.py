@@ -262,9 +262,8 @@ def peaks(time, waves, found_pairs):
 def rise(time, wave, level, start):
     """First time point from START on at which WAVE has risen through LEVEL."""
     time, wave = np.asarray(time), np.asarray(wave)
-    up = np.flatnonzero((time >= start) & (wave >= level))
-    up = [index for index in up if index > 0 and wave[index - 1] < level]
-    if not up:
+    up = np.flatnonzero((time[1:] >= start) & (wave[1:] >= level) & (wave[:-1] < level)) + 1
+    if up.size == 0:
         raise cellnet.BenchError(f"the wave never rises through {level:g} V after {start * 1e6:g} us")
     return float(time[up[0]])
 
@@ -288,7 +287,7 @@ def named_cases(time, waves, top, supply, pol):
 
 
 def judge(folder, cell, top, found_pairs, runs=clocked.RUNS):
-    """{tag: {figure: Peak}} of every run in FOLDER; forward_v is not yet clamped."""
+    """{(supply, pol): {figure: Peak}} of every run in FOLDER; forward_v is not yet clamped."""
     nodes = sorted(set(clocked.nets(cell)) | {top[net] for net in NAMED})
     judged = {}
     for supply, pol in runs:
@@ -324,10 +323,10 @@ def figures(judged):
     return measured, log
 
 
-def measure(top=cellnet.CELLS / f"{clocked.TOP}.spice", max_step=clocked.MAX_STEP_S, reltol=clocked.RELTOL,
+def measure(schematic=cellnet.CELLS / f"{clocked.TOP}.spice", max_step=clocked.MAX_STEP_S, reltol=clocked.RELTOL,
             cache=clocked.CACHE):
     signoff = cellnet.environment()
-    thin_count = sum(1 for item in cellnet.flatten(top, clocked.TOP).devices if is_thin(item))
+    thin_count = sum(1 for item in cellnet.flatten(schematic, clocked.TOP).devices if is_thin(item))
     lines = clocked.wiring()
     cell, top = clocked.circuit(signoff.netlist, lines)
     missing = [net for net in NAMED if net not in top]
@@ -336,7 +335,7 @@ def measure(top=cellnet.CELLS / f"{clocked.TOP}.spice", max_step=clocked.MAX_STE
     found_pairs = pairs(cell, top["vss"], thin_count)
 
     title = (f"soa bench: clocked runs of {clocked.TOP}, {signoff.corner}, {signoff.temp:g} C, "
-             f"VDD {' and '.join(f'{supply:g}' for supply in clocked.SUPPLIES)} V, POL 0 and 1")
+             f"VDD {' and '.join(f'{supply:.1f}' for supply in clocked.SUPPLIES)} V, POL 0 and 1")
     nodes = sorted(set(clocked.nets(cell)) | {top[net] for net in NAMED})
     text = clocked.deck(title, signoff.header, signoff.netlist, lines, nodes, max_step=max_step, reltol=reltol)
     (signoff.folder / "clocked.sp").write_text(text)
