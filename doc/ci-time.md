@@ -65,6 +65,28 @@ The vo and startup figures come from ngspice on decks that signoff's benches wro
 | the same with its 1 ms power-up transient (ff, 100 C and ss, -40 C only) | 10.7 s | ff, 100 C, same netlist |
 | one 3 ms clocked run of the extracted top cell, inputs from PWL sources in the clock's order (benches/clocked.py) | 5.9 to 6.9 s | tt, 27 C, 3.3 V, POL = 1 and 0; ff, 100 C, 3.6 V and ss, -40 C, 3.0 V, POL = 1; same netlist, one core |
 
+## The clocked run of the top cell
+
+The soa bench runs the extracted top cell, with the clock inside it, through four transients of 3 ms in one ngspice process (VDD 3.6 and 3.0 V, POL 0 and 1), so the kit's models load once a point. benches/clocked.py writes the deck. Each transient starts from the deck's zero state, ramps VDD from 0 in 10 us with CLK high, drops CLK at 1 ms and raises it at 2 ms with 100 ns edges, and sinks 1 nA at VG, with gear integration. The deck saves only the nets of the extracted cell and the supply current.
+
+Each setting below was one run of `benches/soa.py --max-step S --reltol R` at commit cd1a7c9, on the extracted netlist and model header of the `signoff sim signoff/vth_extractor.toml soa` run described in "modes: mode switches, and the top cell vth_extractor" (section "Clocked runs and device safety"). SIGNOFF_NETLIST, SIGNOFF_HEADER and the rest were set by hand as signoff sets them, with signoff's ngspice start-up file. The cache was emptied first, and each run was held to one core (`taskset -c 4` for tt, `-c 5` for sf, the two points running side by side). The time is the wall time of the bench process (`/usr/bin/time`), so it includes the model load, the four transients and the reading of the raw files. The machine's load average was about 10 on its 8 cores from other runs, so these times are high by an unknown share. The moves are the largest change of any of the named figures against the run at 1 us and 3e-4: thin_oxide_v_3v0, forward_v, forward_v_3v0, sg1_drain_v and d2_nws_v with their 3.0 V forms ("other figures"), and each run's own thin_oxide_v and forward_v ("each run").
+
+| step ceiling | reltol | time, tt, 27 C | time, sf, -40 C | thin_oxide_v, tt, 27 C | thin_oxide_v, sf, -40 C | other figures | each run |
+|---|---|---|---|---|---|---|---|
+| 1 us | 3e-4 | 40.9 s | 42.1 s | 3.6910 V | 4.2910 V | | |
+| 2 us | 3e-4 | 31.7 s | 33.3 s | 3.6904 V | 4.2911 V | 0.7 mV | 8.1 mV |
+| 5 us | 3e-4 | 26.7 s | 27.9 s | 3.6880 V | 4.2912 V | 0.8 mV | 8.1 mV |
+| 10 us | 3e-4 | 24.0 s | 26.4 s | 3.6877 V | 4.2911 V | 0.9 mV | 8.1 mV |
+| 1 us | 1e-3 | 36.2 s | 36.4 s | 3.6532 V | 4.2332 V | 53.4 mV | 57.8 mV |
+| 5 us | 1e-3 | 20.7 s | 21.0 s | 3.6645 V | 4.2312 V | 53.2 mV | 59.9 mV |
+| 5 us | 1e-4 | 34.0 s | 34.5 s | 3.6949 V | 4.3022 V | 9.7 mV | 12.4 mV |
+
+The thin-oxide worst sets the choice. It is a peak of well under 1 us as EN restarts the loop, and the step ceiling hardly moves it, because the solver's own tolerance sets the steps around it. The default reltol of 1e-3 reads it 27 to 60 mV low, and 1e-4 reads it 4 to 11 mV higher than 3e-4, so the bench runs at reltol 3e-4 with a 5 us ceiling. From 1 to 10 us at that tolerance every named figure stays within 0.9 mV and every run's own figure within 8.1 mV (the POL = 1 run at 3.0 V, whose thin-oxide worst comes at power-up). A figure within about 12 mV of its limit therefore needs a run at reltol 1e-4. d2_nws_v with POL = 0 is left out of the moves: it is a reverse bias of 0.75 to 0.92 V read at the first time point after EN's rise, on D2's falling edge, and it moved by up to 21 mV with the step ceiling.
+
+The chosen setting costs 26.7 and 27.9 s a point on one core, 6.7 to 7.0 s for each 3 ms transient with the model load shared out, inside the goal of 8 s. The 1 us ceiling costs 10.2 to 10.5 s a transient in this deck at reltol 3e-4 and 9.1 s at 1e-3.
+
+The whole bench over its 15 points (`signoff sim signoff/vth_extractor.toml soa`, held to two cores with `taskset -c 4,5`, working tree of 1aaebac, cache empty) took 252 s of wall time and 453 s of processor time. Each point took 24.1 to 33.2 s, 6.0 to 8.3 s a transient, with two points running at once. The runs are kept in build/clocked under a hash of the deck with the header and netlist it includes, about 6 MB a point.
+
 ## Estimate for the full set of rows
 
-The clocked rows need at least 90 runs of 3 ms (vo at 3.3 V, supply and soa at 3.6 V over 15 points and both POL, and the dosed restart at 3.0 V). At 6 to 7 s a run on one core, measured above on the extracted top cell without the clock, they take about 10 minutes on one core and 5 on two. The clock cell will add its own edges and devices, so its runs will take longer. With the 26 minutes measured at 99f750c, the whole job would take about 31 minutes, a minute over the 30-minute goal and inside the 60-minute limit.
+The soa bench adds about 250 s on two cores to the spec check. The supply bench reads the same runs at 3.6 V when it writes the same deck, through the cache, but signoff may run both benches at one point side by side, and then both simulate. The clocked vo and startup benches need runs of their own at 3.3 V and the dosed restart at 3.0 V, 30 more processes of two transients, about 200 s on two cores at the cost above. With the 26 minutes measured at 99f750c, the whole job would take about 34 minutes, over the 30-minute goal and inside the 60-minute limit.

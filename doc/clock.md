@@ -116,7 +116,7 @@ layout/clock.tcl draws the cell with the layout library in 19 rows of one well k
 
 ## Not run
 
-- The clock is not yet placed in the top cell vth_extractor, so no bench runs it together with sbcs, and the clocked benches of the top cell (vo, startup, supply and soa over a period) are still pending.
+- Inside the top cell the clock is run by the soa bench, which judges its junctions with every other cell's ("modes: mode switches, and the top cell vth_extractor", section "Clocked runs and device safety"). The clocked vo, startup and supply benches of the top cell are still pending.
 - The bench starts with VDD already up. A power-up ramp of the clock was not run.
 - The bench judges CLK, EN, TI, SNB and NL. ENB, TIB, T0 and T1B follow through one gate each and are not judged.
 - CLK edges slower than 100 ns, and mismatch, were not run.

@@ -78,9 +78,40 @@ At ff, 100 C the phase bench also ramps VDD and the inputs held high from 0 to 3
 
 R29's floating drains are real on the layout. While the start-up lifts VBN to about 2.3 V and Y6 has not yet turned the sinks on, N4 (the drain of MN4 under its cascode MCN4) rises far past VBN less a threshold, and N2 and N7 pass 2.0 V too. The devices and junctions were named by runs of the same deck outside signoff, on the extracted netlist of a signoff run of the same layout, with the kit's .lib line in place of signoff's model header. Those runs gave 3.16 V and 2.13 V. The signoff run of commit 5751178 gave the same 3.11 V and 2.12 V as that of c08afe1. The peak moves by 50 mV with the way the models are loaded, so part of it may be numerical, but it stays far past the limit. No row holds these figures yet. The specification's thin_oxide_voltage row, which covers power-up, stays pending and cannot be met until these drains get a path during the ramp. With the earlier two-level start-up sources, the middle node of each source sat 0.34 V above its VDD well after the ramp, and the single-level sources remove that node.
 
-### A clocked run
+### Clocked runs and device safety
 
-benches/clocked.py drives the inputs of the extracted top cell in the clock's order from PWL sources (power-up into extraction, CLK falling at 1 ms with gaps of 5 us, CLK rising at 2 ms, 3 ms in all) and prints VO at the end. At tt, 27 C, 3.3 V, VO returned to 1.07586 V after PGI irradiation and to 1.07588 V after NGI, 0.4 mV above the tool's VTH. doc/ci-time.md gives its wall time. Its decks are not part of the signoff run.
+The soa bench (benches/soa.py, on the deck that benches/clocked.py writes) drives the extracted top cell from CLK and POL alone, so the clock inside it orders every switch. At each corner and temperature one ngspice process runs four transients, at VDD = 3.6 and 3.0 V with POL = 0 and 1. Each starts from the deck's zero state and lasts 3 ms. VDD ramps from 0 in 10 us with CLK high, CLK falls at 1 ms and rises at 2 ms with 100 ns edges, POL is static and 1 nA is sunk at VG. The runs use gear integration, reltol 3e-4 and a 5 us step ceiling, chosen by the run in "CI time" (section "The clocked run of the top cell"). The bench saves every net of the extracted cell and judges each time point that the solver took, with no window or filter:
+
+| figure | what is judged |
+|---|---|
+| thin_oxide_v | largest voltage between any two terminals, bulk included, of any 1.8 V device over both 3.6 V runs |
+| forward_v | largest forward bias, clamped at 0, of any drain or source against its own bulk or well, and of each n-well against the substrate, over both 3.6 V runs |
+| thin_oxide_v_3v0, forward_v_3v0 | the same over both 3.0 V runs |
+| sg1_drain_v | the larger of V(VG) - V(VDD) and V(G34) - V(VDD), the forward bias of SG1's drains, from CLK's rise to the end of the POL = 1 run at 3.6 V (sg1_drain_v_3v0 at 3.0 V) |
+| d2_nws_v | V(D2) - V(NWS) from EN's rise after CLK's rise to the end of the run, both POL, at 3.6 V (d2_nws_v_3v0 at 3.0 V) |
+| FIGURE_3v6_pol0 and so on | each figure of one run |
+
+The bench's log names the device, the two nets and the time of every worst. The rows thin_oxide_voltage (at most 1.95 V) and junction_forward (at most 0.3 V) read thin_oxide_v and forward_v. The figures below, in V, come from `signoff sim signoff/vth_extractor.toml soa` on the extracted netlists of commit 1aaebac (its last points ran with cd1a7c9, which changes only the deck's title line).
+
+| point | thin_oxide_v | forward_v | thin_oxide_v_3v0 | forward_v_3v0 | sg1_drain_v | d2_nws_v |
+|---|---|---|---|---|---|---|
+| ff, -40 C | 4.063 | 1.191 | 3.398 | 1.153 | 1.191 | -0.032 |
+| ff, 27 C | 3.980 | 1.093 | 3.260 | 1.056 | 1.093 | -0.036 |
+| ff, 100 C | 3.665 | 0.973 | 2.988 | 0.936 | 0.973 | -0.044 |
+| fs, -40 C | 3.290 | 1.185 | 2.744 | 1.148 | 1.185 | -0.033 |
+| fs, 27 C | 3.223 | 1.088 | 2.642 | 1.050 | 1.088 | -0.038 |
+| fs, 100 C | 3.066 | 0.967 | 2.589 | 0.929 | 0.967 | -0.042 |
+| sf, -40 C | 4.291 | 1.188 | 3.637 | 1.151 | 1.188 | -0.027 |
+| sf, 27 C | 4.198 | 1.092 | 3.480 | 1.056 | 1.092 | -0.034 |
+| sf, 100 C | 3.845 | 0.972 | 3.181 | 0.936 | 0.972 | -0.048 |
+| ss, -40 C | 3.584 | 1.183 | 3.009 | 1.146 | 1.183 | -0.029 |
+| ss, 27 C | 3.526 | 1.087 | 2.902 | 1.050 | 1.087 | -0.035 |
+| ss, 100 C | 3.269 | 0.967 | 2.696 | 0.930 | 0.967 | -0.041 |
+| tt, -40 C | 3.755 | 1.187 | 3.170 | 1.149 | 1.187 | -0.031 |
+| tt, 27 C | 3.688 | 1.090 | 3.050 | 1.053 | 1.090 | -0.036 |
+| tt, 100 C | 3.413 | 0.970 | 2.816 | 0.933 | 0.970 | -0.042 |
+
+Both rows fail at every point. At 14 of the 15 points the thin-oxide worst is MN2's inner node against N2 (xcore_mn2_1 to xcore_n2) with POL = 0, 4 to 8 us after CLK's rise, as EN restarts the loop (R36). At fs, 100 C it is N4 against VSS across MN4 at power-up (3.07 V at 15.1 us), and the same pair gives the worst of most POL = 1 runs, at power-up or about 18 us after CLK's rise. The forward worst is G34 over VDD at SG1's drain, 0.7 to 1.7 us after CLK's rise with POL = 1, at every point (R37), and VG follows it closely. With POL = 0 the worst junction lies in the clock, where the inner node of the DT pmos stack (xclock_dtsp_2) rises 0.76 to 1.03 V over VDD about 6 us after CLK's fall, and that of DE (xclock_desp_2) at three of the 100 C points (R40). D2 stays 27 to 48 mV below NWS from EN's rise on, so the second case named in R31 holds at every point.
 
 ## Schematics
 
@@ -106,4 +137,4 @@ All three are clean in DRC (Magic full rules and the kit's KLayout deck) and LVS
 
 ## Not run
 
-The clock cell is built and judged by its own bench, but it is not yet placed in the top cell, and the clocked benches of the top cell (vo at the end of each phase, supply and soa over a period, both POL) are not built. The phase changes of sbcs and modes are therefore judged only by benches/clocked.py, which was run once for its time. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist.
+The clocked vo, startup and supply benches of the top cell are not built, so VO at the end of each phase and the supply current over a period are not judged, and supply_current stays pending. The soa bench was run at 3.6 and 3.0 V only, with the nominal 10 us ramp and 100 ns CLK edges, and without mismatch.

@@ -204,4 +204,4 @@ The layout is drawn by layout/sbcs.tcl with the shared library layout/lib.tcl (t
 
 ## Not run
 
-The supply, soa and mismatch benches and the clocked forms of vo and startup are not built (signoff/pending). The other tables of the Results section and the prose figures around them come from the runs they name, which measured the cell before the loop cut, the parks, the single-level start-up sources and MSL were added. They were not run again for this text.
+The supply and mismatch benches and the clocked forms of vo and startup are not built (signoff/pending). The soa bench judges sbcs inside the clocked top cell ("modes: mode switches, and the top cell vth_extractor", section "Clocked runs and device safety"). The other tables of the Results section and the prose figures around them come from the runs they name, which measured the cell before the loop cut, the parks, the single-level start-up sources and MSL were added. They were not run again for this text.
