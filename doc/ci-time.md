@@ -65,6 +65,18 @@ The vo and startup figures come from ngspice on decks that signoff's benches wro
 | the same with its 1 ms power-up transient (ff, 100 C and ss, -40 C only) | 10.7 s | ff, 100 C, same netlist |
 | one 3 ms clocked run of the extracted top cell, inputs from PWL sources in the clock's order (benches/clocked.py) | 5.9 to 6.9 s | tt, 27 C, 3.3 V, POL = 1 and 0; ff, 100 C, 3.6 V and ss, -40 C, 3.0 V, POL = 1; same netlist, one core |
 
+## The top cell with its clock
+
+With the clock placed in the top cell, the phase bench's decks and the clocked run were timed again on the extracted top cell of the signoff run of `make` on commit a863b50, each run alone on one core (`taskset -c 7`) while the machine's load average stood at 6 to 11.
+
+| what | wall time | run |
+|---|---|---|
+| one phase bench run: six `.op` runs in one ngspice process, CLK and POL at DC | 3.5 s | tt, 27 C, the deck of that signoff run (3.0 s in a second run on core 6) |
+| the same at ff, 100 C, and its 1 ms power-up transient | 5.1 s and 4.0 s | ff, 100 C, the decks of that signoff run |
+| one 3 ms clocked run with the clock, gear integration (benches/clocked.py) | 14.4 to 17.7 s | tt, 27 C, 3.3 V, POL = 1 and 0 (16.7 and 15.9 s); ff, 100 C, 3.6 V, POL = 1 (14.4 s); ss, -40 C, 3.0 V, POL = 1 (17.7 s); that netlist with the PDK's model library |
+
+The clocked run costs two to three times as much as the run above without the clock, in which PWL sources stood for its outputs. The phase bench's run came out shorter than the 6.0 s above although it holds the clock's 172 devices more. The two were not timed side by side, so the difference may lie in the machine rather than the deck. The whole CI job was not run on a clean clone for this change.
+
 ## Estimate for the full set of rows
 
-The clocked rows need at least 90 runs of 3 ms (vo at 3.3 V, supply and soa at 3.6 V over 15 points and both POL, and the dosed restart at 3.0 V). At 6 to 7 s a run on one core, measured above on the extracted top cell without the clock, they take about 10 minutes on one core and 5 on two. The clock cell will add its own edges and devices, so its runs will take longer. With the 26 minutes measured at 99f750c, the whole job would take about 31 minutes, a minute over the 30-minute goal and inside the 60-minute limit.
+The clocked rows need at least 90 runs of 3 ms (vo at 3.3 V, supply and soa at 3.6 V over 15 points and both POL, and the dosed restart at 3.0 V). At 14 to 18 s a run on one core, measured above on the extracted top cell with its clock, they take 22 to 27 minutes on one core and 11 to 14 on two. With the 26 minutes measured at 99f750c, the whole job would take 37 to 40 minutes, over the 30-minute goal and inside the 60-minute limit, unless the clocked run is made cheaper.

@@ -116,8 +116,8 @@ layout/clock.tcl draws the cell with the layout library in 19 rows of one well k
 
 ## Not run
 
-- The clock is not yet placed in the top cell vth_extractor, so no bench runs it together with sbcs, and the clocked benches of the top cell (vo, startup, supply and soa over a period) are still pending.
-- The bench starts with VDD already up. A power-up ramp of the clock was not run.
+- The clock is placed in the top cell vth_extractor, where the phase bench holds CLK and POL at DC and fails unless EN, TI, SNB and NL settle at the rails of each state ("modes: mode switches, and the top cell vth_extractor", section Results). The clocked benches of the top cell (vo, startup, supply and soa over a period) are still pending.
+- The clock bench starts with VDD already up. The clock's power-up was run only within the top cell, by the phase bench's ramp at two points, where the inner nodes of the DE stage's nmos stack fall up to 0.75 V below VSS (same document, section Power-up). No row holds that figure yet.
 - The bench judges CLK, EN, TI, SNB and NL. ENB, TIB, T0 and T1B follow through one gate each and are not judged.
 - CLK edges slower than 100 ns, and mismatch, were not run.
 - The overlap check does not fail a copy of the cell without the stage DE, because EN still falls about 20 ns before TI rises. gap_min fails that copy instead, and the test that asks for the overlap check to fail is a listed miss.

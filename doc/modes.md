@@ -1,6 +1,6 @@
 # modes: mode switches, and the top cell vth_extractor
 
-The cell modes holds the switches that move the sensors between extraction and the two irradiation biases. Every device is a g5v0d10v5 device, because each switch swings the whole supply, which a 1.8 V oxide cannot hold. The sizes come from the design file's switch tables, and `gable-bias size` sizes SN. The top cell vth_extractor joins sbcs and modes by net name. The cell clock, which makes the control inputs from CLK and POL, is described in "clock: the ordered control signals of the mode switches". It is not yet placed in the top cell, so the control inputs are pins of the top cell and the benches drive them from their own sources.
+The cell modes holds the switches that move the sensors between extraction and the two irradiation biases. Every device is a g5v0d10v5 device, because each switch swings the whole supply, which a 1.8 V oxide cannot hold. The sizes come from the design file's switch tables, and `gable-bias size` sizes SN. The top cell vth_extractor joins sbcs, modes and clock by net name. The clock, described in "clock: the ordered control signals of the mode switches", makes the control signals of modes and the enables of sbcs from CLK and POL, so the control signals are inner nets of the top cell.
 
 ## Switches
 
@@ -15,13 +15,26 @@ The cell modes holds the switches that move the sensors between extraction and t
 
 Every pfet has its bulk on VDD and every nfet on VSS. Only the sensors and SN's drain touch NWS's own well.
 
-## States and control inputs
+## Top cell pins
 
-| state | EN | ENB | TI | TIB | T0 | T1B | SNB | NL | NWS | gates G12, G34 | VX, VR, D2, D4 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| extraction | 1 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | VDD less SN's drop | loop | loop |
-| NGI irradiation (POL = 0) | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 0 | VDD | VSS | NWS |
-| PGI irradiation (POL = 1) | 0 | 1 | 1 | 0 | 0 | 0 | 1 | 1 | VSS | VDD | NWS |
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| CLK | in | 500 Hz from outside, high for extraction and low for irradiation |
+| POL | in | irradiation polarity, 0 for NGI and 1 for PGI, static |
+| VG | inout | the output, the sensor gate G12, whose voltage below VDD is VO in extraction |
+
+The nets VX, VR, NWS, G34, D2, D4, EN and TI are labelled in the top cell's layout as well, so the benches probe them as v(xdut.NET) on the extracted cell.
+
+## States and control signals
+
+| state | CLK | POL | EN | ENB | TI | TIB | T0 | T1B | SNB | NL | NWS | gates G12, G34 | VX, VR, D2, D4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| extraction | 1 | 0 or 1 | 1 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | VDD less SN's drop | loop | loop |
+| NGI irradiation | 0 | 0 | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 0 | VDD | VSS | NWS |
+| PGI irradiation | 0 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 1 | 1 | VSS | VDD | NWS |
+
+The clock holds each state for as long as CLK holds its level, because none of its nodes is dynamic.
 
 SN has its own gate input SNB, apart from SNL's NL, so the clock can open SN before NL rises and close it after NL falls. T0 is TI with POL = 0 and T1B the complement of TI with POL = 1, so the gates are held for the whole of TI, before the well moves and after it returns. In extraction, sbcs's loop drives D2 and D4, and SD2 and SD4 carry no DC current because G12 and G34 feed only sensor gates.
 
@@ -44,7 +57,7 @@ Neither half alone would serve both ends. The least overdrive of a better half i
 
 ## Results
 
-The phase bench (benches/phase.py) runs the extracted top cell in one ngspice run at each corner and temperature, with the control inputs held at DC by the deck's own sources and 1 nA sunk at VG. It solves six operating points: extraction at 3.3 V with fresh sensors, NGI and PGI irradiation at 3.6 V and at 3.0 V, and extraction at 3.0 V with every sensor's delvto moved by -0.4 V and read back. The figures below come from the signoff run of `.ci/run` on a clean clone at commit c08afe1. A `make all` of the working tree before that commit gave the same figures at every point.
+The phase bench (benches/phase.py) runs the extracted top cell in one ngspice run at each corner and temperature, with CLK and POL held at DC by the deck's own sources and 1 nA sunk at VG, so the clock sets each state as in the table above. It solves six operating points: extraction at 3.3 V with fresh sensors, NGI and PGI irradiation at 3.6 V and at 3.0 V, and extraction at 3.0 V with every sensor's delvto moved by -0.4 V and read back. After each it reads the clock's EN, TI, SNB and NL, and the run fails unless every one lies within 10 mV (RAIL_V) of the rail of the state asked for, so an operating point in which the clock did not settle as a real clock would cannot pass. The device safety figures cover every device of the top cell, the clock's included. The figures below come from the signoff run of `make` after `make clean` on commit a863b50.
 
 | figure | row, limit | worst | where |
 |---|---|---|---|
@@ -52,39 +65,42 @@ The phase bench (benches/phase.py) runs the extracted top cell in one ngspice ru
 | loop_current_ratio, the sensors' current into NWS less the load, over 11, against i_cal_na | phase_loop, at least 0.5 | 0.915 | sf, 100 C |
 | idd_ua, the greatest supply current of the six runs | phase_supply, 2 uA | 0.624 uA | fs, 100 C (extraction) |
 | thin_oxide_v, over every 1.8 V device of the six runs | phase_thin_oxide, 1.95 V | 1.030 V | sf, -40 C (MPB, extraction) |
-| forward_v, over every junction of the six runs | phase_forward, 0.3 V | 3.0 uV | ss, 100 C |
+| forward_v, over every junction of the six runs | phase_forward, 0.3 V | 23 uV | fs, -40 C (NGI at 3.0 V, a pmos source of the clock over its VDD well) |
 | bias_error_mv, worst departure of G12 - NWS and G34 - NWS from -VDD (NGI) or +VDD (PGI), and of VX, VR, D2, D4 from NWS | phase_bias, 10 mV | 0.034 mV | sf, 100 C |
+| clock_rail_mv, the clock's EN, TI, SNB and NL from their rails | none (the run fails past 10 mV) | 0.36 uV | fs, 27 C |
 
 vo_error_mv at each point, in mV:
 
 | corner | -40 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 18.65 | 2.87 | 13.46 |
+| tt | 18.65 | 2.86 | 13.46 |
 | ss | 18.77 | 3.01 | 13.22 |
 | ff | 18.52 | 2.73 | 13.71 |
 | sf | 18.76 | 3.00 | 13.28 |
-| fs | 18.52 | 2.74 | 13.74 |
+| fs | 18.52 | 2.73 | 13.74 |
 
-SN's drop adds 0.21 to 0.36 mV to VO. At -40 C and 27 C, where VO lies above VTH, these figures lie 0.2 to 0.3 mV above the vo bench's figures for sbcs alone in the same run, whose NWS is wired to VDD. At 100 C, where VO lies below VTH, they lie about 0.8 mV below them, because the drop moves VO toward VTH there and the vo bench also judges a sourced load, which the phase bench does not. The measured drop lies 1.1 to 2.7% below the tool's nws_drop_mv at every point (0.359 against 0.367 mV at its largest, ss, 100 C). The supply current in irradiation is at most 5.6 nA (PGI at 3.6 V, sf, 100 C), and the largest voltage across a 1.8 V device there is 54 mV, so every parked node sits at its rail. VX - VR in extraction stays within 20 uV, so the equal cut switches cancel.
+These lie within 0.02 mV of the figures of the top cell without the clock, whose inputs the deck drove directly (signoff run of c08afe1).
+
+SN's drop adds 0.21 to 0.36 mV to VO. At -40 C and 27 C, where VO lies above VTH, these figures lie 0.2 to 0.3 mV above the vo bench's figures for sbcs alone in the same run, whose NWS is wired to VDD. At 100 C, where VO lies below VTH, they lie about 0.8 mV below them, because the drop moves VO toward VTH there and the vo bench also judges a sourced load, which the phase bench does not. The measured drop lies 1.1 to 2.7% below the tool's nws_drop_mv at every point (0.359 against 0.367 mV at its largest, ss, 100 C). The supply current in irradiation is at most 5.7 nA (PGI at 3.6 V, sf, 100 C), and the largest voltage across a 1.8 V device there is 54 mV, so every parked node sits at its rail. VX - VR in extraction stays within 20 uV, so the equal cut switches cancel.
 
 ### Power-up
 
-At ff, 100 C the phase bench also ramps VDD and the inputs held high from 0 to 3.6 V in 10 us, and at ss, -40 C to 3.0 V, starting from a discharged cell (`uic`, every node at 0 V). The DC solution with every source at 0 leaves the isolated sensor nodes a few hundred mV below VSS, which a discharged cell never shows, so the run does not start from it. Over the 1 ms run it prints the worst of each 1.8 V device pair and each junction.
+At ff, 100 C the phase bench also ramps VDD and CLK together from 0 to 3.6 V in 10 us with POL at 0, and at ss, -40 C to 3.0 V, starting from a discharged cell (`uic`, every node at 0 V), so the clock comes up into extraction. The DC solution with every source at 0 leaves the isolated sensor nodes a few hundred mV below VSS, which a discharged cell never shows, so the run does not start from it. Over the 1 ms run it prints the worst of each 1.8 V device pair and each junction of every cell.
 
-| point | powerup_thin_oxide_v | device | powerup_forward_v |
-|---|---|---|---|
-| ff, 100 C, 3.6 V | 3.11 V | MN4, N4 to VSS | 0.12 V (VR over NWS) |
-| ss, -40 C, 3.0 V | 2.12 V | MN4, N4 to VSS | 0.22 V (VR over NWS) |
+| point | powerup_thin_oxide_v | device | powerup_forward_v | junction |
+|---|---|---|---|---|
+| ff, 100 C, 3.6 V | 3.11 V | MN4, N4 to VSS | 0.46 V | DESN_5 of the clock over VSS |
+| ss, -40 C, 3.0 V | 2.08 V | MN4, N4 to VSS | 0.75 V | the same |
 
-R29's floating drains are real on the layout. While the start-up lifts VBN to about 2.3 V and Y6 has not yet turned the sinks on, N4 (the drain of MN4 under its cascode MCN4) rises far past VBN less a threshold, and N2 and N7 pass 2.0 V too. The devices and junctions were named by runs of the same deck outside signoff, on the extracted netlist of a signoff run of the same layout, with the kit's .lib line in place of signoff's model header. Those runs gave 3.16 V and 2.13 V. The signoff run of commit 5751178 gave the same 3.11 V and 2.12 V as that of c08afe1. The peak moves by 50 mV with the way the models are loaded, so part of it may be numerical, but it stays far past the limit. No row holds these figures yet. The specification's thin_oxide_voltage row, which covers power-up, stays pending and cannot be met until these drains get a path during the ramp. With the earlier two-level start-up sources, the middle node of each source sat 0.34 V above its VDD well after the ramp, and the single-level sources remove that node.
+The figures come from the same signoff run, and the device and junction of each worst were read from its log in the pair order of benches/soa.py. R29's floating drains are real on the layout. While the start-up lifts VBN to about 2.3 V and Y6 has not yet turned the sinks on, N4 (the drain of MN4 under its cascode MCN4) rises far past VBN less a threshold, and N2 and N7 pass 2.0 V too. Without the clock in the cell (signoff run of c08afe1) the same run gave 3.11 V and 2.12 V across MN4. The clock brings a junction of its own. The inner nodes of the DE stage's ten-level nmos stack (DESN), whose gates are ENB, fall up to 0.75 V below VSS during the ramp at ss, -40 C and 0.46 V at ff, 100 C, a forward-biased junction in the p-well. No row holds these figures yet. The specification's thin_oxide_voltage and junction_forward rows, which cover power-up, stay pending until the clocked soa bench judges them and these nodes get a path during the ramp.
 
 ### A clocked run
 
-benches/clocked.py drives the inputs of the extracted top cell in the clock's order from PWL sources (power-up into extraction, CLK falling at 1 ms with gaps of 5 us, CLK rising at 2 ms, 3 ms in all) and prints VO at the end. At tt, 27 C, 3.3 V, VO returned to 1.07586 V after PGI irradiation and to 1.07588 V after NGI, 0.4 mV above the tool's VTH. doc/ci-time.md gives its wall time. Its decks are not part of the signoff run.
+benches/clocked.py runs the extracted top cell with its clock for 3 ms, with gear integration. CLK rises with VDD at power-up, falls at 1 ms and rises at 2 ms with edges of 100 ns, and POL is held at 0 or 1. The run prints VO at the end. On the extracted netlist of the signoff run of a863b50, with the PDK's model library, VO returned to 1.07588 V after both PGI and NGI irradiation at tt, 27 C, 3.3 V, 0.44 mV above the tool's VTH. doc/ci-time.md gives its wall time. Its decks are not part of the signoff run.
 
 ## Schematics
 
-modes and vth_extractor are drawn in xschem as sbcs is (xschem/modes.sch and xschem/vth_extractor.sch, each with its symbol). Each switch is one instance named GROUP_1_1 from the kit's symbols, with W and L written by `gable-bias netlist`. The top cell holds the symbols of sbcs and modes, joined by net labels, and its ports are the control inputs with VDD, VSS and VG. xschem netlists the top cell with both subcells below it, and the LVS of the top cell compares the layout with that netlist.
+modes and vth_extractor are drawn in xschem as sbcs is (xschem/modes.sch and xschem/vth_extractor.sch, each with its symbol). Each switch is one instance named GROUP_1_1 from the kit's symbols, with W and L written by `gable-bias netlist`. The top cell holds the symbols of sbcs, modes and clock, joined by net labels, and its pins are VDD, VSS, CLK, POL and VG in that order. xschem netlists the top cell with the three subcells below it, and the LVS of the top cell compares the layout with that netlist.
 
 ![modes schematic](figures/modes.svg)
 
@@ -94,16 +110,19 @@ The figures are written by `gable-bias schematic xschem/modes.sch xschem/vth_ext
 
 ## Layout
 
-The three cells are drawn by layout/lib.tcl, a small library of Magic Tcl procedures that places the kit's device generators in rows, interleaves unit fingers in a given order, routes each row to its own metal-3 tracks, joins the tracks by metal-2 trunks and labels ports and probes. Each cell has one short script (layout/sbcs.tcl, layout/modes.tcl, layout/vth_extractor.tcl). In sbcs the nine units of M5 and the nine of M6 are interleaved about MPB in the order ABBAABBAA MPB BBABAABBA, whose two centroids coincide. The top cell places sbcs above modes and joins their ports in the channel between them.
+The cells are drawn by layout/lib.tcl, a small library of Magic Tcl procedures that places the kit's device generators in rows, interleaves unit fingers in a given order, routes each row to its own metal-3 tracks, joins the tracks by metal-2 trunks and labels ports and probes. Each cell has one short script (layout/sbcs.tcl, layout/modes.tcl, layout/clock.tcl, layout/vth_extractor.tcl). In sbcs the nine units of M5 and the nine of M6 are interleaved about MPB in the order ABBAABBAA MPB BBABAABBA, whose two centroids coincide.
 
-| cell | devices | area (um2) |
-|---|---|---|
-| sbcs | 94 | 30,337 |
-| modes | 18 | 2,203 |
-| vth_extractor | 112 | 37,292 |
+The top cell places sbcs over modes and joins their pins through one channel of metal-3 tracks between them. The clock stands right of sbcs with its pins on its bottom edge, over a channel of its own along the foot of the cell. The ten nets that it shares with modes and sbcs (VDD, VSS and the eight control signals) rise on metal 2 between modes and the pins of sbcs into the first channel, and CLK and POL end on tracks of their own, where their pins are labelled. modes and the first channel fit under sbcs within the height by which the clock is taller, so the cell is only as tall as the clock and its channel.
 
-All three are clean in DRC (Magic full rules and the kit's KLayout deck) and LVS, which compares the top cell through both subcells, in the signoff run of `.ci/run` at commit c08afe1. The top cell's area is over the 30,000 um2 stretch row before the clock is added, mostly because the long mirror and sink stacks of sbcs take three rows of about 135 um.
+| cell | devices | bounding box (um) | area (um2) |
+|---|---|---|---|
+| sbcs | 94 | 169.17 x 179.34 | 30,337 |
+| modes | 18 | 77.67 x 28.37 | 2,203 |
+| clock | 172 | 138.08 x 228.72 | 31,580 |
+| vth_extractor | 284 | 310.24 x 237.97 | 73,826 |
+
+All four are clean in DRC (Magic full rules and the kit's KLayout deck) and LVS in the signoff run of `make` on commit a863b50. The LVS extracts the top cell flat and compares every device of the three subcells (284 transistors, 189 devices after netgen merges parallel units), so no cell is a black box. The top cell's area is more than twice the 30,000 um2 stretch row. sbcs and the clock each take about 31,000 um2 on their own, because the long mirror and sink stacks of sbcs take three rows of about 135 um and about half of the clock's height is routing channel.
 
 ## Not run
 
-The clock cell is built and judged by its own bench, but it is not yet placed in the top cell, and the clocked benches of the top cell (vo at the end of each phase, supply and soa over a period, both POL) are not built. The phase changes of sbcs and modes are therefore judged only by benches/clocked.py, which was run once for its time. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist.
+The clocked benches of the top cell (vo at the end of each phase, supply and soa over a period, both POL) are not built. The phase changes of the whole top cell are therefore run only by benches/clocked.py, which was run at four points for its time and VO. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist. The phase bench's power-up is run at two points only, and no row holds its figures.
