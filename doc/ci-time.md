@@ -65,6 +65,18 @@ The vo and startup figures come from ngspice on decks that signoff's benches wro
 | the same with its 1 ms power-up transient (ff, 100 C and ss, -40 C only) | 10.7 s | ff, 100 C, same netlist |
 | one 3 ms clocked run of the extracted top cell, inputs from PWL sources in the clock's order (benches/clocked.py) | 5.9 to 6.9 s | tt, 27 C, 3.3 V, POL = 1 and 0; ff, 100 C, 3.6 V and ss, -40 C, 3.0 V, POL = 1; same netlist, one core |
 
+## The top cell with its clock
+
+With the clock placed in the top cell, the phase bench's decks and the clocked run were timed again on the extracted top cell of the signoff run of `make` on commit a863b50, each run alone on one core (`taskset -c 7`) while the machine's load average stood at 6 to 11.
+
+| what | wall time | run |
+|---|---|---|
+| one phase bench run: six `.op` runs in one ngspice process, CLK and POL at DC | 3.5 s | tt, 27 C, the deck of that signoff run (3.0 s in a second run on core 6) |
+| the same at ff, 100 C, and its 1 ms power-up transient | 5.1 s and 4.0 s | ff, 100 C, the decks of that signoff run |
+| one 3 ms clocked run with the clock, gear integration (benches/clocked.py at a863b50, one transient a process) | 14.4 to 17.7 s | tt, 27 C, 3.3 V, POL = 1 and 0 (16.7 and 15.9 s); ff, 100 C, 3.6 V, POL = 1 (14.4 s); ss, -40 C, 3.0 V, POL = 1 (17.7 s); that netlist with the PDK's model library |
+
+The clocked run costs two to three times as much as the run above without the clock, in which PWL sources stood for its outputs. The phase bench's run came out shorter than the 6.0 s above although it holds the clock's 172 devices more. The two were not timed side by side, so the difference may lie in the machine rather than the deck. The whole CI job was not run on a clean clone for this change.
+
 ## The clocked run of the top cell
 
 The soa bench runs the extracted top cell, with the clock inside it, through four transients of 3 ms in one ngspice process (VDD 3.6 and 3.0 V, POL 0 and 1), so the kit's models load once a point. benches/clocked.py writes the deck. Each transient starts from the deck's zero state, ramps VDD from 0 in 10 us with CLK high, drops CLK at 1 ms and raises it at 2 ms with 100 ns edges, and sinks 1 nA at VG, with gear integration. The deck saves only the nets of the extracted cell and the supply current.
@@ -83,7 +95,7 @@ Each setting below was one run of `benches/soa.py --max-step S --reltol R` at co
 
 The thin-oxide worst sets the choice. It is a peak of well under 1 us as EN restarts the loop, and the step ceiling hardly moves it, because the solver's own tolerance sets the steps around it. The default reltol of 1e-3 reads it 27 to 60 mV low, and 1e-4 reads it 4 to 11 mV higher than 3e-4, so the bench runs at reltol 3e-4 with a 5 us ceiling. From 1 to 10 us at that tolerance every named figure stays within 0.9 mV and every run's own figure within 8.1 mV (the POL = 1 run at 3.0 V, whose thin-oxide worst comes at power-up). A figure within about 12 mV of its limit therefore needs a run at reltol 1e-4. d2_nws_v with POL = 0 is left out of the moves: it is a reverse bias of 0.75 to 0.92 V read at the first time point after EN's rise, on D2's falling edge, and it moved by up to 21 mV with the step ceiling.
 
-The chosen setting costs 26.7 and 27.9 s a point on one core, 6.7 to 7.0 s for each 3 ms transient with the model load shared out, inside the goal of 8 s. The 1 us ceiling costs 10.2 to 10.5 s a transient in this deck at reltol 3e-4 and 9.1 s at 1e-3.
+The chosen setting costs 26.7 and 27.9 s a point on one core, 6.7 to 7.0 s for each 3 ms transient with the model load shared out, inside the goal of 8 s. One transient a process with a 1 us ceiling at the default tolerance cost 14.4 to 17.7 s (section "The top cell with its clock"). In this deck the 1 us ceiling costs 10.2 to 10.5 s a transient at reltol 3e-4 and 9.1 s at 1e-3.
 
 The whole bench over its 15 points (`signoff sim signoff/vth_extractor.toml soa`, held to two cores with `taskset -c 4,5`, working tree of 1aaebac, cache empty) took 252 s of wall time and 453 s of processor time. Each point took 24.1 to 33.2 s, 6.0 to 8.3 s a transient, with two points running at once. The runs are kept in build/clocked under a hash of the deck with the header and netlist it includes, about 6 MB a point.
 
