@@ -25,7 +25,7 @@ LOAD_A = cellnet.LOADS["sink"]
 SUPPLIES = (3.6, 3.0)
 POLARITIES = (0, 1)
 RUNS = tuple((supply, pol) for supply in SUPPLIES for pol in POLARITIES)
-SUPPLY_V = 1e-3
+SUPPLY_SLACK_V = 1e-3
 GROUND = ("0", "gnd")
 SAVE_CHUNK = 16
 
@@ -88,8 +88,8 @@ def clock_wave():
     return "pwl(" + " ".join(f"{at:.9g} {level}" for at, level in points) + ")"
 
 
-def save_lines(nodes):
-    names = [f"v({node})" for node in nodes] + ["vdd#branch"]
+def save_lines(nodes, probes=()):
+    names = [f"v({node})" for node in nodes] + list(probes) + ["vdd#branch"]
     return ["save " + " ".join(names[start:start + SAVE_CHUNK]) for start in range(0, len(names), SAVE_CHUNK)]
 
 
@@ -104,15 +104,18 @@ def run_lines(supply, pol, max_step):
             "destroy all"]
 
 
-def deck(title, header, path, lines, nodes, runs=RUNS, max_step=MAX_STEP_S, reltol=RELTOL):
-    """Every run in one ngspice process: VDD ramps from 0 with CLK high, CLK falls at FALL_S and rises at RISE_S."""
+def deck(title, header, path, lines, nodes, probes=(), runs=RUNS, max_step=MAX_STEP_S, reltol=RELTOL):
+    """Every run in one ngspice process: VDD ramps from 0 with CLK high, CLK falls at FALL_S and rises at RISE_S.
+
+    The runs save the voltage of every node of NODES, each device probe of PROBES and the supply current.
+    """
     text = [title,
             f".include {Path(header).resolve()}",
             f".include {Path(path).resolve()}",
             # with the trapezoidal method a clocked run rang in the supply current and put VO 7.4 mV off
             ".option method=gear",
-            # at the default of 1e-3 the solver stepped over the top of the sinks' peak at EN's rise, 60 to 80 mV
-            # of thin-oxide voltage
+            # at the default of 1e-3 the solver steps over the top of the sinks' peak at EN's rise and reads the
+            # thin-oxide worst 27 to 60 mV low
             f".option reltol={reltol:g}",
             f"vdd VDD 0 pwl(0 0 {RAMP_S:g} {runs[0][0]:g})",
             f"vclkshare CLKS 0 {clock_wave()}",
@@ -124,7 +127,7 @@ def deck(title, header, path, lines, nodes, runs=RUNS, max_step=MAX_STEP_S, relt
             ".control",
             "set num_threads=1",
             "set numdgt=12",
-            *save_lines(nodes)]
+            *save_lines(nodes, probes)]
     for supply, pol in runs:
         text += run_lines(supply, pol, max_step)
     return "\n".join(text + [".endc", ".end"]) + "\n"
@@ -168,9 +171,14 @@ def simulate(text, runs=RUNS, cache=CACHE):
     return folder, False
 
 
-def waves(path, nodes, supply):
-    """Time and the voltage of every node over one run; a missing node, a short run or a wrong supply fails."""
-    names = ["time", *(f"v({node})" for node in nodes if node not in GROUND)]
+def saved(probe):
+    """ngspice writes a saved device probe @m...[id] as i(@m...[id])."""
+    return f"i({probe})"
+
+
+def waves(path, nodes, supply, probes=()):
+    """Time and the wave of every node and probe over one run; a missing one, a short run or a wrong supply fails."""
+    names = ["time", *(f"v({node})" for node in nodes if node not in GROUND), *(saved(probe) for probe in probes)]
     try:
         traces = spice.traces(path, names)
     except spice.SimulationError as error:
@@ -186,6 +194,11 @@ def waves(path, nodes, supply):
         if len(wave) != len(time) or not np.all(np.isfinite(wave)):
             raise cellnet.BenchError(f"the voltage of {node} in {path} is not a finite wave of {len(time)} points")
         voltages[node] = wave
-    if "vdd" in voltages and not abs(voltages["vdd"][-1] - supply) <= SUPPLY_V:
+    for probe in probes:
+        wave = np.asarray(traces[saved(probe)], dtype=float)
+        if len(wave) != len(time) or not np.all(np.isfinite(wave)):
+            raise cellnet.BenchError(f"{probe} in {path} is not a finite wave of {len(time)} points")
+        voltages[probe] = wave
+    if "vdd" in voltages and not abs(voltages["vdd"][-1] - supply) <= SUPPLY_SLACK_V:
         raise cellnet.BenchError(f"VDD of the run in {path} ends at {voltages['vdd'][-1]:.6g} V, not {supply:g} V")
     return time, voltages

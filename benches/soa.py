@@ -12,7 +12,7 @@ import numpy as np
 
 import cellnet
 import clocked
-from gable_bias import kit
+from gable_bias import kit, modes, netlist, predict
 
 THIN_VMAX = 1.8
 TERMINALS = {"drain": "d", "gate": "g", "source": "s", "bulk": "b"}
@@ -231,7 +231,7 @@ class Peak:
 
 def wave(waves, net, what):
     if net not in waves:
-        raise cellnet.BenchError(f"the run holds no voltage of {net} ({what})")
+        raise cellnet.BenchError(f"the run holds no wave of {net} ({what})")
     return waves[net]
 
 
@@ -271,6 +271,20 @@ def rise(time, wave, level, start):
 # the soa bench
 
 NAMED = ("vdd", "vg", "g34", "d2", "nws", "en")
+PHASE_ENDS_S = (clocked.FALL_S, clocked.STOP_S)
+
+
+def loop_currents(time, waves, probes, share, load=clocked.LOAD_A):
+    """Loop current at the last time point of each extraction phase: the sensors' currents into NWS, less the
+    load at VG, over the loop's share N + 1 + J + K."""
+    total = sum(np.abs(wave(waves, probe, "a sensor's current")) for probe in probes)
+    currents = []
+    for end in PHASE_ENDS_S:
+        inside = np.flatnonzero(np.asarray(time) <= end)
+        if inside.size == 0:
+            raise cellnet.BenchError(f"the run has no time point before {end * 1e6:g} us")
+        currents.append(float((total[inside[-1]] - load) / share))
+    return currents
 
 
 def named_cases(time, waves, top, supply, pol):
@@ -286,16 +300,18 @@ def named_cases(time, waves, top, supply, pol):
     return cases
 
 
-def judge(folder, cell, top, found_pairs, runs=clocked.RUNS):
-    """{(supply, pol): {figure: Peak}} of every run in FOLDER; forward_v is not yet clamped."""
+def judge(folder, cell, top, found_pairs, probes, share, runs=clocked.RUNS):
+    """{(supply, pol): {figure: Peak}} of every run in FOLDER, forward_v not yet clamped, and the loop current at
+    the end of every extraction phase."""
     nodes = sorted(set(clocked.nets(cell)) | {top[net] for net in NAMED})
-    judged = {}
+    judged, currents = {}, []
     for supply, pol in runs:
-        time, waves = clocked.waves(folder / f"{clocked.tag(supply, pol)}.raw", nodes, supply)
+        time, waves = clocked.waves(folder / f"{clocked.tag(supply, pol)}.raw", nodes, supply, probes)
         worst = peaks(time, waves, found_pairs)
         judged[supply, pol] = {"thin_oxide_v": worst["thin"], "forward_v": worst["forward"],
                                **named_cases(time, waves, top, supply, pol)}
-    return judged
+        currents += loop_currents(time, waves, probes, share)
+    return judged, currents
 
 
 def figures(judged):
@@ -323,10 +339,14 @@ def figures(judged):
     return measured, log
 
 
-def measure(schematic=cellnet.CELLS / f"{clocked.TOP}.spice", max_step=clocked.MAX_STEP_S, reltol=clocked.RELTOL,
-            cache=clocked.CACHE):
+def measure(schematic=cellnet.CELLS / f"{clocked.TOP}.spice", core=cellnet.SCHEMATIC, predictions=cellnet.PREDICTIONS,
+            max_step=clocked.MAX_STEP_S, reltol=clocked.RELTOL, cache=clocked.CACHE):
     signoff = cellnet.environment()
+    predicted = predict.lookup(predict.read(predictions), signoff.corner, signoff.temp)
     thin_count = sum(1 for item in cellnet.flatten(schematic, clocked.TOP).devices if is_thin(item))
+    sensors = cellnet.sensors(cellnet.read_cell(signoff.netlist, clocked.TOP), cellnet.read_cell(core))
+    probes = [item.probe("id") for item in sensors if cellnet.SENSOR_BULK in (item.s.lower(), item.d.lower())]
+    share = modes.loop_share(netlist.read(core))
     lines = clocked.wiring()
     cell, top = clocked.circuit(signoff.netlist, lines)
     missing = [net for net in NAMED if net not in top]
@@ -337,17 +357,19 @@ def measure(schematic=cellnet.CELLS / f"{clocked.TOP}.spice", max_step=clocked.M
     title = (f"soa bench: clocked runs of {clocked.TOP}, {signoff.corner}, {signoff.temp:g} C, "
              f"VDD {' and '.join(f'{supply:.1f}' for supply in clocked.SUPPLIES)} V, POL 0 and 1")
     nodes = sorted(set(clocked.nets(cell)) | {top[net] for net in NAMED})
-    text = clocked.deck(title, signoff.header, signoff.netlist, lines, nodes, max_step=max_step, reltol=reltol)
+    text = clocked.deck(title, signoff.header, signoff.netlist, lines, nodes, probes, max_step=max_step,
+                        reltol=reltol)
     (signoff.folder / "clocked.sp").write_text(text)
     start = monotonic()
     folder, cached = clocked.simulate(text, cache=cache)
     took = "read from the cache" if cached else f"run in {monotonic() - start:.1f} s"
     print(f"clocked runs of {len(clocked.RUNS)} transients in {folder}, {took}")
 
-    measured, log = figures(judge(folder, cell, top, found_pairs))
+    judged, currents = judge(folder, cell, top, found_pairs, probes, share)
+    measured, log = figures(judged)
     for line in log:
         print(line)
-    return measured
+    return {**measured, **cellnet.loop_figures(currents, float(predicted["i_cal_na"]) * 1e-9)}
 
 
 def main(arguments):

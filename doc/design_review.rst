@@ -210,8 +210,8 @@ Findings
      - In PGI the well moves while the sensor gates float, and SN with SNL is an inverter on one gate signal. With POL = 1 and CLK rising, if the gate hold opens on the same edge as SN closes, G12 follows NWS up by about 0.9 V per volt and is clamped near VDD + 0.6 V by SG1's p+ drain, so forward_v fails. Each IR1 edge also passes SNL's on-current from VDD to VSS.
      - high
      - SN has its own gate input SNB apart from SNL's NL. The gate holds SG0 and SG1 take T0 and T1B, which hold G12 and G34 for the whole of TI.
-     - The cell clock makes the order of events, and its bench (benches/clock.py) fails an overlap of SN and SNL and prints every gap, at every corner, both supplies and both POL, with the extracted modes as its load. The clock is placed in the top cell, and benches/clocked.py runs the top cell with it, CLK and POL driven by the deck.
-     - partly covered (the clock's order); pending, step 3d (the clocked soa bench of the top cell)
+     - The cell clock makes the order of events, and its bench (benches/clock.py) fails an overlap of SN and SNL and prints every gap, at every corner, both supplies and both POL, with the extracted modes as its load. The clock is placed in the top cell, and the soa bench runs the top cell with it through power-up and both phase changes and prints both cases by name: sg1_drain_v, the forward bias of SG1's drains from CLK's rise with POL = 1, and d2_nws_v, D2 over NWS from EN's rise.
+     - partly covered (the clock's order, and the soa bench's two named cases at every point, where d2_nws_v stays 27 to 48 mV below NWS and sg1_drain_v reads 0.97 to 1.19 V); pending, the mend of SG1's drains (R37) and the junction_forward row of signoff/pending
    * - R32
      - A single device cannot be SD2 or SD4. At 3.0 V and -40 C with dosed sensors G34 is about 1.18 V, and a pfet_g5v0d10v5 with its gate at 0 V and bulk on VDD sits 0.35 V or more below threshold, so M4 never becomes a diode within the phase. At 3.6 V, ff, 100 C, G12 is about 2.6 V and an nfet alone has no overdrive.
      - high

@@ -163,7 +163,7 @@ def test_peaks_take_the_most_forward_junction_at_any_time(first, second, at):
 def test_peaks_of_a_net_missing_from_the_waves_fail():
     waves = quiet_waves()
     del waves["xdut.p0"]
-    with pytest.raises(cellnet.BenchError, match="no voltage of xdut.p0"):
+    with pytest.raises(cellnet.BenchError, match="no wave of xdut.p0"):
         soa.peaks(TIME, waves, PAIRS)
 
 
@@ -281,3 +281,32 @@ def test_failed_run_is_not_cached(tmp_path, monkeypatch):
     with pytest.raises(cellnet.BenchError):
         clocked.simulate(text, cache=tmp_path / "cache")
     assert not (tmp_path / "cache" / clocked.key(text)).exists()
+
+
+# the loop current at the end of each extraction phase
+
+PROBES = ("@m.xdut.x1.m[id]", "@m.xdut.x2.m[id]")
+
+
+def loop_waves(first_end, second_end):
+    """Sensor currents of 11 I in all (I = 40 nA) with 1 nA of load, a dead dip mid-run and set phase ends."""
+    total = np.full(len(TIME), 11 * 40e-9 + 1e-9)
+    total[150] = 0.0
+    total[np.searchsorted(TIME, clocked.FALL_S, side="right") - 1] = 11 * first_end + 1e-9
+    total[-1] = 11 * second_end + 1e-9
+    return {PROBES[0]: -0.75 * total, PROBES[1]: 0.25 * total}
+
+
+@pytest.mark.parametrize("first_end, second_end", [(19e-9, 41e-9), (41e-9, 19e-9)],
+                         ids=["first-phase-least", "second-phase-least"])
+def test_loop_current_is_read_at_the_end_of_each_extraction_phase(first_end, second_end):
+    currents = soa.loop_currents(TIME, loop_waves(first_end, second_end), PROBES, 11.0)
+    assert currents == [pytest.approx(first_end, rel=1e-9), pytest.approx(second_end, rel=1e-9)]
+    assert cellnet.loop_figures(currents, 40e-9)["loop_current_ratio"] == pytest.approx(19 / 40)
+
+
+def test_loop_current_of_a_missing_probe_fails():
+    waves = loop_waves(40e-9, 40e-9)
+    del waves[PROBES[1]]
+    with pytest.raises(cellnet.BenchError, match="no wave of @m.xdut.x2"):
+        soa.loop_currents(TIME, waves, PROBES, 11.0)
