@@ -11,7 +11,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | `make` | makes the Python venv, sizes and calibrates the cells, writes W and L into copies of the drawings and the predictions under build/views, netlists the drawings and the testbenches with xschem, runs `gable-bias check`, draws the layouts in Magic and runs the whole sign-off |
 | `make test` | makes the venv and runs the tests (pytest) |
 
-On two cores, from a clean clone, `make test` takes about 9 minutes and `make` after it about 16, of which the sign-off is about 14. `make` reads the predictions' batches that `make test` left in build/. A clean-clone CI job, which runs both, took 1567 s at commit 99f750c. The tool's commands print a line a step with its count and the time so far. Cold on two cores they take:
+On two cores, from a clean clone, `make test` takes about 9 minutes and `make` after it about 16, of which the sign-off was about 14 before the soa bench. With the soa bench the sign-off took 1042 s at commit 47abe84 (CI time). `make` reads the predictions' batches that `make test` left in build/. A clean-clone CI job, which runs both, took 1567 s at commit 99f750c. The tool's commands print a line a step with its count and the time so far. Cold on two cores they take:
 
 | command | time | ngspice processes |
 |---|---|---|

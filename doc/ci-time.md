@@ -99,6 +99,8 @@ The chosen setting costs 26.7 and 27.9 s a point on one core, 6.7 to 7.0 s for e
 
 The whole bench over its 15 points (`signoff sim signoff/vth_extractor.toml soa`, held to two cores with `taskset -c 4,5`, working tree of 1aaebac, cache empty) took 252 s of wall time and 453 s of processor time. Each point took 24.1 to 33.2 s, 6.0 to 8.3 s a transient, with two points running at once. The runs are kept in build/clocked under a hash of the deck with the header and netlist it includes, about 6 MB a point.
 
+The signoff run of `make` at commit 47abe84, with everything before it up to date and the cache empty, held to two cores (`taskset -c 4,5`) while the machine's load average stood near 10, took 1042 s: spec 877 s, faults 162 s, drc, lvs and pex about 35 s each. The soa bench's 15 points took 28.2 to 40.5 s each in that run, 7.1 to 10.1 s a transient, 502 s of its processes' wall time in all, beside the other benches on the same two cores. It ended SIGNOFF OPEN, with thin_oxide_voltage, junction_forward and supply_current failing in spec, all three pending, and soa_loop met at 0.975 or more. `make test` on the same tree and cores before it took 320 s, 754 passed and 8 listed misses. The whole CI job was not run on a clean clone.
+
 ## Estimate for the full set of rows
 
 The soa bench adds about 250 s on two cores to the spec check. The supply bench reads the same runs at 3.6 V when it writes the same deck, through the cache, but signoff may run both benches at one point side by side, and then both simulate. The clocked vo and startup benches need runs of their own at 3.3 V and the dosed restart at 3.0 V, 30 more processes of two transients, about 200 s on two cores at the cost above. With the 26 minutes measured at 99f750c, the whole job would take about 34 minutes, over the 30-minute goal and inside the 60-minute limit.

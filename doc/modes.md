@@ -106,8 +106,9 @@ The soa bench (benches/soa.py, on the deck that benches/clocked.py writes) drive
 | sg1_drain_v | the larger of V(VG) - V(VDD) and V(G34) - V(VDD), the forward bias of SG1's drains, from CLK's rise to the end of the POL = 1 run at 3.6 V (sg1_drain_v_3v0 at 3.0 V) |
 | d2_nws_v | V(D2) - V(NWS) from EN's rise after CLK's rise to the end of the run, both POL, at 3.6 V (d2_nws_v_3v0 at 3.0 V) |
 | FIGURE_3v6_pol0 and so on | each figure of one run |
+| loop_current_ratio | least loop current at the end of each extraction phase (CLK's fall at 1 ms and the end at 3 ms) of the four runs, from the sensors' currents into NWS less the 1 nA load over N + 1 + J + K, as a share of the tool's prediction i_cal_na |
 
-The bench's log names the device, the two nets and the time of every worst. The rows thin_oxide_voltage (at most 1.95 V) and junction_forward (at most 0.3 V) read thin_oxide_v and forward_v. The figures below, in V, come from `signoff sim signoff/vth_extractor.toml soa` on the extracted netlists of commit 1aaebac (its last points ran with cd1a7c9, which changes only the deck's title line).
+The bench's log names the device, the two nets and the time of every worst. The rows thin_oxide_voltage (at most 1.95 V) and junction_forward (at most 0.3 V) read thin_oxide_v and forward_v, and the project's row soa_loop holds loop_current_ratio at 0.5 or more, so that a dead loop cannot pass the clocked runs. The figures below, in V, come from `signoff sim signoff/vth_extractor.toml soa` on the extracted netlists of commit 1aaebac (its last points ran with cd1a7c9, which changes only the deck's title line).
 
 | point | thin_oxide_v | forward_v | thin_oxide_v_3v0 | forward_v_3v0 | sg1_drain_v | d2_nws_v |
 |---|---|---|---|---|---|---|
@@ -127,7 +128,7 @@ The bench's log names the device, the two nets and the time of every worst. The 
 | tt, 27 C | 3.688 | 1.090 | 3.050 | 1.053 | 1.090 | -0.036 |
 | tt, 100 C | 3.413 | 0.970 | 2.816 | 0.933 | 0.970 | -0.042 |
 
-Both rows fail at every point. At 14 of the 15 points the thin-oxide worst is MN2's inner node against N2 (xcore_mn2_1 to xcore_n2) with POL = 0, 4 to 8 us after CLK's rise, as EN restarts the loop (R36). At fs, 100 C it is N4 against VSS across MN4 at power-up (3.07 V at 15.1 us), and the same pair gives the worst of most POL = 1 runs, at power-up or about 18 us after CLK's rise. The forward worst is G34 over VDD at SG1's drain, 0.7 to 1.7 us after CLK's rise with POL = 1, at every point (R37), and VG follows it closely. With POL = 0 the worst junction lies in the clock, where the inner node of the DT pmos stack (xclock_dtsp_2) rises 0.76 to 1.03 V over VDD about 6 us after CLK's fall, and that of DE (xclock_desp_2) at three of the 100 C points (R40). D2 stays 27 to 48 mV below NWS from EN's rise on, so the second case named in R31 holds at every point.
+Both rows fail at every point. At 14 of the 15 points the thin-oxide worst is MN2's inner node against N2 (xcore_mn2_1 to xcore_n2) with POL = 0, 4 to 8 us after CLK's rise, as EN restarts the loop (R36). At fs, 100 C it is N4 against VSS across MN4 at power-up (3.07 V at 15.1 us), and the same pair gives the worst of most POL = 1 runs, at power-up or about 18 us after CLK's rise. The forward worst is G34 over VDD at SG1's drain, 0.7 to 1.7 us after CLK's rise with POL = 1, at every point (R37), and VG follows it closely. With POL = 0 the worst junction lies in the clock, where the inner node of the DT pmos stack (xclock_dtsp_2) rises 0.76 to 1.03 V over VDD about 6 us after CLK's fall, and that of DE (xclock_desp_2) at three of the 100 C points (R40). D2 stays 27 to 48 mV below NWS from EN's rise on, so the second case named in R31 holds at every point. The loop restarts after both phase changes: loop_current_ratio is 0.975 to 0.990 at the 15 points of the signoff run of `make` at commit 47abe84, which gave the same thin_oxide_v and forward_v as the table.
 
 ## Schematics
 
