@@ -51,20 +51,23 @@ def command_size(args):
             "only with R12 > R34")
 
     kit.model_library(d["process"]["kit"])
-    progress = spice.Progress("size", 5)
-    first = sbcs.size(d, 1.0)
+    progress = spice.Progress("size", 6)
+    chain = sbcs.chain_currents(d, d["process"]["kit"])
+    progress.step("the start-up chain's current for 1 to 8 levels")
+    first = sbcs.size(d, 1.0, currents=chain)
     m1 = first.groups["M1"]
     p = extract.extract(m1.model, m1.w, m1.l, d["process"]["corner"], d["process"]["temp"], d["process"]["kit"])
     progress.step("the UICM sizing at k = 1")
     k = calibrate.find_k(first.groups, first.current, p.vth, d["process"]["corner"], d["process"]["temp"],
                          d["process"]["kit"], progress=progress)
     progress.step(f"the kit calibration, k = {k:.4f}")
-    final = sbcs.size(d, k)
+    final = sbcs.size(d, k, currents=chain)
     final.notes["vth_design"] = p.vth
     progress.step("the calibrated sizing")
     final.modes, notes = modes.size(d, final.groups, final.current, d["process"]["kit"])
     final.notes.update(notes)
-    progress.step("SN's width from its crossings and sweeps at every point")
+    progress.step(f"SN's width, SG1's width and its gate chain of {notes['chain_levels_sg1']} levels from their "
+                  "sweeps at every point")
     final.clock, clock_notes = clock.size(d, d["process"]["kit"])
     final.notes.update(clock_notes)
     progress.step(f"the clock's stage capacitors, {clock_notes['clock_gap_units']} units a gap stage and "
@@ -74,6 +77,8 @@ def command_size(args):
     sizing_file.write(final, sizing_path, args.design)
     print(f"k = {k:.4f} on S3, S4 puts VSG1 = VTH = {p.vth:.4f} V at the ideal-sink crossing")
     print(f"SN drops {notes['sn_drop_mv']:.3f} mV at 3.0 V at its worst point, {notes['sn_drop_worst']}")
+    print(f"MSC has {final.notes['chain_levels']} levels, {chain[final.notes['chain_levels']] * 1e9:.1f} nA "
+          f"against the loop's {final.notes['chain_limit_na']:.1f} nA")
     for g in [*final.groups.values(), *final.modes.values(), *final.clock.values()]:
         print(f"{g.name:5s} {g.model:30s} W={g.w:<7g} L={g.l:<7g} levels={g.levels} units={g.units}")
     print(f"wrote {sizing_path}")

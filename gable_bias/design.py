@@ -14,19 +14,21 @@ REQUIRED = {
     "cascode_p": ("device", "w", "l"),
     "cascode_n": ("device", "w", "l"),
     "bias": ("device", "w", "l", "levels"),
-    "startup": ("device", "w", "l", "levels", "reset_w", "reset_l", "hold_device", "hold_w", "hold_l",
+    "startup": ("device", "w", "l", "switch_w", "switch_l", "reset_w", "reset_l", "hold_device", "hold_w", "hold_l",
                 "bleed_w", "bleed_l"),
     "cut": ("device", "w", "l"),
     "park": ("p_device", "n_device", "w", "l"),
+    "caps": ("device", "swing_v", "cascode_ratio"),
     "nws_switch": ("device", "l", "drop_mv", "max_finger_um"),
     "nws_pull": ("device", "w", "l"),
     "transmission": ("n_device", "p_device", "w", "l", "min_overdrive_mv"),
     "tie": ("n_device", "p_device", "w", "l"),
-    "hold": ("n_device", "p_device", "w", "l"),
+    "hold": ("n_device", "p_device", "w", "l", "max_finger_um", "chain_w", "chain_l", "chain_margin"),
     "clock": ("gap_us", "bbm_ns", "logic_wn", "logic_wp", "logic_l", "slow_wn", "slow_wp", "slow_l", "gap_levels_n",
               "gap_levels_p", "bbm_levels_n", "bbm_levels_p", "cap_w", "cap_l", "restore_w", "restore_l"),
 }
-POSITIVE = ("current_na", "if1", "if3", "sigma_vth_mv", "if", "max_finger_um", "w", "l", "reset_w", "reset_l",
+POSITIVE = ("current_na", "if1", "if3", "sigma_vth_mv", "if", "max_finger_um", "w", "l", "switch_w", "switch_l",
+            "swing_v", "cascode_ratio", "chain_w", "chain_l", "chain_margin", "reset_w", "reset_l",
             "hold_w", "hold_l", "bleed_w", "bleed_l", "drop_mv", "min_overdrive_mv", "gap_us", "bbm_ns", "logic_wn",
             "logic_wp", "logic_l", "slow_wn", "slow_wp", "slow_l", "cap_w", "cap_l", "restore_w", "restore_l")
 WHOLE = ("N", "J", "K", "levels", "gap_levels_n", "gap_levels_p", "bbm_levels_n", "bbm_levels_p")
@@ -81,6 +83,9 @@ def load(path):
         for key in keys:
             if key not in data[table]:
                 raise DesignError(f"{path} [{table}] has no {key}")
+        unknown = sorted(set(data[table]) - set(keys))
+        if unknown:
+            raise DesignError(f"{path} [{table}] has unknown keys {', '.join(unknown)}; known: {', '.join(keys)}")
         for key, value in data[table].items():
             check_value(f"{path} [{table}]", key, value)
     for table in SWITCHES:
@@ -93,6 +98,10 @@ def load(path):
             polarity = {"p_device": "p", "n_device": "n"}.get(key)
             if polarity and kit.device(value)["polarity"] != polarity:
                 raise DesignError(f"{path} [{table}] {key} = {value!r} is not an {polarity}fet")
+    caps = data["caps"]["device"]
+    if not caps.endswith(THICK) or kit.device(caps)["polarity"] != "n":
+        raise DesignError(f"{path} [caps] device = {caps!r}: the capacitors hold nodes up to VDD with their "
+                          f"channels on VSS, so they must be nfet {THICK} devices")
     loop = data["loop"]
     if loop["if3"] <= loop["if1"]:
         raise DesignError(f"{path} [loop] if3 = {loop['if3']} must exceed if1 = {loop['if1']} for R12 > R34")

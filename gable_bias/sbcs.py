@@ -9,12 +9,16 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from . import acm, extract, kit, scm
+from . import acm, extract, kit, scm, spice
 
 GRID_UM = 0.01
 SENSOR = "sky130_fd_pr__pfet_g5v0d10v5"
-PARKED_HIGH = ("GW", "S5", "S6", "P6", "PB", "PS")
-PARKED_LOW = ("VBN", "Y6")
+PARKED_HIGH = ("GW", "S5", "S6", "P6", "PB", "PS", "Y5")
+PARKED_LOW = ("Y6",)
+SINKS = ("M7", "M8", "MN2", "MN4")
+SENSORS = ("M1", "M2", "M3", "M4")
+CHAIN_LEVELS = tuple(range(1, 9))
+CHAIN_POINT = ("tt", 27.0, 3.3)
 
 
 class SizingError(ValueError):
@@ -73,6 +77,67 @@ def pelgrom_area(device, sigma_mv, kit_name):
     return (kit.avt_mv_um(device, kit_name) / sigma_mv) ** 2
 
 
+def inner_nodes(group):
+    return [f"{group.name}_{level}" for level in range(1, group.levels)]
+
+
+def inversion_charge(group, cox, n, phi_t, level):
+    """Channel charge (C) of one series level of a group at inversion level LEVEL, by the UICM."""
+    return group.units * group.w * group.l * 1e-12 * cox * n * phi_t * (math.sqrt(1.0 + level) - 1.0)
+
+
+def square_side(capacitance, cox):
+    """Side (um) of a square MOS capacitor of the given capacitance."""
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise SizingError(f"a capacitor of {capacitance!r} F cannot be drawn")
+    return snap(math.sqrt(capacitance / cox) * 1e6)
+
+
+def chain_deck(design, kit_name, point=CHAIN_POINT):
+    """MS on (SG at VSS) into a chain of 1 to 8 always-on levels, each chain's drain held at VSS."""
+    start = design["startup"]
+    corner, temp, vdd = point
+    device = start["device"]
+    lines = [f"start-up chains at {corner} {temp:g} C {vdd:g} V", f".lib {kit.model_library(kit_name)} {corner}",
+             f".temp {temp:g}", f"ven en 0 {vdd:g}"]
+    for count in CHAIN_LEVELS:
+        nodes = [f"s{count}"] + [f"c{count}_{level}" for level in range(1, count)] + [f"y{count}"]
+        lines += [f"vy{count} y{count} 0 0",
+                  f"xs{count} s{count} 0 en en {device} w={start['switch_w']:.6g} l={start['switch_l']:.6g}"]
+        lines += [f"xc{count}_{level} {nodes[level + 1]} 0 {nodes[level]} en {device} w={start['w']:.6g} "
+                  f"l={start['l']:.6g}" for level in range(count)]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"let chain{count} = abs(i(vy{count}))" for count in CHAIN_LEVELS]
+    lines += [f"print {' '.join(f'chain{count}' for count in CHAIN_LEVELS)}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def chain_currents(design, kit_name):
+    """Current (A) of the switched start-up chain into Y6 for each number of levels."""
+    folder = spice.run(chain_deck(design, kit_name), "chain")
+    try:
+        found = spice.figures((folder / "chain.out").read_text())
+    finally:
+        spice.remove(folder)
+    missing = [count for count in CHAIN_LEVELS if f"chain{count}" not in found]
+    if missing:
+        raise SizingError(f"the start-up chain run printed no current for {missing[0]} levels")
+    return {count: found[f"chain{count}"] for count in CHAIN_LEVELS}
+
+
+def chain_levels(currents, limit):
+    """The fewest levels whose current is at most LIMIT (A), the loop's whole current through NWS."""
+    for count in sorted(currents):
+        value = currents[count]
+        if not (math.isfinite(value) and value > 0):
+            raise SizingError(f"the start-up chain of {count} levels carries {value!r} A")
+        if value <= limit:
+            return count
+    longest = max(currents)
+    raise SizingError(f"the start-up chain of {longest} levels still carries {currents[longest] * 1e9:.4g} nA, "
+                      f"past the loop's {limit * 1e9:.4g} nA")
+
+
 def sensor_aspects(design, current, ish):
     """UICM sizes (S1, S2, S3, S4) and the design-point levels."""
     loop = design["loop"]
@@ -102,8 +167,11 @@ def design_resistances(design, ish=1.0):
     return float(r12 * current / ish), float(r34 * current / ish)
 
 
-def size(design, k=1.0, cache=extract.CACHE):
-    """Every group of the SBCS from the design file; k scales S3 and S4 (the kit calibration)."""
+def size(design, k=1.0, cache=extract.CACHE, currents=None):
+    """Every group of the SBCS from the design file; k scales S3 and S4 (the kit calibration).
+
+    CURRENTS gives the start-up chain's current by its number of levels, from chain_currents unless given.
+    """
     kit_name = design["process"]["kit"]
     corner = design["process"]["corner"]
     temp = design["process"]["temp"]
@@ -185,10 +253,18 @@ def size(design, k=1.0, cache=extract.CACHE):
 
     # start-up sources, reset and sense copy
     # MS and MS2 feed Y6 and VBN from EN while SG is low. A copy of M5 lifts SG to VDD once the loop runs.
+    # Only the short switches turn off, so the long levels never trap channel charge when SG rises.
     start = design["startup"]
-    for name, drain in (("MS", "Y6"), ("MS2", "VBN")):
-        groups[name] = Group(name, start["device"], drain, "SG", "EN", "VDD", start["w"], start["l"],
-                             levels=start["levels"])
+    share = loop["N"] + 1 + loop["J"] + loop["K"]
+    chain = chain_currents(design, kit_name) if currents is None else currents
+    levels_y6 = chain_levels(chain, share * current)
+    for name, drain in (("MS", "SY6"), ("MS2", "SVBN")):
+        groups[name] = Group(name, start["device"], drain, "SG", "EN", "VDD", start["switch_w"], start["switch_l"])
+    groups["MSC"] = Group("MSC", start["device"], "Y6", "VSS", "SY6", "VDD", start["w"], start["l"],
+                          levels=levels_y6)
+
+    # VBN stops about one pfet threshold below EN
+    groups["MSD"] = Group("MSD", start["device"], "VBN", "VBN", "SVBN", "VDD", start["w"], start["l"])
     groups["MSR"] = Group("MSR", start["device"], "EN", "EN", "SG", "VDD", start["reset_w"], start["reset_l"])
     groups["MPS"] = Group("MPS", finger.model, "PS", "GW", "VDD", "VDD", finger.w, finger.l)
     groups["MCPS"] = Group("MCPS", cp["device"], "SG", "Y5", "PS", "VDD", cp["w"], cp["l"])
@@ -199,14 +275,54 @@ def size(design, k=1.0, cache=extract.CACHE):
     groups["MSL"] = Group("MSL", start["hold_device"], "SG", "VSS", "VSS", "VSS", start["bleed_w"], start["bleed_l"])
 
     # parks: EN low holds every node of a 1.8 V device at a rail
+    # Y6 parks on N8, so M8 is a diode that lets every sink turn off at its own pace and its inner
+    # nodes drain. VBN has no park: MBN discharges it slowly enough for its own inner nodes to follow.
     park = design["park"]
     for node in PARKED_HIGH:
         groups[f"MQ{node}"] = Group(f"MQ{node}", park["p_device"], node, "EN", "VDD", "VDD", park["w"], park["l"])
     for node in PARKED_LOW:
-        groups[f"MQ{node}"] = Group(f"MQ{node}", park["n_device"], node, "ENB", "VSS", "VSS", park["w"], park["l"])
+        groups[f"MQ{node}"] = Group(f"MQ{node}", park["n_device"], node, "ENB", "N8", "VSS", park["w"], park["l"])
+
+    # ties of the sensors' inner series nodes to NWS while EN is low
+    tie = design["tie"]
+    for sensor in SENSORS:
+        for node in inner_nodes(groups[sensor]):
+            name = "MT" + node.replace("_", "")
+            groups[f"{name}N"] = Group(f"{name}N", tie["n_device"], node, "ENB", "NWS", "VSS", tie["w"], tie["l"])
+            groups[f"{name}P"] = Group(f"{name}P", tie["p_device"], node, "EN", "NWS", "VDD", tie["w"], tie["l"])
+
+    # capacitors on the sink stacks, each for one level's channel charge over the swing
+    caps = design["caps"]
+    cap_cox = kit.cox(caps["device"], kit_name)
+    sink = groups["M7"]
+    mirror_n = extract.extract(sink.model, sink.w, sink.l, corner, temp, kit_name, cache).n
+    phi_t = acm.thermal_voltage(temp)
+    sink_cox = kit.cox(sink.model, kit_name)
+    sides = {}
+    for name in SINKS:
+        group = groups[name]
+        charge = inversion_charge(group, sink_cox, mirror_n, phi_t, mirror["if"])
+        sides[name] = square_side(charge / caps["swing_v"], cap_cox)
+        for node in [group.d] + inner_nodes(group):
+            cap = "MCAP" + node.replace("_", "")
+            groups[cap] = Group(cap, caps["device"], "VSS", node, "VSS", "VSS", sides[name], sides[name])
+
+    # PB and PS float until the loop starts, so VBN's rise couples them over VDD through the cascodes
+    cascode_gate = cp["w"] * cp["l"] * 1e-12 * kit.cox(cp["device"], kit_name)
+    bias_side = square_side(caps["cascode_ratio"] * cascode_gate, cap_cox)
+    for node in ("PB", "PS"):
+        groups[f"MCAP{node}"] = Group(f"MCAP{node}", caps["device"], "VSS", node, "VSS", "VSS", bias_side, bias_side)
 
     notes = dict(levels, ish_sensor=ish, ish_wilson=ish_w, ish_mirror=ish_m,
                  s1=s1, s2=s2, s3_uicm=s3, s4_uicm=s4)
+    notes.update({f"chain_{count}_na": value * 1e9 for count, value in chain.items()})
+    notes.update(chain_levels=levels_y6, chain_limit_na=share * current * 1e9,
+                 chain_rule=f"fewest levels of MSC whose current with MS on and Y6 at VSS, at "
+                            f"{CHAIN_POINT[0]} {CHAIN_POINT[1]:g} C {CHAIN_POINT[2]:g} V, is at most (N + 1 + J + K) I",
+                 mirror_n=mirror_n,
+                 cap_rule=f"sink capacitor C = units W L Cox n phi_t (sqrt(1 + if) - 1) / {caps['swing_v']:g} V "
+                          f"for one level of its group; PB and PS {caps['cascode_ratio']:g} times the gate of MCPB",
+                 **{f"cap_{name.lower()}_um": side for name, side in sides.items()}, cap_bias_um=bias_side)
     return Sizing(design["name"], groups, current, k, notes)
 
 

@@ -23,10 +23,14 @@ T {STD4N} 2220 640 0 0 0.45 0.45 {}
 T {STD4P} 2600 640 0 0 0.45 0.45 {}
 T {gate ties, irradiation} -100 960 0 0 0.6 0.6 {}
 T {SG0G12} -60 1010 0 0 0.45 0.45 {}
-T {SG1G12} 320 1010 0 0 0.45 0.45 {}
 T {SG0G34} 700 1010 0 0 0.45 0.45 {}
-T {SG1G34} 1080 1010 0 0 0.45 0.45 {}
 T {W and L of every device are set by gable-bias netlist} -460 -150 0 0 0.4 0.4 {}
+T {gate holds to VDD, irradiation with POL = 1} -100 1330 0 0 0.6 0.6 {}
+T {SG1G12} -60 1380 0 0 0.45 0.45 {}
+T {SG1G34} 1160 1380 0 0 0.45 0.45 {}
+T {gate chain of SG1, always on} -100 1700 0 0 0.6 0.6 {}
+T {SG1CN} -60 1750 0 0 0.45 0.45 {}
+T {SG1CP} 320 1750 0 0 0.45 0.45 {}
 N -60 0 -20 0 {}
 N 20 -60 20 -30 {}
 N 20 30 20 60 {}
@@ -87,18 +91,62 @@ N -60 1110 -20 1110 {}
 N 20 1050 20 1080 {}
 N 20 1140 20 1170 {}
 N 20 1110 140 1110 {}
-N 320 1110 360 1110 {}
-N 400 1050 400 1080 {}
-N 400 1140 400 1170 {}
-N 400 1110 520 1110 {}
 N 700 1110 740 1110 {}
 N 780 1050 780 1080 {}
 N 780 1140 780 1170 {}
 N 780 1110 900 1110 {}
-N 1080 1110 1120 1110 {}
-N 1160 1050 1160 1080 {}
-N 1160 1140 1160 1170 {}
-N 1160 1110 1280 1110 {}
+N -60 1480 -20 1480 {}
+N 20 1420 20 1450 {}
+N 20 1510 20 1540 {}
+N 20 1480 140 1480 {}
+N 220 1480 260 1480 {}
+N 300 1420 300 1450 {}
+N 300 1510 300 1540 {}
+N 300 1480 420 1480 {}
+N 500 1480 540 1480 {}
+N 580 1420 580 1450 {}
+N 580 1510 580 1540 {}
+N 580 1480 700 1480 {}
+N 780 1480 820 1480 {}
+N 860 1420 860 1450 {}
+N 860 1510 860 1540 {}
+N 860 1480 980 1480 {}
+N 1160 1480 1200 1480 {}
+N 1240 1420 1240 1450 {}
+N 1240 1510 1240 1540 {}
+N 1240 1480 1360 1480 {}
+N 1440 1480 1480 1480 {}
+N 1520 1420 1520 1450 {}
+N 1520 1510 1520 1540 {}
+N 1520 1480 1640 1480 {}
+N 1720 1480 1760 1480 {}
+N 1800 1420 1800 1450 {}
+N 1800 1510 1800 1540 {}
+N 1800 1480 1920 1480 {}
+N 2000 1480 2040 1480 {}
+N 2080 1420 2080 1450 {}
+N 2080 1510 2080 1540 {}
+N 2080 1480 2200 1480 {}
+N 2280 1480 2320 1480 {}
+N 2360 1420 2360 1450 {}
+N 2360 1510 2360 1540 {}
+N 2360 1480 2480 1480 {}
+N -60 1850 -20 1850 {}
+N 20 1790 20 1820 {}
+N 20 1880 20 1910 {}
+N 20 1850 140 1850 {}
+N -60 2000 -20 2000 {}
+N 20 1940 20 1970 {}
+N 20 2030 20 2060 {}
+N 20 2000 140 2000 {}
+N 320 1850 360 1850 {}
+N 400 1790 400 1820 {}
+N 400 1880 400 1910 {}
+N 400 1850 520 1850 {}
+N 320 2000 360 2000 {}
+N 400 1940 400 1970 {}
+N 400 2030 400 2060 {}
+N 400 2000 520 2000 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=SN_1_1 W=13.58 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -60 0 0 0 {name=l_SN_1_1_g sig_type=std_logic lab=SNB}
 C {lab_pin.sym} 20 -60 0 1 {name=l_SN_1_1_s sig_type=std_logic lab=VDD}
@@ -174,21 +222,11 @@ C {lab_pin.sym} -60 1110 0 0 {name=l_SG0G12_1_1_g sig_type=std_logic lab=T0}
 C {lab_pin.sym} 20 1050 0 1 {name=l_SG0G12_1_1_d sig_type=std_logic lab=VG}
 C {lab_pin.sym} 20 1170 0 1 {name=l_SG0G12_1_1_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 1110 0 1 {name=l_SG0G12_1_1_b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 1110 0 0 {name=SG1G12_1_1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 1110 0 0 {name=l_SG1G12_1_1_g sig_type=std_logic lab=T1B}
-C {lab_pin.sym} 400 1050 0 1 {name=l_SG1G12_1_1_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 1170 0 1 {name=l_SG1G12_1_1_d sig_type=std_logic lab=VG}
-C {lab_pin.sym} 520 1110 0 1 {name=l_SG1G12_1_1_b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 1110 0 0 {name=SG0G34_1_1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 700 1110 0 0 {name=l_SG0G34_1_1_g sig_type=std_logic lab=T0}
 C {lab_pin.sym} 780 1050 0 1 {name=l_SG0G34_1_1_d sig_type=std_logic lab=G34}
 C {lab_pin.sym} 780 1170 0 1 {name=l_SG0G34_1_1_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 1110 0 1 {name=l_SG0G34_1_1_b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 1110 0 0 {name=SG1G34_1_1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1080 1110 0 0 {name=l_SG1G34_1_1_g sig_type=std_logic lab=T1B}
-C {lab_pin.sym} 1160 1050 0 1 {name=l_SG1G34_1_1_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1160 1170 0 1 {name=l_SG1G34_1_1_d sig_type=std_logic lab=G34}
-C {lab_pin.sym} 1280 1110 0 1 {name=l_SG1G34_1_1_b sig_type=std_logic lab=VDD}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=NWS}
@@ -206,3 +244,68 @@ C {ipin.sym} -400 520 0 0 {name=p14 lab=T0}
 C {ipin.sym} -400 560 0 0 {name=p15 lab=T1B}
 C {ipin.sym} -400 600 0 0 {name=p16 lab=SNB}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=NL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1480 0 0 {name=SG1G12_1_1 W=19.33 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -60 1480 0 0 {name=l_SG1G12_1_1_g sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 20 1420 0 1 {name=l_SG1G12_1_1_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1540 0 1 {name=l_SG1G12_1_1_d sig_type=std_logic lab=VG}
+C {lab_pin.sym} 140 1480 0 1 {name=l_SG1G12_1_1_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 1480 0 0 {name=SG1G12_1_2 W=19.33 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1480 0 0 {name=l_SG1G12_1_2_g sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 300 1420 0 1 {name=l_SG1G12_1_2_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 1540 0 1 {name=l_SG1G12_1_2_d sig_type=std_logic lab=VG}
+C {lab_pin.sym} 420 1480 0 1 {name=l_SG1G12_1_2_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1480 0 0 {name=SG1G12_1_3 W=19.33 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 500 1480 0 0 {name=l_SG1G12_1_3_g sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 580 1420 0 1 {name=l_SG1G12_1_3_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 1540 0 1 {name=l_SG1G12_1_3_d sig_type=std_logic lab=VG}
+C {lab_pin.sym} 700 1480 0 1 {name=l_SG1G12_1_3_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1480 0 0 {name=SG1G12_1_4 W=19.33 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 780 1480 0 0 {name=l_SG1G12_1_4_g sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 860 1420 0 1 {name=l_SG1G12_1_4_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 1540 0 1 {name=l_SG1G12_1_4_d sig_type=std_logic lab=VG}
+C {lab_pin.sym} 980 1480 0 1 {name=l_SG1G12_1_4_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 1480 0 0 {name=SG1G34_1_1 W=19.74 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1160 1480 0 0 {name=l_SG1G34_1_1_g sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 1240 1420 0 1 {name=l_SG1G34_1_1_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 1540 0 1 {name=l_SG1G34_1_1_d sig_type=std_logic lab=G34}
+C {lab_pin.sym} 1360 1480 0 1 {name=l_SG1G34_1_1_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1480 0 0 {name=SG1G34_1_2 W=19.74 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1440 1480 0 0 {name=l_SG1G34_1_2_g sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 1520 1420 0 1 {name=l_SG1G34_1_2_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1540 0 1 {name=l_SG1G34_1_2_d sig_type=std_logic lab=G34}
+C {lab_pin.sym} 1640 1480 0 1 {name=l_SG1G34_1_2_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1780 1480 0 0 {name=SG1G34_1_3 W=19.74 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 1480 0 0 {name=l_SG1G34_1_3_g sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 1800 1420 0 1 {name=l_SG1G34_1_3_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 1540 0 1 {name=l_SG1G34_1_3_d sig_type=std_logic lab=G34}
+C {lab_pin.sym} 1920 1480 0 1 {name=l_SG1G34_1_3_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2060 1480 0 0 {name=SG1G34_1_4 W=19.74 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2000 1480 0 0 {name=l_SG1G34_1_4_g sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 2080 1420 0 1 {name=l_SG1G34_1_4_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 1540 0 1 {name=l_SG1G34_1_4_d sig_type=std_logic lab=G34}
+C {lab_pin.sym} 2200 1480 0 1 {name=l_SG1G34_1_4_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 1480 0 0 {name=SG1G34_1_5 W=19.74 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2280 1480 0 0 {name=l_SG1G34_1_5_g sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 2360 1420 0 1 {name=l_SG1G34_1_5_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2360 1540 0 1 {name=l_SG1G34_1_5_d sig_type=std_logic lab=G34}
+C {lab_pin.sym} 2480 1480 0 1 {name=l_SG1G34_1_5_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1850 0 0 {name=SG1CN_1_1 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -60 1850 0 0 {name=l_SG1CN_1_1_g sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1790 0 1 {name=l_SG1CN_1_1_d sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 20 1910 0 1 {name=l_SG1CN_1_1_s sig_type=std_logic lab=SG1CN_1}
+C {lab_pin.sym} 140 1850 0 1 {name=l_SG1CN_1_1_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2000 0 0 {name=SG1CN_2_1 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -60 2000 0 0 {name=l_SG1CN_2_1_g sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1940 0 1 {name=l_SG1CN_2_1_d sig_type=std_logic lab=SG1CN_1}
+C {lab_pin.sym} 20 2060 0 1 {name=l_SG1CN_2_1_s sig_type=std_logic lab=T1B}
+C {lab_pin.sym} 140 2000 0 1 {name=l_SG1CN_2_1_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 1850 0 0 {name=SG1CP_1_1 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1850 0 0 {name=l_SG1CP_1_1_g sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 1790 0 1 {name=l_SG1CP_1_1_s sig_type=std_logic lab=SG1CP_1}
+C {lab_pin.sym} 400 1910 0 1 {name=l_SG1CP_1_1_d sig_type=std_logic lab=SG1G}
+C {lab_pin.sym} 520 1850 0 1 {name=l_SG1CP_1_1_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 2000 0 0 {name=SG1CP_2_1 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 2000 0 0 {name=l_SG1CP_2_1_g sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 1940 0 1 {name=l_SG1CP_2_1_s sig_type=std_logic lab=T1B}
+C {lab_pin.sym} 400 2060 0 1 {name=l_SG1CP_2_1_d sig_type=std_logic lab=SG1CP_1}
+C {lab_pin.sym} 520 2000 0 1 {name=l_SG1CP_2_1_b sig_type=std_logic lab=VDD}
