@@ -274,7 +274,7 @@ def size(design, k=1.0, cache=extract.CACHE, currents=None):
     # the zero-current state is no DC solution. In the live loop it takes pA from the sense copy's nA.
     groups["MSL"] = Group("MSL", start["hold_device"], "SG", "VSS", "VSS", "VSS", start["bleed_w"], start["bleed_l"])
 
-    # parks: EN low holds every node of a 1.8 V device at a rail
+    # parks: EN low holds every node of a 1.8 V device near a rail
     # Y6 parks on N8, so M8 is a diode that lets every sink turn off at its own pace and its inner
     # nodes drain. VBN has no park: MBN discharges it slowly enough for its own inner nodes to follow.
     park = design["park"]

@@ -1,6 +1,6 @@
 # modes: mode switches, and the top cell vth_extractor
 
-The cell modes holds the switches that move the sensors between extraction and the two irradiation biases. Every device is a g5v0d10v5 device, because each switch swings the whole supply, which a 1.8 V oxide cannot hold. The sizes come from the design file's switch tables, and `gable-bias size` sizes SN. The top cell vth_extractor joins sbcs, modes and clock by net name. The clock, described in "clock: the ordered control signals of the mode switches", makes the control signals of modes and the enables of sbcs from CLK and POL, so the control signals are inner nets of the top cell.
+The cell modes holds the switches that move the sensors between extraction and the two irradiation biases. Every device is a g5v0d10v5 device, because each switch swings the whole supply, which a 1.8 V oxide cannot hold. The sizes come from the design file's switch tables, and `gable-bias size` sizes SN, SG1 and SG1's gate chain. The top cell vth_extractor joins sbcs, modes and clock by net name. The clock, described in "clock: the ordered control signals of the mode switches", makes the control signals of modes and the enables of sbcs from CLK and POL, so the control signals are inner nets of the top cell.
 
 ## Switches
 
@@ -11,7 +11,8 @@ The cell modes holds the switches that move the sensors between extraction and t
 | SD2, SD4 | transmission gates | D2 and VG (G12), D4 and G34 | EN high (ENB low) | 2/0.5 each half |
 | STVX, STVR, STD2, STD4 | transmission gates | VX, VR, D2, D4 and NWS | TI high (TIB low) | 1/0.5 each half |
 | SG0G12, SG0G34 | nfet | VG, G34 and VSS | T0 high | 1/0.5 |
-| SG1G12, SG1G34 | pfet | VG, G34 and VDD | T1B low | 1/0.5 |
+| SG1G12, SG1G34 | pfet | VG, G34 and VDD | SG1G low | sized by the tool, 4 x 19.33/0.5 and 5 x 19.74/0.5 |
+| SG1CN, SG1CP | nfet and pfet chains, always on | T1B and SG1G | gates on VDD and VSS | sized by the tool, 2 levels of 0.42/20 each |
 
 Every pfet has its bulk on VDD and every nfet on VSS. Only the sensors and SN's drain touch NWS's own well.
 
@@ -55,33 +56,54 @@ SN must drop at most 0.5 mV with the whole loop current, 11*I, at the worst corn
 
 Neither half alone would serve both ends. The least overdrive of a better half is 324 mV, SD2's nfet at ss, -40 C. tests/test_modes.py holds each half against vgs - vth of the kit model at an .op within 100 mV, with the same sign. At ss, -40 C the model's own threshold gives 385, -70, 708 and -395 mV for the four halves above.
 
+### Gate holds to VDD
+
+As NWS returns to VDD at CLK's rise with POL = 1, the sensors' oxide pushes G12 and G34 above VDD while SG1 holds them. SG1 of 1/0.5 um let SG1's drain junction reach 1.19 V of forward bias. `gable-bias size` therefore makes each SG1 wide enough to carry its sensors' oxide current at the fastest NWS edge that SN can make, with at most 0.3 V across it:
+
+G_SG1 >= C_ox(sensors on the gate) x slew / 0.3 V, slew = VDD / (R_SN x C_ox(all four sensors))
+
+with R_SN = 1 / G_SN and both conductances from the gm/ID sweep of one finger at VSG = 3.6 V, at SN's fastest corner and temperature (ff, -40 C). SN is taken as a resistor into the sensors' oxide alone, without the well's own capacitance, so the slew is an upper bound: 2.55 V/ns, where the extracted cell's edge takes about 14 ns for 3.6 V. Widths past the [hold] table's max_finger_um of 20 um become fingers.
+
+| gate | sensors' oxide (pF) | needed (mS) | drawn | reached (mS) |
+|---|---|---|---|---|
+| SG1G12 | 1.727 | 14.66 | 4 x 19.33/0.5 um | 15.94 |
+| SG1G34 | 2.205 | 18.71 | 5 x 19.74/0.5 um | 20.35 |
+
+A wide SG1 driven straight from T1B turned the sensors off within nanoseconds when TI rose with POL = 1, and their channel charge, dumped into VX, VR, D4 and the inner nodes faster than the ties could carry it to NWS, put those nodes 0.4 to 0.9 V over VDD. SG1's gates (SG1G) are therefore driven from T1B through an always-on chain: an nfet chain with its gates on VDD beside a pfet chain with its gates on VSS, each of levels of 0.42/20 um, which never turns off and traps no charge. The tool gives the chain the fewest levels for which its resistance times SG1's whole gate capacitance is at least the [hold] table's chain_margin (10) times the ties' own time constant:
+
+R_chain x C_SG1 >= 10 x Q_ch / (G_ties x 0.3 V)
+
+Q_ch is the inversion charge of the sensors of the larger of the two gates, by the UICM at their levels at the design loop current (G34, 0.428 pC). G_ties is the least on-conductance, over every corner and temperature at 3.0 V, of the pfet ties on those sensors' nodes (VR, D4, M3_1 and M4_1, 394.6 uS together). R_chain is taken at the chains' least resistance, both halves fully on at 3.6 V at their fastest point, 1 / (11.14 uS) a level. With C_SG1 = 258.6 fF the ties need 36.1 ns, and two levels give 46.4 ns.
+
+The sizing file's notes give every figure of both rules (sg1_*, chain_*_sg1). tests/test_mends.py holds both against hand values, and SG1G34's conductance against an .op of its drawn fingers.
+
 ## Results
 
-The phase bench (benches/phase.py) runs the extracted top cell in one ngspice run at each corner and temperature, with CLK and POL held at DC by the deck's own sources and 1 nA sunk at VG, so the clock sets each state as in the table above. It solves six operating points: extraction at 3.3 V with fresh sensors, NGI and PGI irradiation at 3.6 V and at 3.0 V, and extraction at 3.0 V with every sensor's delvto moved by -0.4 V and read back. After each it reads the clock's EN, TI, SNB and NL, and the run fails unless every one lies within 10 mV (RAIL_V) of the rail of the state asked for, so an operating point in which the clock did not settle as a real clock would cannot pass. The device safety figures cover every device of the top cell, the clock's included. The figures below come from the signoff run of `make` after `make clean` on commit a863b50.
+The phase bench (benches/phase.py) runs the extracted top cell in one ngspice run at each corner and temperature, with CLK and POL held at DC by the deck's own sources and 1 nA sunk at VG, so the clock sets each state as in the table above. It solves six operating points: extraction at 3.3 V with fresh sensors, NGI and PGI irradiation at 3.6 V and at 3.0 V, and extraction at 3.0 V with every sensor's delvto moved by -0.4 V and read back. After each it reads the clock's EN, TI, SNB and NL, and the run fails unless every one lies within 10 mV (RAIL_V) of the rail of the state asked for, so an operating point in which the clock did not settle as a real clock would cannot pass. The device safety figures cover every device of the top cell, the clock's included. The figures below come from the signoff run of `make` on commit 352942c, with the clocked-hazard mends.
 
 | figure | row, limit | worst | where |
 |---|---|---|---|
-| vo_error_mv, abs(VO - VTH) of the two extraction runs, SN's drop included | phase_vo_error, 25 mV | 18.77 mV | ss, -40 C (dosed) |
-| loop_current_ratio, the sensors' current into NWS less the load, over 11, against i_cal_na | phase_loop, at least 0.5 | 0.915 | sf, 100 C |
-| idd_ua, the greatest supply current of the six runs | phase_supply, 2 uA | 0.624 uA | fs, 100 C (extraction) |
+| vo_error_mv, abs(VO - VTH) of the two extraction runs, SN's drop included | phase_vo_error, 25 mV | 18.81 mV | ss, -40 C (dosed) |
+| loop_current_ratio, the sensors' current into NWS less the load, over 11, against i_cal_na | phase_loop, at least 0.5 | 0.917 | ff, 100 C |
+| idd_ua, the greatest supply current of the six runs | phase_supply, 2 uA | 0.625 uA | fs, 100 C (extraction) |
 | thin_oxide_v, over every 1.8 V device of the six runs | phase_thin_oxide, 1.95 V | 1.030 V | sf, -40 C (MPB, extraction) |
-| forward_v, over every junction of the six runs | phase_forward, 0.3 V | 23 uV | fs, -40 C (NGI at 3.0 V, a pmos source of the clock over its VDD well) |
-| bias_error_mv, worst departure of G12 - NWS and G34 - NWS from -VDD (NGI) or +VDD (PGI), and of VX, VR, D2, D4 from NWS | phase_bias, 10 mV | 0.034 mV | sf, 100 C |
-| clock_rail_mv, the clock's EN, TI, SNB and NL from their rails | none (the run fails past 10 mV) | 0.36 uV | fs, 27 C |
+| forward_v, over every junction of the six runs | phase_forward, 0.3 V | 2.9 uV | sf, 100 C |
+| bias_error_mv, worst departure of G12 - NWS and G34 - NWS from -VDD (NGI) or +VDD (PGI), and of VX, VR, D2, D4 from NWS | phase_bias, 10 mV | 0.0088 mV | sf, 100 C |
+| clock_rail_mv, the clock's EN, TI, SNB and NL from their rails | none (the run fails past 10 mV) | 1.5 uV | fs, 100 C |
 
 vo_error_mv at each point, in mV:
 
 | corner | -40 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 18.65 | 2.86 | 13.46 |
-| ss | 18.77 | 3.01 | 13.22 |
-| ff | 18.52 | 2.73 | 13.71 |
-| sf | 18.76 | 3.00 | 13.28 |
-| fs | 18.52 | 2.73 | 13.74 |
+| tt | 18.69 | 2.91 | 13.36 |
+| ss | 18.81 | 3.06 | 13.14 |
+| ff | 18.56 | 2.77 | 13.59 |
+| sf | 18.80 | 3.04 | 13.07 |
+| fs | 18.56 | 2.78 | 13.72 |
 
-These lie within 0.02 mV of the figures of the top cell without the clock, whose inputs the deck drove directly (signoff run of c08afe1).
+These lie within 0.21 mV of the figures before the clocked-hazard mends (signoff run of a863b50).
 
-SN's drop adds 0.21 to 0.36 mV to VO. At -40 C and 27 C, where VO lies above VTH, these figures lie 0.2 to 0.3 mV above the vo bench's figures for sbcs alone in the same run, whose NWS is wired to VDD. At 100 C, where VO lies below VTH, they lie about 0.8 mV below them, because the drop moves VO toward VTH there and the vo bench also judges a sourced load, which the phase bench does not. The measured drop lies 1.1 to 2.7% below the tool's nws_drop_mv at every point (0.359 against 0.367 mV at its largest, ss, 100 C). The supply current in irradiation is at most 5.7 nA (PGI at 3.6 V, sf, 100 C), and the largest voltage across a 1.8 V device there is 54 mV, so every parked node sits at its rail. VX - VR in extraction stays within 20 uV, so the equal cut switches cancel.
+SN's drop adds 0.21 to 0.36 mV to VO. At -40 C and 27 C, where VO lies above VTH, these figures lie 0.2 to 0.3 mV above the vo bench's figures for sbcs alone in the same run, whose NWS is wired to VDD. At 100 C, where VO lies below VTH, they lie 0.8 to 0.9 mV below them, because the drop moves VO toward VTH there and the vo bench also judges a sourced load, which the phase bench does not. In the signoff run of a863b50 the measured drop lay 1.1 to 2.7% below the tool's nws_drop_mv at every point (0.359 against 0.367 mV at its largest, ss, 100 C), the supply current in irradiation was at most 5.7 nA (PGI at 3.6 V, sf, 100 C), and the largest voltage across a 1.8 V device there was 54 mV, so every parked node sat at its rail, and VX - VR in extraction stayed within 20 uV, so the equal cut switches cancel.
 
 ### Power-up
 
@@ -89,14 +111,37 @@ At ff, 100 C the phase bench also ramps VDD and CLK together from 0 to 3.6 V in 
 
 | point | powerup_thin_oxide_v | device | powerup_forward_v | junction |
 |---|---|---|---|---|
-| ff, 100 C, 3.6 V | 3.11 V | MN4, N4 to VSS | 0.46 V | DESN_5 of the clock over VSS |
-| ss, -40 C, 3.0 V | 2.08 V | MN4, N4 to VSS | 0.75 V | the same |
+| ff, 100 C, 3.6 V | 1.34 V | MN4, N4 to VSS | 0.46 V | DESN_5 of the clock under VSS |
+| ss, -40 C, 3.0 V | 1.19 V | MPB, VDD to PB | 0.75 V | the same |
 
-The figures come from the same signoff run, and the device and junction of each worst were read from its log in the pair order of benches/soa.py. R29's floating drains are real on the layout. While the start-up lifts VBN to about 2.3 V and Y6 has not yet turned the sinks on, N4 (the drain of MN4 under its cascode MCN4) rises far past VBN less a threshold, and N2 and N7 pass 2.0 V too. Without the clock in the cell (signoff run of c08afe1) the same run gave 3.11 V and 2.12 V across MN4. The clock brings a junction of its own. The inner nodes of the DE stage's ten-level nmos stack (DESN), whose gates are ENB, fall up to 0.75 V below VSS during the ramp at ss, -40 C and 0.46 V at ff, 100 C, a forward-biased junction in the p-well. No row holds these figures yet. The specification's thin_oxide_voltage and junction_forward rows, which cover power-up, stay pending until the clocked soa bench judges them and these nodes get a path during the ramp.
+The figures come from the signoff run of `make` at commit 352942c, and the device and junction of each worst were read from its log in the pair order of benches/soa.py. Before the clocked-hazard mends (signoff run of a863b50) the same run gave 3.11 V and 2.08 V across MN4, because the start-up lifted VBN to about 2.3 V before Y6 had turned the sinks on, and N4 rose far past VBN less a threshold. The bounded start-up, the capacitors on the sink stacks and the PB and PS capacitors hold every 1.8 V device within 1.34 V now. The clock brings a junction of its own. The inner nodes of the DE stage's ten-level nmos stack (DESN), whose gates are ENB, fall up to 0.75 V below VSS during the ramp at ss, -40 C and 0.46 V at ff, 100 C, a forward-biased junction in the p-well. No row holds these figures yet. The specification's thin_oxide_voltage and junction_forward rows, which cover power-up, stay pending until the clocked soa bench judges them and the clock's stacks get a path during the ramp.
 
 ### A clocked run
 
 benches/clocked.py runs the extracted top cell with its clock for 3 ms, with gear integration. CLK rises with VDD at power-up, falls at 1 ms and rises at 2 ms with edges of 100 ns, and POL is held at 0 or 1. The run prints VO at the end. On the extracted netlist of the signoff run of a863b50, with the PDK's model library, VO returned to 1.07588 V after both PGI and NGI irradiation at tt, 27 C, 3.3 V, 0.44 mV above the tool's VTH. doc/ci-time.md gives its wall time. Its decks are not part of the signoff run.
+
+### Clocked runs after the clocked-hazard mends
+
+Ten 3 ms clocked runs of the extracted top cell were made outside the signoff run, on the netlist that `signoff extract signoff/vth_extractor.toml vth_extractor` wrote at commit 352942c: a 10 us power-up ramp with CLK high, CLK falling at 1 ms and rising at 2 ms with 100 ns edges, POL held at 0 or 1, 1 nA sunk at VG, gear integration, a 1 us step ceiling and a discharged start (`uic`), with the PDK's model library. Every device of sbcs and modes was judged at every time step after the first microsecond: no two terminals of a 1.8 V device may lie more than 1.95 V apart, and no drain or source may lie more than 0.3 V forward of its own bulk or well. The clock's own devices (those with a terminal on an inner net of the clock, and its 4 um logic) were left out, because their stacks are mended apart. settle is the time from CLK's rise at 2 ms until VO stays within 1 mV of its value at 2.99 ms.
+
+| point | POL | 1.8 V device, worst | junction, worst | VO at 0.99 ms (V) | VO at 2.99 ms (V) | settle (us) |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 3.6 V | 0 | 1.317 V, N7 to VSS at 16.8 us | 0.195 V, SG1G over VDD at 2.0060 ms | 1.075933 | 1.075933 | 210 |
+| tt, 27 C, 3.6 V | 1 | 1.338 V, N7 to VSS at 17.1 us | 0.181 V, PB over VDD at 2.0140 ms | 1.075933 | 1.075933 | 216 |
+| ff, 100 C, 3.6 V | 0 | 1.330 V, N4 to VSS at 15.3 us | 0.219 V, SG1G over VDD at 2.0064 ms | 0.920858 | 0.920858 | 211 |
+| ff, 100 C, 3.6 V | 1 | 1.340 V, N4 to VSS at 15.6 us | 0.143 V, PS over VDD at 2.0144 ms | 0.920858 | 0.920858 | 217 |
+| sf, -40 C, 3.6 V | 0 | 1.290 V, N7 to VSS at 13.6 us | 0.197 V, N2 under VSS at 2.0048 ms | 1.265060 | 1.265060 | 217 |
+| sf, -40 C, 3.6 V | 1 | 1.291 V, N7 to VSS at 13.6 us | 0.221 V, M4_1 over NWS at 2.0123 ms | 1.265060 | 1.265060 | 221 |
+| ss, -40 C, 3.0 V | 0 | 1.197 V, VDD to PB at 6.7 us | 0.174 V, M4_1 over NWS at 9.4 us | 1.225050 | 1.225050 | 210 |
+| ss, -40 C, 3.0 V | 1 | 1.198 V, N7 to VSS at 19.6 us | 0.204 V, M4_1 over NWS at 10.6 us | 1.225050 | 1.225050 | 220 |
+| fs, 100 C, 3.0 V | 0 | 1.163 V, N7 to VSS at 23.6 us | 0.180 V, SG1G over VDD at 2.0090 ms | 0.880740 | 0.880740 | 216 |
+| fs, 100 C, 3.0 V | 1 | 1.170 V, N7 to VSS at 23.8 us | 0.125 V, PB over VDD at 2.0206 ms | 0.880740 | 0.880740 | 225 |
+
+Every point meets both limits, with 0.61 V to spare across the 1.8 V devices and 79 mV on the junctions. The two VO figures of each run agree within 10 nV. Before the mends, runs of the same kind put up to 3.16 V across MN4 and forward-biased SG1's drain by 1.19 V ("Review of the switched extractor in clocked operation", R36 to R39).
+
+The same runs started from the DC solution with every source at 0, in place of the discharged start, put at most 0.06 V more across the 1.8 V devices. Their worst junction at tt, sf and ss was MN2_1 under VSS at 1.2 to 1.3 us, 0.223 to 0.339 V (ss, -40 C, 3.0 V), and at ff and fs the one of the table. That solution holds VG at -0.435 V with the 1 nA sunk there, and the sinks' capacitors keep MN2_1 near its starting voltage while the supply is still below 0.4 V. A discharged cell never starts there, and the phase bench's power-up starts discharged for the same reason.
+
+In the first layout of the mended modes cell, VR's track lay between those of TIB and SG1G along the whole 175 um row, coupled to them by 18.6 and 9.6 fF, and VR rose 0.357 V over NWS at TI's fall (sf, -40 C, 3.6 V, POL = 1). layout/modes.tcl now orders the row so that VX, VR, D4 and D2 take tracks between quiet nets (VSS, NWS, VG and one another), and no junction passed 0.221 V in the ten runs of the table, VR's included.
 
 ## Schematics
 
@@ -110,19 +155,19 @@ The figures are written by `gable-bias schematic xschem/modes.sch xschem/vth_ext
 
 ## Layout
 
-The cells are drawn by layout/lib.tcl, a small library of Magic Tcl procedures that places the kit's device generators in rows, interleaves unit fingers in a given order, routes each row to its own metal-3 tracks, joins the tracks by metal-2 trunks and labels ports and probes. Each cell has one short script (layout/sbcs.tcl, layout/modes.tcl, layout/clock.tcl, layout/vth_extractor.tcl). In sbcs the nine units of M5 and the nine of M6 are interleaved about MPB in the order ABBAABBAA MPB BBABAABBA, whose two centroids coincide.
+The cells are drawn by layout/lib.tcl, a small library of Magic Tcl procedures that places the kit's device generators in rows, interleaves unit fingers in a given order, routes each row to its own metal-3 tracks, joins the tracks by metal-2 trunks and labels ports and probes. Each cell has one short script (layout/sbcs.tcl, layout/modes.tcl, layout/clock.tcl, layout/vth_extractor.tcl). In sbcs the nine units of M5 and the nine of M6 are interleaved about MPB in the order ABBAABBAA MPB BBABAABBA, whose two centroids coincide. A row's tracks follow the order in which its devices first name each net, and modes.tcl orders its row so that the tracks of VX, VR, D4 and D2 lie between quiet nets, away from TIB, T1B and SG1G, which rise at TI's fall.
 
 The top cell places sbcs over modes and joins their pins through one channel of metal-3 tracks between them. The clock stands right of sbcs with its pins on its bottom edge, over a channel of its own along the foot of the cell. The ten nets that it shares with modes and sbcs (VDD, VSS and the eight control signals) rise on metal 2 between modes and the pins of sbcs into the first channel, and CLK and POL end on tracks of their own, where their pins are labelled. modes and the first channel fit under sbcs within the height by which the clock is taller, so the cell is only as tall as the clock and its channel.
 
-| cell | devices | bounding box (um) | area (um2) |
-|---|---|---|---|
-| sbcs | 94 | 169.17 x 179.34 | 30,337 |
-| modes | 18 | 77.67 x 28.37 | 2,203 |
-| clock | 172 | 138.08 x 228.72 | 31,580 |
-| vth_extractor | 284 | 310.24 x 237.97 | 73,826 |
+| cell | devices | bounding box (um) | area (um2) | before the clocked-hazard mends (um2) |
+|---|---|---|---|---|
+| sbcs | 117 | 175.47 x 244.74 | 42,942 | 30,337 |
+| modes | 29 | 175.07 x 36.63 | 6,412 | 2,203 |
+| clock | 172 | 138.08 x 228.72 | 31,580 | 31,580 |
+| vth_extractor | 318 | 350.54 x 294.11 | 103,097 | 73,826 |
 
-All four are clean in DRC (Magic full rules and the kit's KLayout deck) and LVS in the signoff run of `make` on commit a863b50. The LVS extracts the top cell flat and compares every device of the three subcells (284 transistors, 189 devices after netgen merges parallel units), so no cell is a black box. The top cell's area is more than twice the 30,000 um2 stretch row. sbcs and the clock each take about 31,000 um2 on their own, because the long mirror and sink stacks of sbcs take three rows of about 135 um and about half of the clock's height is routing channel.
+All four are clean in DRC (Magic full rules and the kit's KLayout deck) and LVS in the signoff run of `make` on commit 352942c. The LVS extracts the top cell flat and compares every device of the three subcells, so no cell is a black box. The top cell's area is more than three times the 30,000 um2 stretch row. The capacitors, chains and ties added 12,605 um2 to sbcs, and SG1's nine fingers made modes as wide as sbcs. sbcs is now taller than the clock, so modes and its channel no longer fit under sbcs within the clock's height, and the top cell grew by 56 um in height.
 
 ## Not run
 
-The clocked benches of the top cell (vo at the end of each phase, supply and soa over a period, both POL) are not built. The phase changes of the whole top cell are therefore run only by benches/clocked.py, which was run at four points for its time and VO. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist. The phase bench's power-up is run at two points only, and no row holds its figures.
+The clocked runs after the mends cover five corners and temperatures at one supply each, both POL, on one extracted netlist, outside signoff. The other ten points and the other supply of each were not run, and no row holds these figures. The clock's own nodes were not judged, and its stacks still forward-bias their inner nodes (R40). The clocked benches of the top cell (vo at the end of each phase, supply and soa over a period, both POL) are not built. Apart from the runs above, the phase changes of the whole top cell are run only by benches/clocked.py, which was run at four points for its time and VO. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist. The phase bench's power-up is run at two points only, and no row holds its figures.

@@ -8,13 +8,22 @@ SCM12 (M1, M2) and SCM34 (M3, M4) are sky130_fd_pr__pfet_g5v0d10v5 sensors with 
 
 The nmos cascodes take their gates from VBN, a wide-swing bias, and not from a stack of mirror gate voltages. MPB, one finger of M5 with its source on VDD instead of VX, carries about 4.3/9 of the loop current (VX sits 1.47 phi_t below NWS), and MCPB cascodes it into MBN, five series levels of 0.5/20 um. VBN then puts the drains of M7, M8, MN2 and MN4 at VBN - VGS(MC), 170 to 190 mV at -40 C and 3.0 V. The mirror gates sit on Y6, the drain of MC8, so M8's drain is set by its cascode like the others and all four bottom devices see the same vds. The drop VBN - VGS(MC) grows with temperature while the mirror's VGS falls, so MBN's length trades M8's headroom at -40 C against MC8's at 100 C. Six levels left MC8 with 95.8 mV at sf, 100 C, and five levels balance the two.
 
-The start-up sources MS and MS2 (pfet_g5v0d10v5, two levels of 0.5/20 um) take their current from EN and feed Y6 and VBN while their gate SG is low, so the start-up current passes through the cascodes into every branch of the loop. SG starts at VSS at power-up and is held there by MCS, a 10/10 um nmos gate capacitor. Once M5 conducts, MPS, a second one-finger copy of M5 cascoded by MCPS, lifts SG to VDD and both sources sit at VSG = 0. The sense copy is taken on the pmos side because a copy of the nmos mirror also carries the start-up's own current. In a scratch run of an earlier draft with that sense, the start-up turned itself off before the VX branch conducted, and at sf, -40 C, 3.0 V the loop took 1.5 ms to recover. EN low removes the sources' supply, and MSR, a pmos diode from SG to EN, then pulls SG down to about one threshold above EN, so the next rising edge of EN re-arms the start-up. No start-up current is drawn from a sensor gate. In the live state the start-up carries no static current. MS and MS2 are single devices of 0.42/20 um, so the stack has no middle node that SG's rise can couple above VDD. With two levels of 0.5/20 um, such a node sat 0.34 V above its VDD well after a power-up at ff, 100 C, 3.6 V on the extracted layout.
+The start-up feeds Y6 and VBN from EN while its gate SG is low, so the start-up current passes through the cascodes into every branch of the loop. Each feed is a short switch on SG (MS and MS2, pfet_g5v0d10v5 0.42/0.5 um, sources on EN) in series with long devices that never turn off. MS drives Y6 through MSC, a chain of four always-on levels of 0.42/20 um with their gates on VSS, which limits the current into the mirror diode to the loop's own. MS2 drives VBN through MSD, a diode-connected 0.42/20 um pfet, so VBN cannot rise past about one pfet threshold below EN. Only the short switches turn off, so no long channel traps charge when SG rises. SG starts at VSS at power-up and is held there by MCS, a 10/10 um nmos gate capacitor. Once M5 conducts, MPS, a second one-finger copy of M5 cascoded by MCPS, lifts SG to VDD and both switches sit at VSG = 0. The sense copy is taken on the pmos side because a copy of the nmos mirror also carries the start-up's own current. In a scratch run of an earlier draft with that sense, the start-up turned itself off before the VX branch conducted, and at sf, -40 C, 3.0 V the loop took 1.5 ms to recover. EN low removes the switches' supply, and MSR, a pmos diode from SG to EN, then pulls SG down to about one threshold above EN, so the next rising edge of EN re-arms the start-up. No start-up current is drawn from a sensor gate.
 
 MSL, an off nfet_g5v0d10v5 of 4/0.5 um from SG to VSS, bleeds SG. With EN high and the loop dead, the sense path MPS and MCPS is off and leaks less than MSL, so SG falls and the start-up fires. The zero-current state is therefore no DC solution while EN is high, and an .op of the cell cannot land on it. In the live loop MSL takes a few pA from the sense copy's tens of nA, and SG stays within a few mV of VDD. Without MSL, the .op of the extracted cell found the dead loop at sf, 100 C and at ff, 100 C, and the line bench's .dc sweeps did at tt, ff and sf, 100 C, although the power-up runs at those points reached the live loop.
 
 ## Loop cut and parks
 
-M5 and M6 take their sources from S5 and S6. The equal pfet_g5v0d10v5 switches MK5 (S5 to VX) and MK6 (S6 to VR), 4/0.5 um with their gates on ENB, carry I and K*I, so their drops cancel in VX - VR. When EN is low, the parks hold every node of a 1.8 V device at a rail. The MQ pfets (1/1 um, gates on EN) take GW, S5, S6, P6, PB and PS to VDD, which turns off M5, M6, MPB and MPS with all their terminals at VDD. The MQ nfets (1/1 um, gates on ENB) take VBN and Y6 to VSS, which turns off the nmos cascodes and the mirror. N7, N8, N2 and N4 then sit between an off cascode and an off mirror device, a few mV above VSS. EN low also removes the start-up's supply. In the extraction state the parks are off and leak into nodes that carry tens of nA.
+M5 and M6 take their sources from S5 and S6. The equal pfet_g5v0d10v5 switches MK5 (S5 to VX) and MK6 (S6 to VR), 4/0.5 um with their gates on ENB, carry I and K*I, so their drops cancel in VX - VR. When EN is low, the parks hold every node of a 1.8 V device near a rail, and the ties hold the sensors' inner nodes on NWS. Every park is a 0.42/0.5 um device, small so that it injects little charge at EN's edges.
+
+| device | from | to | gate | effect while EN is low |
+|---|---|---|---|---|
+| MQGW, MQS5, MQS6, MQP6, MQPB, MQPS (pfet) | GW, S5, S6, P6, PB, PS | VDD | EN | M5, M6, MPB and MPS off with every terminal at VDD |
+| MQY5 (pfet) | Y5 | VDD | EN | MCPB, MC6 and MCPS off |
+| MQY6 (nfet) | Y6 | N8 | ENB | M8 a diode, so the mirror and sinks turn off at their own pace and Y6 keeps a DC path to VSS |
+| MTM31, MTM41 (transmission gates, 1/0.5 um halves) | M3_1, M4_1 | NWS | nfet ENB, pfet EN | the sensors' inner series nodes follow the well |
+
+VBN has no park. MBN discharges it slowly enough for its own inner nodes and those of the sinks to follow. A fast park of VBN and Y6 turned the long stacks off faster than their channels could drain, and the charge left behind held their inner nodes 0.3 to 0.67 V below VSS. With VBN free, Y5 must be parked high. Without MQY5, VBN latched up to VDD in a trial run, because MCPB fed VBN while MC7 pulled Y5 down. EN low also removes the start-up's supply. In the extraction state the parks and ties are off and leak into nodes that carry tens of nA.
 
 ## Pins
 
@@ -44,7 +53,33 @@ The figure is written by `gable-bias schematic xschem/sbcs.sch --svg --into doc/
 
 ## Sizing
 
-`gable-bias size design/vth_extractor.toml` writes design/vth_extractor.sizing.toml. The target current is 40 nA at tt, 27 C, with if1 = 3, N = 1, if3 = 70, J = 8 and K = 1. Gate areas follow the kit's Pelgrom coefficients, and lengths beyond 20 um become series levels. The kit calibration k = 1.276 on S3 and S4 puts VSG1 = VTH at the ideal-sink crossing at tt, 27 C, where the loop then runs at 50.5 nA. The bias and start-up sizes come from the [bias] and [startup] tables of the design file, and MPB and MPS copy M5's finger.
+`gable-bias size design/vth_extractor.toml` writes design/vth_extractor.sizing.toml. The target current is 40 nA at tt, 27 C, with if1 = 3, N = 1, if3 = 70, J = 8 and K = 1. Gate areas follow the kit's Pelgrom coefficients, and lengths beyond 20 um become series levels. The kit calibration k = 1.276 on S3 and S4 puts VSG1 = VTH at the ideal-sink crossing at tt, 27 C, where the loop then runs at 50.5 nA. The bias and start-up sizes come from the [bias] and [startup] tables of the design file, and MPB and MPS copy M5's finger. The tool sizes the start-up chain and the capacitors of the next section.
+
+### Start-up chain and capacitors
+
+MSC has the fewest levels whose current, with MS on (SG at VSS) and Y6 held at VSS, is at most the loop's whole current through NWS, (N + 1 + J + K) I = 440 nA, at tt, 27 C, 3.3 V. One ngspice run of the chain for 1 to 8 levels gives the currents below, so MSC has four levels.
+
+| levels | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| current (nA) | 1545 | 774 | 515 | 386 | 308 | 256 | 220 | 192 |
+
+Without the chain, the start-up drove 1 to 2.7 uA into the mirror diode, so the loop started with the whole mirror at 25 times its current, and the cascodes lifted N2 and N4 past 2 V.
+
+When Y6 rises at a restart, the sinks' channels form level by level, and the charge that they take moves up the stack as a wave that lifted N4 to 2.5 V above a cascode that was already off. A MOS capacitor (nfet_g5v0d10v5, square, gate on the node, drain, source and bulk on VSS) therefore sits on the drain and on every inner node of M7, M8, MN2 and MN4. Each holds the inversion charge of one level of its group over the swing of the [caps] table:
+
+C = units W L Cox n phi_t (sqrt(1 + if) - 1) / swing_v
+
+with the mirror's design level (if = 4), its n from its extraction at tt, 27 C (1.429), swing_v = 0.5 V, and Cox = 3.9 epsilon_0 / toxe, where toxe is read from the PDK's tt model file of each device (4.148 nm for nfet_01v8, 11.6 nm for nfet_g5v0d10v5). The capacitors on PB and PS hold twice the gate capacitance of their cascodes MCPB and MCPS (the [caps] cascode_ratio). PB floats from EN's rise until the loop starts, while MPB and MCPB are both off, and VBN's rise couples it over VDD through MCPB.
+
+| capacitor | nodes | side (um) | capacitance (fF) |
+|---|---|---|---|
+| MCAPN7, MCAPM71, MCAPM72 | N7, M7_1, M7_2 | 3.92 | 45.7 |
+| MCAPN8, MCAPM81, MCAPM82 | N8, M8_1, M8_2 | 3.92 | 45.7 |
+| MCAPN2, MCAPMN21, MCAPMN22 | N2, MN2_1, MN2_2 | 3.92 | 45.7 |
+| MCAPN4, MCAPMN41, MCAPMN42 | N4, MN4_1, MN4_2 | 11.08 | 365 |
+| MCAPPB, MCAPPS | PB, PS | 6.28 | 117 |
+
+The sizing file's notes give every figure of both rules (chain_1_na to chain_8_na, chain_levels, mirror_n, cap_*_um). tests/test_mends.py holds the rules against hand values and the chain's currents against 1/levels.
 
 `gable-bias check` reads the sizes back from the drawing's netlist and solves the loop at every corner and temperature in two ways: by the UICM with the committed k, and by ideal-sink ngspice runs of the drawn sensors. M1 and M5 are extracted at each point. A point fails where either gives abs(VO - VTH) above 25 mV, and the check refuses a sizing with R12 <= R34. In the CI run of commit e521946 it gave:
 
@@ -68,17 +103,17 @@ The line and noise testbenches are xschem drawings (xschem/benches/line.sch and 
 
 ### VO against VTH
 
-The tables of vo_error_mv, headroom_mv and settle_ms come from the signoff run of `.ci/run` on a clean clone at commit c08afe1, the first with the loop cut, the parks, the single-level start-up sources and MSL. vo_error_mv is the worst abs(VO - VTH) over eight runs at each point: the .op and VO 1 ms after a power-up ramp of 10 us, each with the 1 nA load sunk and sourced, at 3.3 V with fresh sensors against the tool's VTH, and the same four at 3.0 V with dosed sensors against the tool's dosed VTH. The limit is 25 mV.
+The tables of vo_error_mv, headroom_mv and settle_ms come from the signoff run of `make` at commit 352942c, the first with the clocked-hazard mends. The prose figures around them come from the signoff run of `.ci/run` on a clean clone at commit c08afe1, the first with the loop cut, the parks and MSL, whose tables lay within 0.12 mV, 0.5 mV and 0.021 ms of these. vo_error_mv is the worst abs(VO - VTH) over eight runs at each point: the .op and VO 1 ms after a power-up ramp of 10 us, each with the 1 nA load sunk and sourced, at 3.3 V with fresh sensors against the tool's VTH, and the same four at 3.0 V with dosed sensors against the tool's dosed VTH. The limit is 25 mV.
 
 | corner | -40 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 18.42 | 2.58 | 14.29 |
-| ss | 18.53 | 2.72 | 14.08 |
-| ff | 18.30 | 2.45 | 14.54 |
-| sf | 18.53 | 2.70 | 14.16 |
-| fs | 18.30 | 2.46 | 14.56 |
+| tt | 18.46 | 2.63 | 14.21 |
+| ss | 18.57 | 2.77 | 14.00 |
+| ff | 18.34 | 2.50 | 14.43 |
+| sf | 18.57 | 2.75 | 13.96 |
+| fs | 18.34 | 2.50 | 14.55 |
 
-The worst point is ss, -40 C, where the dosed runs give 18.53 mV. There the fresh .op gives 16.17 mV and the power-up 16.13 mV. At every point the power-up figure lies within 0.04 mV of the .op figure. VX - VR stays within 23 uV (sf, 100 C). The loop current is the NWS current less the 1 nA load, over 11. Its least value over the .op runs of a point runs from 45.3 nA (sf, -40 C, dosed sensors at 3.0 V) to 50.5 nA (fs, 100 C). The figures at 100 C lie about 0.6 mV above those of the cell before the cut and parks, with a loop current 0.8% lower at fs, 100 C. The table below keeps the figures of that earlier run.
+The worst point is ss, -40 C, where the dosed runs give 18.57 mV (18.53 mV at c08afe1). At c08afe1 the fresh .op gives 16.17 mV and the power-up 16.13 mV. At every point the power-up figure lies within 0.04 mV of the .op figure. VX - VR stays within 23 uV (sf, 100 C). The loop current is the NWS current less the 1 nA load, over 11. Its least value over the .op runs of a point runs from 45.3 nA (sf, -40 C, dosed sensors at 3.0 V) to 50.5 nA (fs, 100 C). The figures at 100 C lie about 0.6 mV above those of the cell before the cut and parks, with a loop current 0.8% lower at fs, 100 C. The table below keeps the figures of that earlier run.
 
 | point | tool, ideal-sink crossing (VO - VTH) | extracted .op, abs(VO - VTH) | tool, dosed at 3.0 V | extracted, dosed at 3.0 V |
 |---|---|---|---|---|
@@ -94,11 +129,11 @@ headroom_mv is the least vds - vdsat over the top devices of M5, M6, MC5 to MC8,
 
 | corner | -40 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 123.4 | 163.3 | 152.5 |
-| ss | 131.7 | 173.3 | 155.8 |
-| ff | 116.3 | 154.7 | 147.7 |
-| sf | 121.2 | 160.7 | 128.1 |
-| fs | 125.6 | 166.0 | 177.2 |
+| tt | 123.5 | 163.4 | 152.3 |
+| ss | 131.7 | 173.3 | 155.6 |
+| ff | 116.4 | 154.8 | 147.5 |
+| sf | 121.3 | 160.8 | 127.6 |
+| fs | 125.7 | 166.1 | 177.1 |
 
 At -40 C the least headroom is M8's (M7, MN2 and MN4 lie within 2 mV of it). At 100 C it is MC8's. At the required points the tool predicts, from its opened-loop run, and the extracted layout gives:
 
@@ -117,15 +152,15 @@ settle_ms is the time after the 10 us power-up ramp until abs(VO - final) <= 2 m
 
 | corner | -40 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 0.177 | 0.173 | 0.175 |
-| ss | 0.182 | 0.178 | 0.179 |
-| ff | 0.172 | 0.168 | 0.172 |
-| sf | 0.181 | 0.176 | 0.178 |
-| fs | 0.173 | 0.169 | 0.172 |
+| tt | 0.188 | 0.188 | 0.194 |
+| ss | 0.195 | 0.193 | 0.200 |
+| ff | 0.183 | 0.185 | 0.189 |
+| sf | 0.193 | 0.191 | 0.198 |
+| fs | 0.185 | 0.182 | 0.190 |
 
-The slowest case is 3.0 V with dosed sensors at every point. The phase form, from the start of an extraction phase, needs the clock and is pending.
+The slowest case is 3.0 V with dosed sensors at every point. The start-up chain limits the start-up current to the loop's own, which lengthens settle_ms by up to 0.021 ms against c08afe1. The phase form, from the start of an extraction phase, needs the clock and is pending.
 
-In the live state the start-up sources sit at VSG = 0. At ff, 100 C, 3.6 V the tool's UICM figure for MS and MS2 together is 1.79 fA, and the .op of the drawn cell gives 6.90 fA. The UICM leaves out drain-induced lowering and reaches from the weak-inversion plateau down to VSG = 0, so the two differ by 3.9 times (tests/misses.txt). Both are below 1e-6 of the loop current.
+In the live state the start-up switches sit at VSG = 0. At ff, 100 C, 3.6 V the tool's UICM figure for MS and MS2 together is 5.67 pA, and the .op of the drawn cell in tests/test_bias_and_startup.py gives 18.0 pA. The UICM leaves out the drain-induced lowering of the 0.5 um switches with 2.9 V across them, so the two differ by 3.2 times (tests/misses.txt). Both are below 2e-4 of the loop current, and the test holds the .op figure below 1e-3 of it. The former 0.42/20 um sources leaked 8.09 fA by the same .op.
 
 The first core's start-up is kept as tests/cases/first_core.spice. The vo bench on it at ss, -40 C gives 16.14 mV at the .op and 1523 mV 1 ms after power-up, so the power-up judgement catches its dead start (tests/test_benches.py).
 
@@ -190,18 +225,22 @@ Every bench prints loop_current_ratio, the least loop current of its .op runs (t
 
 ### Planted faults
 
-The fault check of the same signoff run plants each patch of tests/faults/ in a copy of the project and its build. Since the schematics are drawn in xschem, both patches change the drawing xschem/sbcs.sch, so the wide M1 reaches the LVS schematic, the layout and `make check` alike.
+The fault check of the signoff run of `make` at commit 352942c plants each patch of tests/faults/ in a copy of the project and its build. Since the schematics are drawn in xschem, both patches change the drawing xschem/sbcs.sch, so the wide M1 reaches the LVS schematic, the layout and `make check` alike. Both were carried onto the drawing with the clocked-hazard mends, and the caught messages are those of the earlier drawing. The wide M1's vo_error spans 85.7 to 166.6 mV, against 86.1 to 164.1 mV before the mends, because the layout around it changed.
 
 | fault | entry | caught by |
 |---|---|---|
-| M1 twice as wide (W = 38.34 um) | m1_twice_wide, layout redrawn | spec:vo_error, 86.1 to 164.1 mV at all 15 points (fs, 100 C worst) |
+| M1 twice as wide (W = 38.34 um) | m1_twice_wide, layout redrawn | spec:vo_error, 85.7 to 166.6 mV at all 15 points (fs, 100 C worst) |
 | M1 twice as wide | m1_twice_wide_check, `make check` | the check's own failure, "past 25 mV" (-121.95 mV by the UICM at tt, 27 C) |
 | SCM12 and SCM34 swapped whole, with N and J | scm_swapped_whole, `make check` | the refusal "unstable: R12 = 0.058 <= R34 = 0.250" |
 
 ### Layout
 
-The layout is drawn by layout/sbcs.tcl with the shared library layout/lib.tcl (the modes document gives the library) from the netlist that xschem writes of the drawing. The sensors fill the top row in their own NWS well. The nine units of M5 and the nine of M6 are interleaved about one unit of MPB in the order ABBAABBAA MPB BBABAABBA, so the two centroids coincide (43.130 um from the row's left end in both). The other groups are packed in rows by well. In the signoff run of `.ci/run` at commit c08afe1 the cell is clean in DRC (Magic full rules and the kit's KLayout deck) and LVS (94 devices, 11 ports), and its area is 30,337 um2.
+The layout is drawn by layout/sbcs.tcl with the shared library layout/lib.tcl (the modes document gives the library) from the netlist that xschem writes of the drawing. The sensors fill the top row in their own NWS well. The nine units of M5 and the nine of M6 are interleaved about one unit of MPB in the order ABBAABBAA MPB BBABAABBA, so the two centroids coincide (43.130 um from the row's left end in both). The other groups, the start-up chain, ties and capacitors included, are packed in rows by well. In the signoff run of `make` at commit 352942c the cell is clean in DRC (Magic full rules and the kit's KLayout deck) and LVS (117 devices, 11 ports), and its bounding box is 175.47 x 244.74 um, 42,942 um2. Before the clocked-hazard mends it was 169.17 x 179.34 um, 30,337 um2 (94 devices).
+
+### Clocked runs
+
+The extracted top cell was run through power-up and both phase changes at five points, both POL, after the clocked-hazard mends. Every node of sbcs stayed within the limits. The worst voltage across a 1.8 V device was 1.340 V (N4 to VSS at power-up, ff, 100 C, 3.6 V), and the worst forward bias 0.221 V (M4_1 over NWS at TI's fall, sf, -40 C, 3.6 V, POL = 1). "modes: mode switches, and the top cell vth_extractor" gives the runs and every point's figures.
 
 ## Not run
 
-The supply, soa and mismatch benches and the clocked forms of vo and startup are not built (signoff/pending). The other tables of the Results section and the prose figures around them come from the runs they name, which measured the cell before the loop cut, the parks, the single-level start-up sources and MSL were added. They were not run again for this text.
+The supply, soa and mismatch benches and the clocked forms of vo and startup are not built (signoff/pending). The clocked runs above were made outside signoff at five of the fifteen points. The vo_error, headroom and settle_ms tables, the planted faults and the layout come from the signoff run of `make` at commit 352942c. The other tables of the Results section and the prose figures around them come from the runs they name, which measured the cell before the loop cut, the parks and MSL, or before the clocked-hazard mends. They were not run again for this text.
