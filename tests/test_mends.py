@@ -269,3 +269,33 @@ def test_sweeps_of_the_thick_devices_reach_the_highest_supply():
     assert modes.conductance(switch, table, 3.6, 27) > modes.conductance(switch, table, 3.3, 27)
     with pytest.raises(SizingError, match="outside its sweep"):
         modes.conductance(replace(switch), table, 3.7, 27)
+
+
+def test_size_hold_at_and_just_past_its_target(monkeypatch):
+    hold = design.load(DESIGN)
+
+    def fixed(value):
+        return lambda groups, points, vgs, *args, **kwargs: {groups[0].name: {points[0]: value}}
+
+    monkeypatch.setattr(modes, "conductances", fixed(1e-3))
+    group, reached = modes.size_hold(hold, "SG1G34", "G34", 1e-3, ("ff", -40))
+    assert reached == 1e-3 and group.g == "SG1G"
+    monkeypatch.setattr(modes, "conductances", fixed(0.999e-3))
+    with pytest.raises(SizingError, match="short of 1 mS|short of 1000 uS"):
+        modes.size_hold(hold, "SG1G34", "G34", 1e-3, ("ff", -40))
+
+
+def test_sensor_charge_by_hand(monkeypatch, committed):
+    groups = committed.groups
+    found = extract.Parameters("sky130_fd_pr__pfet_g5v0d10v5", 1.0, 1.0, "tt", 27.0, 1.0, 10e-9, 1.5, 20.0)
+    monkeypatch.setattr(modes.extract, "extract", lambda *args, **kwargs: found)
+    n_ratio, j_ratio, k_ratio = sbcs.loop_ratios(groups)
+    phi_t = acm.thermal_voltage(27)
+    expected = 0.0
+    for name, share in (("M3", j_ratio + k_ratio), ("M4", j_ratio)):
+        group = groups[name]
+        level = share * 40e-9 / (10e-9 * group.aspect)
+        expected += group.levels * group.units * group.w * group.l * 1e-12 * kit.cox(group.model) * 1.5 * phi_t * (
+            math.sqrt(1 + level) - 1)
+    assert modes.sensor_charge(groups, ("M3", "M4"), 40e-9, "tt", 27) == pytest.approx(expected, rel=1e-12)
+    assert modes.sensor_charge(groups, ("M3",), 40e-9, "tt", 27) < expected

@@ -169,7 +169,8 @@ def test_design_without_a_switch_table_refused(tmp_path):
 
 def test_modes_netlist_reads_back_with_its_nets(cells):
     assert set(cells) == {"SN", "SNL", "SD2N", "SD2P", "SD4N", "SD4P", "STVXN", "STVXP", "STVRN", "STVRP",
-                          "STD2N", "STD2P", "STD4N", "STD4P", "SG0G12", "SG1G12", "SG0G34", "SG1G34"}
+                          "STD2N", "STD2P", "STD4N", "STD4P", "SG0G12", "SG1G12", "SG0G34", "SG1G34", "SG1CN", "SG1CP"}
+    assert (cells["SG1G34"].g, cells["SG1CN"].d, cells["SG1CN"].s) == ("SG1G", "SG1G", "T1B")
     assert (cells["SN"].d, cells["SN"].g, cells["SN"].s, cells["SN"].b) == ("NWS", "SNB", "VDD", "VDD")
     assert (cells["SNL"].d, cells["SNL"].g, cells["SNL"].s) == ("NWS", "NL", "VSS")
     assert all(group.model.endswith("g5v0d10v5") for group in cells.values())
