@@ -58,7 +58,7 @@ Neither half alone would serve both ends. The least overdrive of a better half i
 
 ### Gate holds to VDD
 
-As NWS returns to VDD at CLK's rise with POL = 1, the sensors' oxide pushes G12 and G34 above VDD while SG1 holds them. SG1 of 1/0.5 um let SG1's drain junction reach 1.19 V of forward bias. `gable-bias size` therefore makes each SG1 wide enough to carry its sensors' oxide current at the fastest NWS edge that SN can make, with at most 0.3 V across it:
+As NWS returns to VDD at CLK's rise with POL = 1, the sensors' oxide pushes G12 and G34 above VDD while SG1 holds them. SG1 of 1/0.5 um let SG1's drain junction reach 1.19 V of forward bias (R37 of the design review, "Review of the switched extractor in clocked operation"). `gable-bias size` therefore makes each SG1 wide enough to carry its sensors' oxide current at the fastest NWS edge that SN can make, with at most 0.3 V across it:
 
 G_SG1 >= C_ox(sensors on the gate) x slew / 0.3 V, slew = VDD / (R_SN x C_ox(all four sensors))
 
@@ -69,11 +69,11 @@ with R_SN = 1 / G_SN and both conductances from the gm/ID sweep of one finger at
 | SG1G12 | 1.727 | 14.66 | 4 x 19.33/0.5 um | 15.94 |
 | SG1G34 | 2.205 | 18.71 | 5 x 19.74/0.5 um | 20.35 |
 
-A wide SG1 driven straight from T1B turned the sensors off within nanoseconds when TI rose with POL = 1, and their channel charge, dumped into VX, VR, D4 and the inner nodes faster than the ties could carry it to NWS, put those nodes 0.4 to 0.9 V over VDD. SG1's gates (SG1G) are therefore driven from T1B through an always-on chain: an nfet chain with its gates on VDD beside a pfet chain with its gates on VSS, each of levels of 0.42/20 um, which never turns off and traps no charge. The tool gives the chain the fewest levels for which its resistance times SG1's whole gate capacitance is at least the [hold] table's chain_margin (10) times the ties' own time constant:
+A wide SG1 driven straight from T1B would turn the sensors off within nanoseconds when TI rises with POL = 1, and dump their channel charge into VX, VR, D4 and the inner nodes faster than the ties can carry it to NWS. SG1's gates (SG1G) are therefore driven from T1B through an always-on chain: an nfet chain with its gates on VDD beside a pfet chain with its gates on VSS, each of levels of 0.42/20 um, which never turns off and traps no charge. The tool gives the chain the fewest levels for which its resistance times SG1's whole gate capacitance is at least the [hold] table's chain_margin (10) times the ties' own time constant:
 
 R_chain x C_SG1 >= 10 x Q_ch / (G_ties x 0.3 V)
 
-Q_ch is the inversion charge of the sensors of the larger of the two gates, by the UICM at their levels at the design loop current (G34, 0.428 pC). G_ties is the least on-conductance, over every corner and temperature at 3.0 V, of the pfet ties on those sensors' nodes (VR, D4, M3_1 and M4_1, 394.6 uS together). R_chain is taken at the chains' least resistance, both halves fully on at 3.6 V at their fastest point, 1 / (11.14 uS) a level. With C_SG1 = 258.6 fF the ties need 36.1 ns, and two levels give 46.4 ns.
+Q_ch is the inversion charge of the sensors on one gate, by the UICM at their levels at the design loop current, and G_ties is the least on-conductance, over every corner and temperature at 3.0 V, of the pfet ties on those sensors' nodes. The gate with the larger Q_ch / G_ties sets the chain: G34, with 0.428 pC into the ties of VR, D4, M3_1 and M4_1 (394.6 uS together). R_chain is taken at the chains' least resistance, both halves fully on at 3.6 V at their fastest point, 1 / (11.14 uS) a level. With C_SG1 = 258.6 fF the ties need 36.1 ns, and two levels give 46.4 ns.
 
 The sizing file's notes give every figure of both rules (sg1_*, chain_*_sg1). tests/test_mends.py holds both against hand values, and SG1G34's conductance against an .op of its drawn fingers.
 

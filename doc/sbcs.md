@@ -23,7 +23,7 @@ M5 and M6 take their sources from S5 and S6. The equal pfet_g5v0d10v5 switches M
 | MQY6 (nfet) | Y6 | N8 | ENB | M8 a diode, so the mirror and sinks turn off at their own pace and Y6 keeps a DC path to VSS |
 | MTM31, MTM41 (transmission gates, 1/0.5 um halves) | M3_1, M4_1 | NWS | nfet ENB, pfet EN | the sensors' inner series nodes follow the well |
 
-VBN has no park. MBN discharges it slowly enough for its own inner nodes and those of the sinks to follow. A fast park of VBN and Y6 turned the long stacks off faster than their channels could drain, and the charge left behind held their inner nodes 0.3 to 0.67 V below VSS. With VBN free, Y5 must be parked high. Without MQY5, VBN latched up to VDD in a trial run, because MCPB fed VBN while MC7 pulled Y5 down. EN low also removes the start-up's supply. In the extraction state the parks and ties are off and leak into nodes that carry tens of nA.
+VBN has no park. MBN discharges it slowly enough for its own inner nodes and those of the sinks to follow. A fast park of VBN and Y6 turns the long stacks off faster than their channels can drain, and the charge left behind held MN2's inner node 0.44 V below VSS at EN's fall (R39 of the same review). With VBN free, Y5 must be parked high. Without MQY5, MCPB can feed VBN while MC7 pulls Y5 down, and VBN can latch at VDD. EN low also removes the start-up's supply. In the extraction state the parks and ties are off and leak into nodes that carry tens of nA.
 
 ## Pins
 
@@ -63,9 +63,9 @@ MSC has the fewest levels whose current, with MS on (SG at VSS) and Y6 held at V
 |---|---|---|---|---|---|---|---|---|
 | current (nA) | 1545 | 774 | 515 | 386 | 308 | 256 | 220 | 192 |
 
-Without the chain, the start-up drove 1 to 2.7 uA into the mirror diode, so the loop started with the whole mirror at 25 times its current, and the cascodes lifted N2 and N4 past 2 V.
+A single long source in place of the chain drives about 1.5 uA into the mirror diode, the one-level figure above, so the loop would start with the whole mirror far above its current while MPB feeds VBN from VDD, and the cascodes would lift N2 and N4 past the limit of the 1.8 V sinks (R36 of the design review, "Review of the switched extractor in clocked operation").
 
-When Y6 rises at a restart, the sinks' channels form level by level, and the charge that they take moves up the stack as a wave that lifted N4 to 2.5 V above a cascode that was already off. A MOS capacitor (nfet_g5v0d10v5, square, gate on the node, drain, source and bulk on VSS) therefore sits on the drain and on every inner node of M7, M8, MN2 and MN4. Each holds the inversion charge of one level of its group over the swing of the [caps] table:
+When Y6 rises at a restart, the sinks' channels form level by level, and the charge that they take moves up the stack as a wave that can lift N4 far above a cascode that is already off. A MOS capacitor (nfet_g5v0d10v5, square, gate on the node, drain, source and bulk on VSS) therefore sits on the drain and on every inner node of M7, M8, MN2 and MN4. Each holds the inversion charge of one level of its group over the swing of the [caps] table:
 
 C = units W L Cox n phi_t (sqrt(1 + if) - 1) / swing_v
 
