@@ -122,7 +122,7 @@ benches/clocked.py runs the extracted top cell with its clock for 3 ms, with gea
 
 ### Clocked runs after the clocked-hazard mends
 
-Ten 3 ms clocked runs of the extracted top cell were made outside the signoff run, on the netlist that `signoff extract signoff/vth_extractor.toml vth_extractor` wrote at commit 352942c: a 10 us power-up ramp with CLK high, CLK falling at 1 ms and rising at 2 ms with 100 ns edges, POL held at 0 or 1, 1 nA sunk at VG, gear integration, a 1 us step ceiling and a discharged start (`uic`), with the PDK's model library. Every device of sbcs and modes was judged at every time step after the first microsecond: no two terminals of a 1.8 V device may lie more than 1.95 V apart, and no drain or source may lie more than 0.3 V forward of its own bulk or well. The clock's own devices (those with a terminal on an inner net of the clock, and its 4 um logic) were left out, because their stacks are mended apart. settle is the time from CLK's rise at 2 ms until VO stays within 1 mV of its value at 2.99 ms.
+Twenty 3 ms clocked runs of the extracted top cell were made outside the signoff run, on the netlists that `signoff extract signoff/vth_extractor.toml vth_extractor` wrote at commits 352942c (the first ten rows) and a6837e0 (the other ten), whose layouts are the same: a 10 us power-up ramp with CLK high, CLK falling at 1 ms and rising at 2 ms with 100 ns edges, POL held at 0 or 1, 1 nA sunk at VG, gear integration, a 1 us step ceiling and a discharged start (`uic`), with the PDK's model library. Every device of sbcs and modes was judged at every time step after the first microsecond: no two terminals of a 1.8 V device may lie more than 1.95 V apart, and no drain or source may lie more than 0.3 V forward of its own bulk or well. The clock's own devices (those with a terminal on an inner net of the clock, and its 4 um logic) were left out, because their stacks are mended apart. settle is the time from CLK's rise at 2 ms until VO stays within 1 mV of its value at 2.99 ms.
 
 | point | POL | 1.8 V device, worst | junction, worst | VO at 0.99 ms (V) | VO at 2.99 ms (V) | settle (us) |
 |---|---|---|---|---|---|---|
@@ -136,12 +136,22 @@ Ten 3 ms clocked runs of the extracted top cell were made outside the signoff ru
 | ss, -40 C, 3.0 V | 1 | 1.198 V, N7 to VSS at 19.6 us | 0.204 V, M4_1 over NWS at 10.6 us | 1.225050 | 1.225050 | 220 |
 | fs, 100 C, 3.0 V | 0 | 1.163 V, N7 to VSS at 23.6 us | 0.180 V, SG1G over VDD at 2.0090 ms | 0.880740 | 0.880740 | 216 |
 | fs, 100 C, 3.0 V | 1 | 1.170 V, N7 to VSS at 23.8 us | 0.125 V, PB over VDD at 2.0206 ms | 0.880740 | 0.880740 | 225 |
+| tt, 27 C, 3.0 V | 0 | 1.146 V, N7 to VSS at 21.8 us | 0.157 V, N2 under VSS at 2.0078 ms | 1.075941 | 1.075941 | 216 |
+| tt, 27 C, 3.0 V | 1 | 1.177 V, N7 to VSS at 21.9 us | 0.161 V, M4_1 over NWS at 2.0166 ms | 1.075941 | 1.075941 | 224 |
+| ff, 100 C, 3.0 V | 0 | 1.109 V, N7 to VSS at 20.2 us | 0.174 V, SG1G over VDD at 2.0082 ms | 0.920865 | 0.920865 | 219 |
+| ff, 100 C, 3.0 V | 1 | 1.118 V, N7 to VSS at 20.2 us | 0.128 V, PS over VDD at 2.0192 ms | 0.920865 | 0.920865 | 226 |
+| sf, -40 C, 3.0 V | 0 | 1.222 V, VDD to PB at 6.5 us | 0.172 V, M4_1 over NWS at 8.8 us | 1.265052 | 1.265052 | 161 |
+| sf, -40 C, 3.0 V | 1 | 1.159 V, P6 to VDD at 37.8 us | 0.195 V, M4_1 over NWS at 2.0174 ms | 1.265052 | 1.265052 | 179 |
+| ss, -40 C, 3.6 V | 0 | 1.330 V, N7 to VSS at 14.6 us | 0.188 V, N2 under VSS at 2.0053 ms | 1.225055 | 1.225055 | 218 |
+| ss, -40 C, 3.6 V | 1 | 1.363 V, N7 to VSS at 15.0 us | 0.220 V, M4_1 over NWS at 2.0138 ms | 1.225055 | 1.225055 | 223 |
+| fs, 100 C, 3.6 V | 0 | 1.355 V, N7 to VSS at 18.2 us | 0.226 V, SG1G over VDD at 2.0070 ms | 0.880734 | 0.880734 | 209 |
+| fs, 100 C, 3.6 V | 1 | 1.357 V, N7 to VSS at 18.7 us | 0.143 V, PB over VDD at 2.0157 ms | 0.880734 | 0.880734 | 216 |
 
-Every point meets both limits, with 0.61 V to spare across the 1.8 V devices and 79 mV on the junctions. The two VO figures of each run agree within 10 nV. Before the mends, runs of the same kind put up to 3.16 V across MN4 and forward-biased SG1's drain by 1.19 V ("Review of the switched extractor in clocked operation", R36 to R39).
+Every point meets both limits, with 0.59 V to spare across the 1.8 V devices and 74 mV on the junctions. The two VO figures of each run agree within 10 nV. Before the mends, runs of the same kind put up to 3.16 V across MN4 and forward-biased SG1's drain by 1.19 V ("Review of the switched extractor in clocked operation", R36 to R39).
 
 The same runs started from the DC solution with every source at 0, in place of the discharged start, put at most 0.06 V more across the 1.8 V devices. Their worst junction at tt, sf and ss was MN2_1 under VSS at 1.2 to 1.3 us, 0.223 to 0.339 V (ss, -40 C, 3.0 V), and at ff and fs the one of the table. That solution holds VG at -0.435 V with the 1 nA sunk there, and the sinks' capacitors keep MN2_1 near its starting voltage while the supply is still below 0.4 V. A discharged cell never starts there, and the phase bench's power-up starts discharged for the same reason.
 
-In the first layout of the mended modes cell, VR's track lay between those of TIB and SG1G along the whole 175 um row, coupled to them by 18.6 and 9.6 fF, and VR rose 0.357 V over NWS at TI's fall (sf, -40 C, 3.6 V, POL = 1). layout/modes.tcl now orders the row so that VX, VR, D4 and D2 take tracks between quiet nets (VSS, NWS, VG and one another), and no junction passed 0.221 V in the ten runs of the table, VR's included.
+In the first layout of the mended modes cell, VR's track lay between those of TIB and SG1G along the whole 175 um row, coupled to them by 18.6 and 9.6 fF, and VR rose 0.357 V over NWS at TI's fall (sf, -40 C, 3.6 V, POL = 1). layout/modes.tcl now orders the row so that VX, VR, D4 and D2 take tracks between quiet nets (VSS, NWS, VG and one another), and no junction passed 0.226 V in the twenty runs of the table, VR's included.
 
 ## Schematics
 
@@ -170,4 +180,4 @@ All four are clean in DRC (Magic full rules and the kit's KLayout deck) and LVS 
 
 ## Not run
 
-The clocked runs after the mends cover five corners and temperatures at one supply each, both POL, on one extracted netlist, outside signoff. The other ten points and the other supply of each were not run, and no row holds these figures. The clock's own nodes were not judged, and its stacks still forward-bias their inner nodes (R40). The clocked benches of the top cell (vo at the end of each phase, supply and soa over a period, both POL) are not built. Apart from the runs above, the phase changes of the whole top cell are run only by benches/clocked.py, which was run at four points for its time and VO. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist. The phase bench's power-up is run at two points only, and no row holds its figures.
+The clocked runs after the mends cover five corners and temperatures at 3.0 and 3.6 V, both POL, outside signoff. The other ten points were not run, and no row holds these figures. The clock's own nodes were not judged, and its stacks still forward-bias their inner nodes (R40). The clocked benches of the top cell (vo at the end of each phase, supply and soa over a period, both POL) are not built. Apart from the runs above, the phase changes of the whole top cell are run only by benches/clocked.py, which was run at four points for its time and VO. The supply_current, thin_oxide_voltage and junction_forward rows of the specification stay pending until the clocked soa and supply benches exist. The phase bench's power-up is run at two points only, and no row holds its figures.

@@ -239,7 +239,7 @@ The layout is drawn by layout/sbcs.tcl with the shared library layout/lib.tcl (t
 
 ### Clocked runs
 
-The extracted top cell was run through power-up and both phase changes at five points, both POL, after the clocked-hazard mends. Every node of sbcs stayed within the limits. The worst voltage across a 1.8 V device was 1.340 V (N4 to VSS at power-up, ff, 100 C, 3.6 V), and the worst forward bias 0.221 V (M4_1 over NWS at TI's fall, sf, -40 C, 3.6 V, POL = 1). "modes: mode switches, and the top cell vth_extractor" gives the runs and every point's figures.
+The extracted top cell was run through power-up and both phase changes at five points, 3.0 and 3.6 V, both POL, after the clocked-hazard mends. Every node of sbcs and modes stayed within the limits. The worst voltage across a 1.8 V device was 1.363 V (N7 to VSS at power-up, ss, -40 C, 3.6 V, POL = 1), and the worst forward bias 0.226 V (SG1G of modes over VDD at TI's fall, fs, 100 C, 3.6 V, POL = 0). "modes: mode switches, and the top cell vth_extractor" gives the runs and every point's figures.
 
 ## Not run
 
