@@ -1,10 +1,12 @@
 """The order of EN, TI, SN's gate and NL out of the clock cell over two periods of CLK, with modes as its load."""
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 import cellnet
+import soa
 from gable_bias import spice
 
 CELL = "clock"
@@ -18,9 +20,14 @@ SCHEMATIC_LOAD = Path("cells/modes.spice")
 ANALOG_PORTS = ("NWS", "VG", "D2", "G34", "D4", "VX", "VR")
 TIE_F = 100e-15
 
+INSTANCE = ("VDD", "0", "CLK", "POL", "EN", "ENB", "TI", "TIB", "T0", "T1B", "SNB", "NL")
+SUBSTRATE = "VSS"
+
 SUPPLIES = (3.0, 3.6)
 POLARITIES = (0, 1)
 RUNS = tuple((supply, pol) for supply in SUPPLIES for pol in POLARITIES)
+RAMP_S = cellnet.RAMP_S
+SETTLED_S = 200e-6
 FALLS_S = (1e-3, 3e-3)
 RISES_S = (2e-3, 4e-3)
 EDGE_S = 100e-9
@@ -33,8 +40,9 @@ SN_ON_V = 0.5
 SNL_ON_V = 0.5
 
 SIGNALS = {"CLK": "v(clk)", "EN": "v(en)", "TI": "v(ti)", "SNB": "v(snb)", "NL": "v(nl)"}
+SUPPLY = "v(vdd)"
 CURRENT = "i(vdd)"
-TRACES = ("time", *SIGNALS.values(), CURRENT)
+TRACES = ("time", *SIGNALS.values(), SUPPLY, CURRENT)
 START = {"EN": 1, "TI": 0, "SNB": 0, "NL": 0}
 
 # each CLK edge's events in order, with the gap or break that ends at each
@@ -48,12 +56,20 @@ EDGE_NAMES = {1: "rise", -1: "fall"}
 
 
 @dataclass(frozen=True)
+class Junction:
+    volts: float
+    time: float
+    what: str
+
+
+@dataclass(frozen=True)
 class Transient:
     supply: float
     pol: int
     gaps: dict
     breaks: dict
     current: float
+    forward: Junction = None
 
     @property
     def tag(self):
@@ -95,19 +111,48 @@ def clock_wave():
     return "pwl(" + " ".join(f"{at:.9g} {value}" for at, value in points) + ")"
 
 
-def transient_lines(supply, pol):
+def junctions(cell):
+    """Every drain and source junction of the cell once, as (anode net, cathode net, what)."""
+    found, seen = [], set()
+    for anode, cathode, what in soa.junctions(cell, SUBSTRATE):
+        key = (anode.lower(), cathode.lower())
+        if key[0] != key[1] and key not in seen:
+            seen.add(key)
+            found.append((anode, cathode, what))
+    if not found:
+        raise cellnet.BenchError("the clock netlist has no junction to judge")
+    return found
+
+
+def voltage(net, cell, instance):
+    node = soa.node(net, cell, instance)
+    return "0" if node == "0" else f"v({node})"
+
+
+def junction_lines(cell, name, instance=INSTANCE):
+    """Control lines that print each junction's greatest forward bias over the transient, and its time."""
+    lines = []
+    for index, (anode, cathode, _) in enumerate(junctions(cell)):
+        vector = soa.vector(name, index)
+        span = f"({voltage(anode, cell, instance)} - {voltage(cathode, cell, instance)})"
+        lines += [f"let {vector} = vecmax{span}", f"let {vector}_at = vecmax(time * ({span} ge {vector}))",
+                  f"print {vector} {vector}_at"]
+    return lines
+
+
+def transient_lines(supply, pol, cell):
     name = tag(supply, pol)
-    return [f"alter vdd dc={supply:g}",
-            f"alter vload dc={supply:g}",
+    return [f"alter vsupply dc={supply:g}",
             f"alter vpolshare dc={pol}",
             f"tran {STEP_S:g} {STOP_S:g} 0 {MAX_STEP_S:g}",
             f"write {name}.raw {' '.join(TRACES[1:])}",
+            *junction_lines(cell, name),
             f"let end_{name} = time[length(time) - 1]",
             f"print end_{name}",
             "destroy all"]
 
 
-def deck(signoff, load, runs):
+def deck(signoff, load, runs, cell):
     first = runs[0][0]
     lines = [f"clock bench: CLK at 500 Hz into {CELL} with {LOAD} as its load, {signoff.corner}, {signoff.temp:g} C",
              f".include {Path(signoff.header).resolve()}",
@@ -118,34 +163,56 @@ def deck(signoff, load, runs):
              # at the default reltol of 1e-3 a break came out 12 % short, and a gap moved by 3 % from one CLK edge
              # to the next
              ".option reltol=1e-4",
-             f"vdd VDD 0 dc {first:g}",
-             f"vload VDDL 0 dc {first:g}",
+
+             # both supplies ramp up from 0 with CLK high, so every transient starts with a power-up
+             f"vsupply SUP 0 dc {first:g}",
+             f"vramp RAMP 0 pwl(0 0 {RAMP_S:g} 1)",
+             "bsupply VDDS 0 v = v(SUP) * v(RAMP)",
+             "vdd VDD VDDS dc 0",
+             "bload VDDL 0 v = v(SUP) * v(RAMP)",
              f"vclkshare CLKS 0 {clock_wave()}",
              "vpolshare POLS 0 dc 0",
              "bclk CLK 0 v = v(VDD) * v(CLKS)",
              "bpol POL 0 v = v(VDD) * v(POLS)",
-             f"xclock VDD 0 CLK POL EN ENB TI TIB T0 T1B SNB NL {CELL}",
+             f"xdut {' '.join(INSTANCE)} {CELL}",
              f"xload VDDL 0 {' '.join(ANALOG_PORTS)} EN ENB TI TIB T0 T1B SNB NL {LOAD}",
              *(f"c{port.lower()} {port} 0 {TIE_F:g}" for port in ANALOG_PORTS),
              ".control",
              "set num_threads=1",
-             "set numdgt=12",
-             f"save {' '.join(SIGNALS.values())} vdd#branch"]
+             "set numdgt=12"]
     for supply, pol in runs:
-        lines += transient_lines(supply, pol)
+        lines += transient_lines(supply, pol, cell)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def simulate(signoff, load, runs=RUNS, folder=None):
-    """All runs in one ngspice process; the traces of each by its tag."""
+    """All runs in one ngspice process; the traces of each by its tag, and every printed figure."""
     folder = Path(folder or signoff.folder)
     check_ports(signoff.netlist, CELL, PORTS)
-    found = cellnet.run(deck(signoff, load, runs), folder, [f"end_{tag(*run)}" for run in runs])
+    cell = cellnet.read_cell(signoff.netlist, CELL)
+    found = cellnet.run(deck(signoff, load, runs, cell), folder, [f"end_{tag(*run)}" for run in runs])
     waves = {}
     for supply, pol in runs:
         cellnet.check_end(found, f"end_{tag(supply, pol)}", STOP_S)
         waves[tag(supply, pol)] = spice.traces(folder / f"{tag(supply, pol)}.raw", TRACES)
-    return waves
+    return waves, found, cell
+
+
+def forward(found, cell, name):
+    """The greatest forward bias of any junction in the run NAME, clamped at 0, with its time and junction.
+
+    With every junction reverse-biased the junction named is the one nearest to forward bias.
+    """
+    worst = None
+    for index, (_, _, what) in enumerate(junctions(cell)):
+        vector = soa.vector(name, index)
+        for wanted in (vector, f"{vector}_at"):
+            if wanted not in found:
+                raise cellnet.BenchError(f"the run {name} printed no {wanted} ({what})")
+        value = soa.level(found, vector)
+        if worst is None or value > worst.volts:
+            worst = Junction(value, soa.level(found, f"{vector}_at"), what)
+    return Junction(max(worst.volts, 0.0), worst.time, worst.what)
 
 
 # waveforms
@@ -194,7 +261,7 @@ def check_overlaps(waves, supply, pol):
     both = first_overlap(spans(time, waves[SIGNALS["EN"]], supply / 2), spans(time, waves[SIGNALS["TI"]], supply / 2))
     if both is not None:
         raise cellnet.BenchError(f"EN and TI are both above VDD/2 at {both * 1e3:.6f} ms ({where(supply, pol)})")
-    sn_on = spans(time, -waves[SIGNALS["SNB"]], SN_ON_V - supply)
+    sn_on = spans(time, waves[SUPPLY] - waves[SIGNALS["SNB"]], SN_ON_V)
     snl_on = spans(time, waves[SIGNALS["NL"]], SNL_ON_V)
     both = first_overlap(sn_on, snl_on)
     if both is not None:
@@ -202,9 +269,16 @@ def check_overlaps(waves, supply, pol):
                                  f"VDD - V(SNB) > {SN_ON_V:g} V and V(NL) > {SNL_ON_V:g} V")
 
 
+def settled_crossings(waves, signal, supply):
+    """Crossings of VDD/2 once the power-up has settled; CLK and EN rise with VDD before that."""
+    at, direction = crossings(waves["time"], waves[SIGNALS[signal]], supply / 2)
+    kept = at >= SETTLED_S
+    return at[kept], direction[kept]
+
+
 def clock_edges(waves, supply):
     """Times of the CLK edges, which must be a fall and a rise at each nominal instant."""
-    at, direction = crossings(waves["time"], waves[SIGNALS["CLK"]], supply / 2)
+    at, direction = settled_crossings(waves, "CLK", supply)
     expected = sorted([(at, -1) for at in FALLS_S] + [(at, 1) for at in RISES_S])
     if len(at) != len(expected) or any(sense != want or abs(moment - nominal) > 2 * EDGE_S
                                        for moment, sense, (nominal, want) in zip(at, direction, expected)):
@@ -217,10 +291,11 @@ def edge_events(waves, supply, pol):
     """Each CLK edge's time and direction with the times of the events that follow it, by signal."""
     time = waves["time"]
     edges = clock_edges(waves, supply)
-    crossed = {signal: crossings(time, waves[SIGNALS[signal]], supply / 2) for signal in START}
+    crossed = {signal: settled_crossings(waves, signal, supply) for signal in START}
     for signal, start in START.items():
-        if (waves[SIGNALS[signal]][0] > supply / 2) != bool(start):
-            raise cellnet.BenchError(f"{signal} starts {'low' if start else 'high'} ({where(supply, pol)})")
+        if (np.interp(SETTLED_S, time, waves[SIGNALS[signal]]) > supply / 2) != bool(start):
+            raise cellnet.BenchError(f"{signal} is {'low' if start else 'high'} after the power-up "
+                                     f"({where(supply, pol)})")
 
     # a window opens as its CLK edge starts, because an output that follows CLK at once crosses VDD/2 before CLK does
     bounds = [edge - EDGE_S for edge, _ in edges] + [time[-1]]
@@ -275,13 +350,13 @@ def mean_current(time, current, window=CURRENT_WINDOW_S):
     return float(np.trapezoid(supply, at) / (stop - start))
 
 
-def judge(waves, supply, pol):
+def judge(waves, supply, pol, junction=None):
     check_traces(waves, tag(supply, pol))
     check_overlaps(waves, supply, pol)
     found = events(waves, supply, pol)
     return Transient(supply, pol, {gap: found[gap] for gap in GAPS if found[gap]},
                      {gap: found[gap] for gap in BREAKS if found[gap]},
-                     mean_current(waves["time"], waves[CURRENT]))
+                     mean_current(waves["time"], waves[CURRENT]), junction)
 
 
 # figures
@@ -309,6 +384,9 @@ def summary(transients):
             for gap, values in item.breaks.items():
                 measured[f"{gap}_ns_{item.tag}"] = min(values) * 1e9
         measured[f"clock_idd_na_{item.tag}"] = item.current * 1e9
+        if item.forward is None:
+            raise cellnet.BenchError(f"the run {item.tag} judged no junction")
+        measured[f"forward_v_{item.tag}"] = item.forward.volts
         if abs(item.supply - CURRENT_VDD) < 1e-9:
             currents.append(item.current)
     if not breaks:
@@ -316,14 +394,25 @@ def summary(transients):
     if not currents:
         raise cellnet.BenchError(f"no run at {CURRENT_VDD:g} V, so no supply current")
     return {"gap_min_us": min(gaps) * 1e6, "gap_max_us": max(gaps) * 1e6, "bbm_ns": min(breaks) * 1e9,
-            "clock_idd_na": max(currents) * 1e9, **measured}
+            "clock_idd_na": max(currents) * 1e9, "forward_v": worst_run(transients).forward.volts, **measured}
+
+
+def worst_run(transients):
+    """The transient whose junction is forward-biased furthest."""
+    return max(transients, key=lambda item: item.forward.volts)
 
 
 def measure(load=EXTRACTED_LOAD, runs=RUNS):
     signoff = cellnet.environment()
     load = load_netlist(load)
-    waves = simulate(signoff, load, runs)
-    return summary([judge(waves[tag(supply, pol)], supply, pol) for supply, pol in runs])
+    waves, found, cell = simulate(signoff, load, runs)
+    transients = [judge(waves[tag(supply, pol)], supply, pol, forward(found, cell, tag(supply, pol)))
+                  for supply, pol in runs]
+    measured = summary(transients)
+    worst = worst_run(transients)
+    print(f"clock: forward_v {worst.forward.volts:.4g} V at {worst.forward.time * 1e6:.2f} us "
+          f"({where(worst.supply, worst.pol)}): {worst.forward.what}", file=sys.stderr)
+    return measured
 
 
 if __name__ == "__main__":

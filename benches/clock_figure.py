@@ -159,7 +159,7 @@ def main(argv):
     header.write_text(f".lib {kit.model_library()} {kit.corner(options.corner)}\n.temp {options.temp:g}\n")
     signoff = cellnet.Signoff(options.netlist, header, options.folder, options.corner, options.vdd, options.temp)
     load = clock.load_netlist(options.load)
-    waves = clock.simulate(signoff, load, [(options.vdd, 1)])[clock.tag(options.vdd, 1)]
+    waves = clock.simulate(signoff, load, [(options.vdd, 1)])[0][clock.tag(options.vdd, 1)]
     clock.judge(waves, options.vdd, 1)
     origin = (f"{options.corner}, {options.temp:g} C, VDD {options.vdd:g} V, POL = 1, "
               f"clock {netlist_kind(options.netlist)} ({options.netlist.as_posix()}), "

@@ -23,12 +23,14 @@ REQUIRED = {
     "transmission": ("n_device", "p_device", "w", "l", "min_overdrive_mv"),
     "tie": ("n_device", "p_device", "w", "l"),
     "hold": ("n_device", "p_device", "w", "l"),
-    "clock": ("gap_us", "bbm_ns", "logic_wn", "logic_wp", "logic_l", "slow_wn", "slow_wp", "slow_l", "gap_levels_n",
-              "gap_levels_p", "bbm_levels_n", "bbm_levels_p", "cap_w", "cap_l", "restore_w", "restore_l"),
+    "clock": ("gap_us", "bbm_ns", "logic_wn", "logic_wp", "logic_l", "short_l", "keep_wn", "keep_l",
+              "slow_wn", "slow_wp", "slow_l", "switch_w", "switch_l", "gap_levels_n", "gap_levels_p", "bbm_levels_n",
+              "bbm_levels_p", "cap_w", "cap_l", "restore_w", "restore_l"),
 }
 POSITIVE = ("current_na", "if1", "if3", "sigma_vth_mv", "if", "max_finger_um", "w", "l", "reset_w", "reset_l",
             "hold_w", "hold_l", "bleed_w", "bleed_l", "drop_mv", "min_overdrive_mv", "gap_us", "bbm_ns", "logic_wn",
-            "logic_wp", "logic_l", "slow_wn", "slow_wp", "slow_l", "cap_w", "cap_l", "restore_w", "restore_l")
+            "logic_wp", "logic_l", "short_l", "keep_wn", "keep_l", "slow_wn", "slow_wp", "slow_l", "switch_w",
+            "switch_l", "cap_w", "cap_l", "restore_w", "restore_l")
 WHOLE = ("N", "J", "K", "levels", "gap_levels_n", "gap_levels_p", "bbm_levels_n", "bbm_levels_p")
 SWITCHES = ("cut", "park", "nws_switch", "nws_pull", "transmission", "tie", "hold")
 THICK = "g5v0d10v5"

@@ -18,12 +18,16 @@ proc gates {names} {
     lsearch -all -inline -regexp $::items "^([join $names |])\[PN\]\[0-9\]*_"
 }
 
-# Every row is held to about five stack levels (116 um), the length of half
-# a gap stage's nmos stack, so that no single row sets the cell width.
+# Every row is held to about five long levels (116 um), the length of half
+# a gap stage's nmos chain, so that no single row sets the cell width.
 
-# logic, with the break pmos and restoring nmos that fit
-set first [concat [gates {IC GT IT G0 G1}] [groups {BNSP BNRP DERN DTRN}]]
-set second [concat [gates {ICB GE IDT IE GS IS GN IN}] [groups {BSSP}]]
+# logic with the stage buffers, and the break chains and restoring
+# devices that fit. EN's driver follows ENB's, so that the trunk of DTIB
+# lies between those of ENB and EN; side by side, ENB's edge lifted EN
+# 0.2 V over VDD in the extracted cell.
+set first [concat [gates {IC GT IT G0 G1}] [groups {BNSP BNLP BNRP DERN DTRN DEBP DEBN DTBP DTBN}]]
+set second [concat [gates GE] [gates IE] [gates {ICB IDT GS IS GN IN}] \
+    [groups {BSSP BSLP DSBP DSBN BNBP BNBN BSBP BSBN}]]
 set rows {}
 foreach part [list $first $second] {
     lappend rows [polarity P $part] [polarity N $part]
@@ -33,16 +37,17 @@ foreach part [list $first $second] {
 lappend rows [groups {DECP DTCP}] [groups {DECN DTCN}]
 lappend rows [groups {DSCP BNCP BSCP BSRP}] [groups {DSCN BNCN BSCN DSRN}]
 
-# gap stages, nmos stacks in two halves
+# gap stages, each switch beside its chain, nmos chains in two halves
 foreach stage {DE DT DS} {
-    lappend rows [groups "${stage}SP ${stage}RP"] [lrange [members ${stage}SN] 0 4]
+    lappend rows [groups "${stage}SP ${stage}LP ${stage}RP"] \
+        [concat [members ${stage}SN] [lrange [members ${stage}LN] 0 4]]
 }
 foreach stage {DE DT DS} {
-    lappend rows [lrange [members ${stage}SN] 5 end]
+    lappend rows [lrange [members ${stage}LN] 5 end]
 }
 
 # break stages
-lappend rows [groups {BNSN BNRN}] [groups {BSSN BSRN}]
+lappend rows [groups {BNSN BNLN BNRN}] [groups {BSSN BSLN BSRN}]
 
 draw $rows bottom
 label_ports

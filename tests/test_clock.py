@@ -21,11 +21,12 @@ def sized():
     return sizing_file.read(SIZING).clock
 
 
-def flat_point(current_a=1e-6, charge_per_volt=1e-12, fixed_per_volt=0.0, switch=1.5, vdd=3.0):
+def flat_point(current_a=1e-6, charge_per_volt=1e-12, fixed_per_volt=0.0, switch=1.5, vdd=3.0, chain_a=None):
     """A stage with constant currents and a linear gate charge, whose delays a hand can work out."""
     node = np.linspace(0.0, vdd, 301)
     currents = {f"{side}_{role}": np.full_like(node, current_a) for side in "np" for role in ("gap", "bbm")}
-    return clock.Curves(node, currents, switch, charge_per_volt * node, fixed_per_volt * node)
+    chains = {name: np.full_like(node, chain_a or current_a) for name in currents}
+    return clock.Curves(node, currents, switch, charge_per_volt * node, fixed_per_volt * node, chains)
 
 
 # delays by hand
@@ -49,7 +50,8 @@ def test_stage_delays_take_each_edge_from_its_own_device(table):
 
 def test_stage_delays_refuse_a_falling_charge_or_a_dead_device(table):
     point = flat_point()
-    bent = clock.Curves(point.node, point.currents, point.switch, -point.unit_charge, point.fixed_charge)
+    bent = clock.Curves(point.node, point.currents, point.switch, -point.unit_charge, point.fixed_charge,
+                        point.chains)
     with pytest.raises(clock.ClockError, match="gate charge does not rise"):
         clock.stage_delays(bent, table, "gap", 1, 3.0)
     dead = copy.deepcopy(point)
@@ -65,6 +67,18 @@ def test_cap_units_take_the_nearest_count(table):
     assert clock.cap_units(point, table, "gap", 6.6 * one, 3.0) == 7
     with pytest.raises(clock.ClockError, match="64 capacitor units"):
         clock.cap_units(point, table, "gap", 100 * one, 3.0)
+
+
+@pytest.mark.parametrize("order", ["gap-worse", "bbm-worse"])
+def test_switch_share_is_the_worst_edge_against_a_hand_value(table, order):
+    # a switch that leaves a chain 2 % (gap) or 5 % (break) of its own current lengthens each edge by 1/(1 - x) - 1
+    point = flat_point(current_a=0.98e-6, chain_a=1e-6)
+    loss = {"gap": 0.98, "bbm": 0.95} if order == "bbm-worse" else {"gap": 0.95, "bbm": 0.98}
+    for side in "np":
+        for role, share in loss.items():
+            point.currents[f"{side}_{role}"] = point.chains[f"{side}_{role}"] * share
+    found = clock.switch_share(point, table, {"gap": 9, "bbm": 3}, 3.0)
+    assert found == pytest.approx(100 * (1 / 0.95 - 1), rel=1e-6)
 
 
 # the bounds of the predictions
@@ -110,11 +124,18 @@ def test_committed_predictions_hold_every_point():
     assert (predicted["gap_min_us"] <= predicted[["en_ti_us", "ti_sn_us", "sn_ti_us", "ti_en_us"]].min(axis=1)).all()
 
 
-def test_sized_cell_has_one_stack_and_capacitor_count_per_role(sized, table):
-    for stage, (_, _, role) in clock.STAGES.items():
-        assert sized[f"{stage}SN"].levels == table[f"{role}_levels_n"]
-        assert sized[f"{stage}SP"].levels == table[f"{role}_levels_p"]
+def test_sized_cell_has_one_chain_and_capacitor_count_per_role(sized, table):
+    for stage, (a, _, role) in clock.STAGES.items():
+        assert sized[f"{stage}LN"].levels == table[f"{role}_levels_n"]
+        assert sized[f"{stage}LP"].levels == table[f"{role}_levels_p"]
         assert sized[f"{stage}CN"].units == sized[f"{stage}CP"].units
+
+        # only the short switches take the stage's input; the chains are always on
+        assert (sized[f"{stage}LN"].g, sized[f"{stage}LP"].g) == ("VDD", "VSS")
+        for side in "NP":
+            switch, chain = sized[f"{stage}S{side}"], sized[f"{stage}L{side}"]
+            assert (switch.g, switch.d, switch.s, switch.levels) == (a, f"{stage}X", chain.d, 1)
+            assert (switch.w, switch.l) == (table["switch_w"], table["switch_l"])
     assert sized["DECN"].units != sized["BSCN"].units
     assert all(group.model.endswith("g5v0d10v5") for group in sized.values())
 

@@ -20,9 +20,9 @@ GAP_S = {"en_ti": 4.0e-6, "ti_sn": 4.2e-6, "sn_ti": 3.8e-6, "ti_en": 3.9e-6}
 BREAK_S = {"sn_nl": 450e-9, "nl_sn": 400e-9}
 PREDICTIONS = ROOT / "predictions" / "vth_extractor.clock.csv"
 
-# the bench read 1.24 to 1.39 times the tool's gaps and 1.45 times its breaks at tt, 27 C, 3.3 V, so a prediction
-# off by a factor of 2 either way leaves this band
-RATIO_BAND = (1.1, 1.7)
+# the bench read 1.04 to 1.07 times the tool's gaps and 1.19 to 1.22 times its breaks at tt, 27 C, 3.3 V, so a
+# prediction off by a factor of 2 either way, or a break stage's two edges swapped, leaves this band
+RATIO_BAND = (0.95, 1.4)
 
 
 # planted waveforms
@@ -71,6 +71,7 @@ def plant(pol, switching=None, supply=VDD, current_a=20e-9, edges=None):
     for signal, points in corners.items():
         at, level = zip(*points)
         waves[clock.SIGNALS[signal]] = np.interp(time, at, level)
+    waves[clock.SUPPLY] = np.full(len(time), supply)
     waves[clock.CURRENT] = np.full(len(time), -current_a)
     return waves
 
@@ -178,17 +179,141 @@ def test_events_in_the_wrong_order_give_a_negative_gap():
     ti = steps(1)["TI"][0][0]
     switching = moved(1, "SNB", 0, ti - 1e-6)
     switching = {**switching, "NL": [(ti + 1e-6, 1), *steps(1)["NL"][1:]]}
-    found = clock.judge(plant(1, switching), VDD, 1)
+    found = clock.judge(plant(1, switching), VDD, 1, clock.Junction(0.0, 0.0, "planted"))
     assert found.gaps["ti_sn"][0] == pytest.approx(-1e-6, abs=1e-12)
     assert clock.summary([found, transient(3.6, 1)])["gap_min_us"] == pytest.approx(-1.0, abs=1e-6)
 
 
+def ramped(waves, signals=("CLK", "EN")):
+    """WAVES with VDD and the signals that start high ramped up from 0 over the bench's power-up."""
+    share = np.clip(waves["time"] / clock.RAMP_S, 0.0, 1.0)
+    for trace in [clock.SUPPLY, *(clock.SIGNALS[signal] for signal in signals)]:
+        waves[trace] = waves[trace] * share
+    return waves
+
+
+def with_power_up(waves, times):
+    """WAVES on a time axis that resolves the power-up ramp as well."""
+    time = np.unique(np.concatenate([times, waves["time"]]))
+    return {name: np.interp(time, waves["time"], wave) if name != "time" else time for name, wave in waves.items()}
+
+
+def test_power_up_with_clk_high_is_no_event():
+    waves = ramped(with_power_up(plant(1), np.linspace(0, 2 * clock.RAMP_S, 41)))
+    assert waves[clock.SIGNALS["EN"]][0] == 0.0
+    found = clock.judge(waves, VDD, 1)
+    assert found.gaps["en_ti"] == pytest.approx([GAP_S["en_ti"]] * 2, abs=1e-12)
+
+
+def test_a_state_left_wrong_by_the_power_up_fails():
+    switching = steps(1)
+    switching["SNB"] = [(400e-6, 1), (500e-6, 0)] + steps(1)["SNB"]
+    with pytest.raises(cellnet.BenchError, match="SNB crosses VDD/2 at 0.400010 ms, before the first CLK edge"):
+        clock.judge(plant(1, switching), VDD, 1)
+    switching = steps(1)
+    switching["EN"] = [(100e-6, 0), (300e-6, 1)] + steps(1)["EN"]
+    with pytest.raises(cellnet.BenchError, match="EN is low after the power-up"):
+        clock.judge(plant(1, switching), VDD, 1)
+
+
+def test_sn_is_judged_on_against_the_ramping_supply():
+    # NL glitches to 1 V early in the ramp, while VDD - V(SNB) is still under half a volt
+    waves = ramped(with_power_up(plant(0), np.linspace(0, 2 * clock.RAMP_S, 81)))
+    early = waves["time"] <= 1e-6
+    waves[clock.SIGNALS["NL"]][early] = 1.0
+    clock.judge(waves, VDD, 0)
+    late = (waves["time"] > 5e-6) & (waves["time"] <= 6e-6)
+    waves[clock.SIGNALS["NL"]][late] = 1.0
+    with pytest.raises(cellnet.BenchError, match="SN and SNL are both on at 0.004875 ms"):
+        clock.judge(waves, VDD, 0)
+
+
+# junctions
+
+JUNCTION_CELL = CASES / "clock_junctions.spice"
+
+
+def test_junctions_are_taken_once_each_from_the_netlist():
+    cell = cellnet.read_cell(JUNCTION_CELL, "clock")
+    found = [(anode.lower(), cathode.lower()) for anode, cathode, _ in clock.junctions(cell)]
+    assert found == [("en", "vdd"), ("vss", "vdd"), ("vss", "ti"), ("vss", "tib")]
+
+
+def planted_junctions(values):
+    """Printed figures of a run of junction_lines over JUNCTION_CELL: {index: (volts, seconds)}."""
+    found = {}
+    for index, (volts, at) in values.items():
+        found[f"soa_run_{index}"] = volts
+        found[f"soa_run_{index}_at"] = at
+    return found
+
+
+@pytest.mark.parametrize("order", ["worst-first", "worst-last"])
+def test_forward_takes_the_greatest_junction_in_either_order(order):
+    cell = cellnet.read_cell(JUNCTION_CELL, "clock")
+    values = {0: (0.31, 1e-3), 1: (-3.3, 0.0), 2: (0.29, 2e-3), 3: (-0.5, 0.0)}
+    if order == "worst-last":
+        values = {0: (0.29, 1e-3), 1: (-3.3, 0.0), 2: (0.31, 2e-3), 3: (-0.5, 0.0)}
+    found = clock.forward(planted_junctions(values), cell, "run")
+    assert found.volts == pytest.approx(0.31)
+    assert found.time == (1e-3 if order == "worst-first" else 2e-3)
+    assert ("drain EN" if order == "worst-first" else "drain TI") in found.what
+
+
+def test_forward_of_reverse_junctions_is_clamped_at_zero():
+    cell = cellnet.read_cell(JUNCTION_CELL, "clock")
+    found = clock.forward(planted_junctions({0: (-0.2, 1e-3), 1: (-3.3, 0.0), 2: (-0.001, 2e-3), 3: (-0.5, 0)}),
+                          cell, "run")
+    assert found.volts == 0.0 and "drain TI" in found.what
+    found = clock.forward(planted_junctions({0: (0.001, 1e-3), 1: (-3.3, 0.0), 2: (-0.1, 2e-3), 3: (-0.5, 0)}),
+                          cell, "run")
+    assert found.volts == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("missing", ["soa_run_2", "soa_run_2_at"])
+def test_forward_with_a_junction_missing_from_the_run_fails(missing):
+    cell = cellnet.read_cell(JUNCTION_CELL, "clock")
+    found = planted_junctions({index: (0.1, 1e-3) for index in range(4)})
+    del found[missing]
+    with pytest.raises(cellnet.BenchError, match=f"the run run printed no {missing}"):
+        clock.forward(found, cell, "run")
+
+
+def test_a_netlist_without_junctions_fails(tmp_path):
+    path = tmp_path / "clock.spice"
+    path.write_text(".subckt clock VDD VSS CLK POL EN ENB TI TIB T0 T1B SNB NL\n"
+                    "XN VSS CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends clock\n")
+    with pytest.raises(cellnet.BenchError, match="no junction to judge"):
+        clock.junctions(cellnet.read_cell(path, "clock"))
+
+
+@pytest.mark.parametrize("en_over, ti_under", [(0.2, 0.25), (0.25, 0.2)], ids=["ti-worse", "en-worse"])
+def test_junction_lines_in_ngspice_against_hand_values(tmp_path, en_over, ti_under, figure):
+    # EN peaks over VDD at 1 ms and TI dips under VSS at 2 ms, both mid-run, driven by the deck itself
+    cell = cellnet.read_cell(JUNCTION_CELL, "clock")
+    lines = ["junctions of a planted run", f".lib {kit.model_library()} tt", f".include {JUNCTION_CELL.resolve()}",
+             f"vdd VDD 0 {VDD}", "vclk CLK 0 0", "vtib TIB 0 1",
+             f"ven EN 0 pwl(0 0 0.9m {VDD} 1m {VDD + en_over} 1.1m {VDD})",
+             f"vti TI 0 pwl(0 1 1.9m 0 2m {-ti_under} 2.1m 0 2.2m 1)",
+             f"xdut {' '.join(clock.INSTANCE)} clock", ".control", "set num_threads=1", "tran 1u 3m",
+             *clock.junction_lines(cell, "run"), "let run_end = time[length(time) - 1]", "print run_end",
+             ".endc", ".end"]
+    found = cellnet.run("\n".join(lines) + "\n", tmp_path, ["run_end"])
+    worst = clock.forward(found, cell, "run")
+    figure(f"planted junction run, EN {en_over:g} V over VDD, TI {ti_under:g} V under VSS", worst.volts, "V")
+    assert worst.volts == pytest.approx(max(en_over, ti_under), abs=1e-6)
+    assert worst.time == pytest.approx(2e-3 if ti_under > en_over else 1e-3, abs=1e-9)
+    assert ("drain TI" if ti_under > en_over else "drain EN") in worst.what
+    assert found["soa_run_1"] == pytest.approx(-VDD)
+
+
 # picks
 
-def transient(supply, pol, gaps=None, breaks=None, current=20e-9):
+def transient(supply, pol, gaps=None, breaks=None, current=20e-9, forward=0.1):
     gaps = gaps if gaps is not None else {"en_ti": [4e-6, 4e-6], "ti_en": [4e-6, 4e-6]}
     breaks = breaks if breaks is not None else ({"sn_nl": [400e-9, 400e-9]} if pol else {})
-    return clock.Transient(supply, pol, gaps, breaks, current)
+    junction = None if forward is None else clock.Junction(forward, 1e-3, f"a junction at {supply:g} V")
+    return clock.Transient(supply, pol, gaps, breaks, current, junction)
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["in-order", "reversed"])
@@ -222,12 +347,22 @@ def test_supply_current_is_the_larger_pol_at_3v6(reverse):
     assert found["clock_idd_na_3v0_pol1"] == pytest.approx(90.0)
 
 
+@pytest.mark.parametrize("reverse", [False, True], ids=["in-order", "reversed"])
+def test_forward_is_the_worst_of_every_run(reverse):
+    runs = [transient(3.0, 1, forward=0.12), transient(3.6, 1, forward=0.31), transient(3.6, 0, forward=0.0)]
+    found = clock.summary(runs[::-1] if reverse else runs)
+    assert found["forward_v"] == pytest.approx(0.31)
+    assert found["forward_v_3v0_pol1"] == pytest.approx(0.12)
+    assert clock.worst_run(runs[::-1] if reverse else runs).supply == 3.6
+
+
 @pytest.mark.parametrize("runs, message", [([], "no transient"),
                                            ([transient(3.6, 0)], "no run with POL = 1"),
                                            ([transient(3.0, 1)], "no run at 3.6 V"),
                                            ([transient(3.6, 1, breaks={})], "no break before make"),
-                                           ([transient(3.6, 1, gaps={})], "measured no gap")],
-                         ids=["nothing", "no-pol-high", "no-3v6", "no-break", "no-gap"])
+                                           ([transient(3.6, 1, gaps={})], "measured no gap"),
+                                           ([transient(3.6, 1, forward=None)], "judged no junction")],
+                         ids=["nothing", "no-pol-high", "no-3v6", "no-break", "no-gap", "no-junction"])
 def test_summary_of_missing_runs_fails(runs, message):
     with pytest.raises(cellnet.BenchError, match=message):
         clock.summary(runs)
@@ -277,8 +412,8 @@ def schematic_run(folder, monkeypatch, netlist, corner="tt", temp=27):
     for name, value in (("NETLIST", netlist), ("HEADER", header), ("DIR", folder), ("CORNER", corner),
                         ("VDD", VDD), ("TEMP", temp)):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    waves = clock.simulate(cellnet.environment(), clock.SCHEMATIC_LOAD, [(VDD, 1)])
-    return clock.judge(waves[clock.tag(VDD, 1)], VDD, 1)
+    waves, found, cell = clock.simulate(cellnet.environment(), clock.SCHEMATIC_LOAD, [(VDD, 1)])
+    return clock.judge(waves[clock.tag(VDD, 1)], VDD, 1, clock.forward(found, cell, clock.tag(VDD, 1)))
 
 
 def test_a_clock_without_its_gap_stage_fails_gap_min(tmp_path, monkeypatch, figure):
@@ -298,6 +433,8 @@ def test_predicted_gaps_agree_with_the_bench(tmp_path, monkeypatch, figure):
     measured = {**{f"{name}_us": np.mean(values) * 1e6 for name, values in found.gaps.items()},
                 **{f"{name}_ns": np.mean(values) * 1e9 for name, values in found.breaks.items()}}
     assert len(measured) == 6
+    figure(f"clock bench on the schematic, tt 27 C 3.3 V, POL = 1, forward bias ({found.forward.what})",
+           found.forward.volts, "V")
     for name, value in measured.items():
         ratio = value / row[name]
         figure(f"clock bench over prediction, tt 27 C 3.3 V, {name}", ratio)

@@ -1,4 +1,4 @@
-* deliberate test case: cells/clock.spice without the delay stage DE, whose devices XDES*, XDEC* and XDER* are dropped and whose output DENB is joined to its input ENB
+* deliberate test case: the clock's cells/clock.spice of c4ca55a without the delay stage DE, whose devices XDES*, XDEC* and XDER* are dropped and whose output DENB is joined to its input ENB
 .subckt clock VDD VSS CLK POL EN ENB TI TIB T0 T1B SNB NL
 *.PININFO VDD:B VSS:B CLK:I POL:I EN:O ENB:O TI:O TIB:O T0:O T1B:O SNB:O NL:O
 XICP_1_1 R CLK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 m=1
