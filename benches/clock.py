@@ -1,4 +1,5 @@
-"""The order of EN, TI, SN's gate and NL out of the clock cell over two periods of CLK, with modes as its load."""
+"""The order of EN, TI, SN's gate and NL out of the clock cell over a power-up and two periods of CLK, with modes as
+its load, and the forward bias of the cell's junctions."""
 import sys
 from dataclasses import dataclass
 from pathlib import Path

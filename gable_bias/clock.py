@@ -186,6 +186,14 @@ def switch_share(point, table, units, vdd):
     return max(shares)
 
 
+def check_switch(share, table):
+    """The switch only has to pass its chain's current, so a share past the bound means it is too long or narrow."""
+    if share > SWITCH_SHARE_PCT:
+        raise ClockError(f"[clock] a {table['switch_w']:g}/{table['switch_l']:g} um switch lengthens a stage's edge "
+                         f"by {share:.3g} %, past {SWITCH_SHARE_PCT:g} %; widen or shorten it")
+    return share
+
+
 def size(design, kit_name, progress=None):
     """The clock cell's device groups, with the stage capacitors sized at the design point."""
     table = settings(design)
@@ -194,11 +202,7 @@ def size(design, kit_name, progress=None):
     units = {"gap": cap_units(point, table, "gap", table["gap_us"] * 1e-6, vdd),
              "bbm": cap_units(point, table, "bbm", table["bbm_ns"] * 1e-9, vdd)}
 
-    # the switch only has to pass the chain's current; a share past the bound means it was drawn too long or narrow
-    share = switch_share(point, table, units, vdd)
-    if share > SWITCH_SHARE_PCT:
-        raise ClockError(f"[clock] a {table['switch_w']:g}/{table['switch_l']:g} um switch lengthens a stage's edge "
-                         f"by {share:.2g} %, past {SWITCH_SHARE_PCT:g} %; widen or shorten it")
+    share = check_switch(switch_share(point, table, units, vdd), table)
     return groups(table, units), {"clock_gap_units": units["gap"], "clock_bbm_units": units["bbm"],
                                   "clock_switch_share_pct": share}
 
