@@ -13,7 +13,7 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 SUPPLIES = (3.0, 3.3, 3.6)
 GAP_US = (1.0, 20.0)
 BBM_MIN_NS = 100.0
-SWITCH_SHARE_PCT = 5.0
+SWITCH_SHARE_PCT = 15.0
 DESIGN_POINT = ("tt", 27.0, 3.3)
 STEP_V = 0.01
 # gate charges of one capacitor unit of each kind and of the restoring inverter, all with their gates on the node

@@ -83,8 +83,8 @@ def test_switch_share_is_the_worst_edge_against_a_hand_value(table, order):
 
 def test_a_switch_just_past_its_share_is_refused(table):
     assert clock.check_switch(clock.SWITCH_SHARE_PCT, table) == clock.SWITCH_SHARE_PCT
-    with pytest.raises(clock.ClockError, match=r"0.42/0.5 um switch lengthens a stage.s edge by 5.01 %, past 5 %"):
-        clock.check_switch(clock.SWITCH_SHARE_PCT + 0.01, table)
+    with pytest.raises(clock.ClockError, match=r"0.42/2 um switch lengthens a stage.s edge by 15 %, past 15 %"):
+        clock.check_switch(clock.SWITCH_SHARE_PCT + 0.001, table)
 
 
 # the bounds of the predictions

@@ -20,9 +20,9 @@ GAP_S = {"en_ti": 4.0e-6, "ti_sn": 4.2e-6, "sn_ti": 3.8e-6, "ti_en": 3.9e-6}
 BREAK_S = {"sn_nl": 450e-9, "nl_sn": 400e-9}
 PREDICTIONS = ROOT / "predictions" / "vth_extractor.clock.csv"
 
-# the bench read 1.04 to 1.07 times the tool's gaps and 1.19 to 1.22 times its breaks at tt, 27 C, 3.3 V, so a
-# prediction off by a factor of 2 either way, or a break stage's two edges swapped, leaves this band
-RATIO_BAND = (0.95, 1.4)
+# the bench read 1.04 to 1.07 times the tool's gaps and 1.20 to 1.23 times its breaks at tt, 27 C, 3.3 V, so a
+# prediction off by a factor of 2 either way, or a break stage's two edges swapped (1.07 and 1.38), leaves this band
+RATIO_BAND = (0.95, 1.35)
 
 
 # planted waveforms

@@ -49,7 +49,7 @@ The runs that these added are short except the clock bench:
 | xschem in batch mode: the four cell netlists, the four bench decks and the four schematic figures | 12 | 3.7 s for three cell netlists and 1.7 s for three figures, on the command line at 21b7dab |
 | `signoff extract` of modes, the clock bench's load | 1 | 3 s |
 | the clock's stage curves, one ngspice process a corner, in `size` (one corner) and `predict` (five) | 6 | about 6 s for one corner |
-| the clock bench in signoff, four transients of 4.1 ms in one process, extracted netlists | 15 | 100 s for the three temperatures of ff on one core (`signoff sim`, working tree of 99f750c); 108 s once each transient began with a power-up and printed its junctions (`taskset -c 2`, working tree of the commit that added the row clock_forward) |
+| the clock bench in signoff, four transients of 4.1 ms in one process, extracted netlists | 15 | 100 s for the three temperatures of ff on one core (`signoff sim`, working tree of 99f750c); 93 s once each transient began with a power-up and printed its junctions, with the mended cell (`taskset -c 2`, working tree of the commit that added the row clock_forward) |
 
 The clock bench took the spec check from 358 s to 607 s. At c237151, cold in a clone with no build/ folder, held to two cores (`taskset -c 4,5`) with an empty HOME while a CI job ran on two other cores, `gable-bias size` took 106 s with 32 ngspice processes, `predict` 101 s with 24 and `check` 29 s with 10. The clock added one process to size and five to predict. The pytest time moves by tens of seconds from run to run on this machine (591 s and 452 s for much the same tests), and the clock bench's tests run three transients of the schematic, about 40 s.
 

@@ -26,7 +26,7 @@ The order comes from five delay stages and the gates that combine their outputs 
 | T0 | T0 = TI and not POL | holds G12 and G34 at VSS in NGI |
 | T1B | T1B = not (TI and POL) | holds G12 and G34 at VDD in PGI |
 
-A stage is a slow inverter, its node loaded by an nmos and a pmos capacitor, a restoring inverter and a buffer. The slow inverter's input drives only two short switches of 0.42/0.5 um at the node, and each switch reaches its rail through a chain of 0.42/20 um devices whose gates sit on the far rail, so the chains are always on and never switch. In the three gap stages (DE, DT and DS) the nmos chain has ten levels and the pmos chain four, which carry about the same current, and in the two break-before-make stages (BN and BS) the chains have three and one. A rising input discharges the node through the nmos switch and chain, and a falling one charges it through the pmos side, so each gap of the order of events is set by one chain. Each stage inverts three times, so it takes the complement of the signal that it delays: DE takes EN and gives DENB, DT takes TIB, DS and BS take SNBB, and BN takes NLB.
+A stage is a slow inverter, its node loaded by an nmos and a pmos capacitor, a restoring inverter and a buffer. The slow inverter's input drives only two switches of 0.42/2 um at the node, and each switch reaches its rail through a chain of 0.42/20 um devices whose gates sit on the far rail, so the chains are always on and never switch. In the three gap stages (DE, DT and DS) the nmos chain has ten levels and the pmos chain four, which carry about the same current, and in the two break-before-make stages (BN and BS) the chains have three and one. A rising input discharges the node through the nmos switch and chain, and a falling one charges it through the pmos side, so each gap of the order of events is set by one chain. Each stage inverts three times, so it takes the complement of the signal that it delays: DE takes EN and gives DENB, DT takes TIB, DS and BS take SNBB, and BN takes NLB.
 
 | gap or break | stage | edge of its node |
 |---|---|---|
@@ -37,15 +37,15 @@ A stage is a slow inverter, its node loaded by an nmos and a pmos capacitor, a r
 | SN opens to NL rises | BS | rise (pmos) |
 | NL falls to SN closes | BN | fall (nmos) |
 
-At c4ca55a the slow inverter was two series stacks of the same long devices, all with their gates on the input. A long channel that a fast edge turns off cannot drain in time, because the logic drives the gates in tens of ns while the stack needs hundreds of ns, so its charge stays on the inner nodes between levels. Those nodes have a few fF each, and the charge pushed them past their rail until the well junction clamped them, up to 1.04 V in the clock bench (see Results). In the present form only the switch turns off. Its channel charge is small, and it lands on the stage node, which carries the capacitors, and on the chain's top node, which the chain's own channel holds. The current is that of the former stack with its gates on, less the switch's drop, which `gable-bias size` puts at 1.8 % of an edge's time.
+At c4ca55a the slow inverter was two series stacks of the same long devices, all with their gates on the input. A long channel that a fast edge turns off cannot drain in time, because the logic drives the gates in tens of ns while the stack needs hundreds of ns, so its charge stays on the inner nodes between levels. Those nodes have a few fF each, and the charge pushed them past their rail until the well junction clamped them, up to 1.04 V in the clock bench (see Results). In the present form only the switch turns off. Its channel charge is small, and it lands on the stage node, which carries the capacitors, and on the chain's top node, which the chain's own channel holds. The current is that of the former stack with its gates on, less the switch's drop. The switch is 2 um long, not the kit's 0.5 um, because an off switch holds the whole supply: with 0.5 um switches the schematic leaked up to 5.4 nA at sf, 100 C, 3.6 V in a scratch .op, and with 2 um ones 0.31 nA. At that length the switch takes 1 to 3 % of a gap stage's edges and 11 % of the pmos edge of a break stage, whose chain has a single level.
 
 The capacitors are units of 5/5 um, one nfet with source, drain and bulk on VSS and one pfet on VDD, with their gates on the node. The restoring inverter is 0.42/20 um, long and narrow so that the slow edge of the node draws little crossbar current, and it drives only the buffer, a logic inverter. The buffer holds the stage's output firmly against the logic that it drives, whose inner nodes move under its gates. The cell of c4ca55a had no buffers, and there the output of BS's restoring inverter (DSN2) was lifted 0.43 V over VDD as NL's gate switched at CLK's rise, in a scratch 3 ms run of its extracted netlist at sf, -40 C, 3.6 V, POL = 1.
 
-The logic gates are 0.5/2 um nfets and 1/2 um pfets, the W/L of the 1/4 and 2/4 um devices that they replace, with a quarter of their channel charge. Four rules keep the logic's own nodes within the rails. Each mends a node that was past 0.3 V before it, in scratch runs of the bench's transients on the schematic netlist with junction areas added by hand:
+The logic gates are 0.5/2 um nfets and 1/2 um pfets, the W/L of the 1/4 and 2/4 um devices of c4ca55a, with a quarter of their channel charge. Four rules keep the logic's own nodes within the rails. Each mends a node that was past 0.3 V before it, in scratch runs of the bench's transients on the schematic netlist with junction areas added by hand:
 
 - In every nmos stack the input that turns off last sits at the output, and the one that turns off first nearer VSS, so that no device turns off beside an inner node that floats at VSS. ENB's gate has DTIB at the output and CK at VSS, TIB's gate has DENB at the output, and SNBB's has DTI at the output and POL at VSS.
-- In NL's gate R must sit at the output, because with POL = 0 DSN2 never turns on and R alone switches. With POL = 1, DSN2 then turns off after R with GN1 floating above it, so POL's device between them is 1/4 um, and its channel keeps GN1 and GN2.
-- TIB's and SNBB's gates, whose inner nodes float through the extraction phase and take the edges of the power-up, are 0.5/0.5 and 1/0.5 um, and so is NL's gate except POL's device. T0's pfet on TIB is 1/0.5 um and sits at T0 with POL's pfet at VDD, so that TIB's edge leaves little charge on T0 and none on a floating G01.
+- In NL's gate R must sit at the output, because with POL = 0 DSN2 never turns on and R alone switches. With POL = 1, DSN2 then turns off after R with GN1 floating above it, so POL's device between them is 2/4 um, and its channel keeps GN1 and GN2.
+- TIB's and SNBB's gates, whose inner nodes float through the extraction phase and take the edges of the power-up, are 0.5/1 and 1/1 um, and so is NL's gate except POL's device. T0's pfet on TIB is 1/1 um and sits at T0 with POL's pfet at VDD, so that TIB's edge leaves little charge on T0 and none on a floating G01.
 - The stage outputs reach the logic through the buffers only.
 
 ## Pins
@@ -74,9 +74,9 @@ The figure is written by `gable-bias schematic xschem/clock.sch --svg --into doc
 
 ## Sizing and predictions
 
-`gable-bias size` sizes the stages from the [clock] table of the design file. The tool runs one ngspice process a corner, in which each stage's switch and chain carry their current with every gate on and the drain swept from 0 to VDD, each chain is swept once more without its switch, the restoring inverter is swept for its switching point, and one capacitor unit of each kind is swept for its gate charge. The delay of a node's edge is then the charge its gates take between the rail and the switching point over the stage's current, integrated along the swing (t = integral of dQ / I). At tt, 27 C and 3.3 V the tool takes the number of capacitor units whose mean of the two edges lies nearest 4 us for a gap stage and 400 ns for a break stage. It chose 9 units for a gap stage and 3 for a break stage, as before. The same runs without the switches give the switch's share of each edge, largest on the pmos edge of a break stage (1.8 %), and the tool refuses a switch whose share is over 5 %.
+`gable-bias size` sizes the stages from the [clock] table of the design file. The tool runs one ngspice process a corner, in which each stage's switch and chain carry their current with every gate on and the drain swept from 0 to VDD, each chain is swept once more without its switch, the restoring inverter is swept for its switching point, and one capacitor unit of each kind is swept for its gate charge. The delay of a node's edge is then the charge its gates take between the rail and the switching point over the stage's current, integrated along the swing (t = integral of dQ / I). At tt, 27 C and 3.3 V the tool takes the number of capacitor units whose mean of the two edges lies nearest 4 us for a gap stage and 400 ns for a break stage. It chose 8 units for a gap stage (9 at c4ca55a) and 3 for a break stage. The same runs without the switches give the switch's share of each edge, largest on the pmos edge of a break stage (10.9 %), and the tool refuses a switch whose share is over 15 %.
 
-`gable-bias predict` writes every gap and break at every corner, temperature and supply of 3.0, 3.3 and 3.6 V into predictions/vth_extractor.clock.csv, and fails where a gap leaves 1 to 20 us or a break is under 100 ns. The least gap is 2.39 us and the least break 228 ns, both at ff, -40 C, 3.6 V, and the greatest gap 7.11 us at ss, 100 C, 3.0 V.
+`gable-bias predict` writes every gap and break at every corner, temperature and supply of 3.0, 3.3 and 3.6 V into predictions/vth_extractor.clock.csv, and fails where a gap leaves 1 to 20 us or a break is under 100 ns. The least gap is 2.16 us and the least break 248 ns, both at ff, -40 C, 3.6 V, and the greatest gap 6.41 us at ss, 100 C, 3.0 V.
 
 ## Results
 
@@ -86,24 +86,26 @@ The figures come from `signoff sim signoff/vth_extractor.toml clock --corner X` 
 
 | corner, temperature | gap_min (us) | gap_max (us) | bbm (ns) | clock_idd (nA) | forward_v (V) |
 |---|---|---|---|---|---|
-| tt, -40 C | 3.62 | 5.44 | 537 | 21.7 | 0.170 |
-| tt, 27 C | 4.84 | 6.72 | 675 | 24.7 | 0.164 |
-| tt, 100 C | 5.80 | 8.33 | 803 | 28.9 | 0.168 |
-| ss, -40 C | 4.18 | 6.26 | 617 | 20.9 | 0.179 |
-| ss, 27 C | 5.51 | 7.70 | 773 | 23.7 | 0.170 |
-| ss, 100 C | 6.59 | 9.51 | 917 | 27.4 | 0.175 |
-| ff, -40 C | 3.18 | 4.78 | 473 | 22.6 | 0.161 |
-| ff, 27 C | 4.30 | 5.92 | 596 | 25.8 | 0.166 |
-| ff, 100 C | 5.16 | 7.38 | 711 | 31.1 | 0.167 |
-| sf, -40 C | 3.55 | 5.63 | 552 | 21.9 | 0.159 |
-| sf, 27 C | 4.93 | 6.92 | 691 | 25.1 | 0.165 |
-| sf, 100 C | 5.88 | 8.13 | 819 | 31.8 | 0.170 |
-| fs, -40 C | 3.71 | 5.27 | 523 | 21.6 | 0.205 |
-| fs, 27 C | 4.76 | 6.57 | 660 | 24.5 | 0.163 |
-| fs, 100 C | 5.74 | 8.56 | 790 | 28.6 | 0.164 |
+| tt, -40 C | 3.33 | 5.12 | 586 | 20.0 | 0.190 |
+| tt, 27 C | 4.52 | 6.31 | 735 | 22.4 | 0.159 |
+| tt, 100 C | 5.41 | 7.65 | 874 | 25.7 | 0.162 |
+| ss, -40 C | 3.84 | 5.90 | 673 | 19.3 | 0.211 |
+| ss, 27 C | 5.15 | 7.24 | 841 | 21.7 | 0.168 |
+| ss, 100 C | 6.15 | 8.74 | 997 | 24.8 | 0.166 |
+| ff, -40 C | 2.93 | 4.49 | 516 | 20.7 | 0.171 |
+| ff, 27 C | 4.01 | 5.56 | 649 | 23.3 | 0.164 |
+| ff, 100 C | 4.81 | 6.78 | 774 | 26.8 | 0.166 |
+| sf, -40 C | 3.26 | 5.30 | 602 | 20.1 | 0.181 |
+| sf, 27 C | 4.53 | 6.50 | 752 | 22.6 | 0.180 |
+| sf, 100 C | 5.49 | 7.54 | 890 | 26.0 | 0.161 |
+| fs, -40 C | 3.41 | 4.95 | 571 | 19.9 | 0.194 |
+| fs, 27 C | 4.44 | 6.14 | 719 | 22.4 | 0.159 |
+| fs, 100 C | 5.34 | 7.88 | 859 | 25.6 | 0.165 |
 | limit | at least 1 | at most 20 | at least 100 | at most 50 | at most 0.3 |
 
-No order was broken, no overlap was found and no event was missing at any point. The largest forward bias, 0.205 V at fs, -40 C, is GN2 under VSS 5.1 us into the power-up at 3.6 V with POL = 0, where POL's device is off and DSN2's buffer settles. At the other points the worst is GN2 in the same place, SNB over VDD as SN closes at CLK's rise (POL = 1) or CK at a CLK edge, from 0.159 to 0.179 V. The mean supply current over a period at 3.6 V is greatest at sf, 100 C (31.8 nA), against 50 nA. The buffers added their own crossbar current, and the chains, whose gates no longer switch, took away the charge of the stacks' gates.
+No order was broken, no overlap was found and no event was missing at any point. The largest forward bias, 0.211 V at ss, -40 C, is GT1 under VSS at CLK's first fall (1000.06 us) at 3.0 V with POL = 1. GT1 is the inner node of TIB's gate, which floats through extraction. At every point the worst is GT1 at that edge, TIB under VSS, CK at a CLK edge or BNX, the node of the stage BN, from 0.159 to 0.211 V. The mean supply current over a period at 3.6 V is greatest at ff, 100 C (26.8 nA), against 50 nA. The chains, whose gates no longer switch, took away the charge of the stacks' gates, and the logic's gates are a quarter of their former area.
+
+In the four settled states (CLK high and low, POL = 0 and 1), a scratch .op of the extracted cell alone at 100 C and 3.6 V gives a static current of 0.13 to 0.31 nA, greatest at sf, against 0.11 to 0.14 nA for the cell of c4ca55a. The difference is the leakage of the shorter logic and of the off switches.
 
 The same bench on the clock of c4ca55a (its extracted netlist, with the same modes) gave forward_v from 0.77 V (100 C) to 1.04 V (-40 C), worst 1.036 V at fs, -40 C, 3.6 V, POL = 0 on DESP_2, an inner node of DE's pmos stack, 0.10 us after CLK's fall. At every point the worst was DESP_2 or DTSP_2 within 5.2 us of a CLK fall. Those runs called the bench's measure from a scratch script on that netlist, one point at a time, not through signoff.
 
@@ -111,32 +113,32 @@ gap_min and bbm are least at ff, -40 C, and gap_max is greatest at ss, 100 C, th
 
 | figure | tool, worst point | bench, worst point | bench over tool |
 |---|---|---|---|
-| gap_min | 2.39 us | 3.18 us | 1.33 |
-| gap_max | 7.11 us | 9.51 us | 1.34 |
-| bbm | 228 ns | 473 ns | 2.08 |
+| gap_min | 2.16 us | 2.93 us | 1.36 |
+| gap_max | 6.41 us | 8.74 us | 1.36 |
+| bbm | 248 ns | 516 ns | 2.08 |
 
-On the schematics at tt, 27 C, 3.3 V (tests/test_clock_bench.py) the bench gives 1.04 to 1.07 times the tool's gaps and 1.19 to 1.22 times its breaks, and the test holds that ratio between 0.95 and 1.4. The tool leaves out the chains' own channel charge, which the chain's top node takes from the stage node when its switch closes, and every wiring capacitance, which weigh most in the small break stages. Its prediction is a lower bound rather than an estimate, and it still places every gap and break within the bounds with room to spare.
+On the schematics at tt, 27 C, 3.3 V (tests/test_clock_bench.py) the bench gives 1.04 to 1.07 times the tool's gaps and 1.20 to 1.23 times its breaks, and the test holds that ratio between 0.95 and 1.35. The tool leaves out the chains' own channel charge, which the chain's top node takes from the stage node when its switch closes, and every wiring capacitance, which weigh most in the small break stages. Its prediction is a lower bound rather than an estimate, and it still places every gap and break within the bounds with room to spare.
 
-tests/test_clock_stage.py runs the stage DE alone at ss, -40 C, 3.0 V, its input driven with edges of 20 ns. The stage of c4ca55a (tests/cases/clock_stage_c4ca55a.spice) lifts DESP_2 0.53 V over VDD at the input's edge, and the stage cut from cells/clock.spice keeps every junction within 0.01 V.
+tests/test_clock_stage.py runs the stage DE alone at ss, -40 C, 3.0 V, its input driven with edges of 20 ns. The stage of c4ca55a (tests/cases/clock_stage_c4ca55a.spice) lifts DESP_2 0.53 V over VDD at the input's edge, and the stage cut from cells/clock.spice keeps its worst junction, DEUP at the top of the pmos chain, at 0.03 V.
 
 ## Timing
 
 ![clock timing diagram](figures/clock_timing.svg)
 
-The diagram is drawn by `benches/clock_figure.py --netlist build/extracted/clock.spice --load build/extracted/modes.spice` from one run of the clock bench's deck at tt, 27 C, 3.3 V, POL = 1, on the clock and modes cells as Magic extracted them (`signoff extract signoff/vth_extractor.toml clock` and `modes`) from the layouts of the commit that last drew this figure. In that run the gaps were 5.74, 5.54, 5.62 and 5.58 us and the two breaks 773 and 1011 ns.
+The diagram is drawn by `benches/clock_figure.py --netlist build/extracted/clock.spice --load build/extracted/modes.spice` from one run of the clock bench's deck at tt, 27 C, 3.3 V, POL = 1, on the clock and modes cells as Magic extracted them (`signoff extract signoff/vth_extractor.toml clock` and `modes`) from the layouts of the commit that last drew this figure. In that run the gaps were 5.38, 5.18, 5.16 and 5.14 us and the two breaks 843 and 1049 ns.
 
 ## Layout
 
-layout/clock.tcl draws the cell with the layout library in 19 rows of one well kind each, about five long levels long. Each gap stage's switches sit beside its chains, and the nmos chains of the gap stages take two rows each. The restoring inverters and buffers share the logic rows. The bounding box is 145.4 x 249.3 um (36,239 um2), against 138.1 x 228.7 um (31,580 um2) at c4ca55a: the 20 more devices (192 in all) add their nets to the routing channels and trunks. About half of the height is routing channel, because the library gives every net of a row a track of its own.
+layout/clock.tcl draws the cell with the layout library in 19 rows of one well kind each, about five long levels long. Each gap stage's switches sit beside its chains, and the nmos chains of the gap stages take two rows each. The buffers sit in the logic rows, and the restoring inverters wherever a row has room. The bounding box is 146.9 x 250.3 um (36,760 um2), against 138.1 x 228.7 um (31,580 um2) at c4ca55a: the 20 more devices (192 in all) add their nets to the routing channels and trunks. About half of the height is routing channel, because the library gives every net of a row a track of its own.
 
-The library runs one m2 trunk a net at a pitch of 0.7 um, in the order in which the nets first appear, and two trunks side by side over the cell's height couple by tens of fF. With EN's driver placed last, the EN trunk lay beside that of BSY, the output of BS's restoring inverter, and EN's edges lifted BSY 0.73 V over VDD. Beside ENB's trunk, ENB's rise lifted EN 0.23 V over VDD at CLK's fall (34 fF between them). EN's driver now follows ENB's, so that DTIB's trunk lies between them (1.2 fF). A change of the row order can put a weak node beside a fast one again, and the clock bench is the check for it.
+The library runs one m2 trunk a net at a pitch of 0.7 um, in the order in which the nets first appear, and two trunks side by side over the cell's height couple by tens of fF. In scratch runs of earlier row orders, with EN's driver placed last, the EN trunk lay beside that of BSY, the output of BS's restoring inverter, and EN's edges lifted BSY 0.73 V over VDD. Beside ENB's trunk, ENB's rise lifted EN 0.23 V over VDD at CLK's fall (34 fF between them). EN's driver now follows ENB's, so that DTIB's trunk lies between them (6.3 fF left between EN and ENB). A change of the row order can put a weak node beside a fast one again, and the clock bench is the check for it.
 
 The cell is clean in DRC (Magic full rules and the PDK's KLayout deck) and LVS (192 devices, 12 ports) in `signoff run signoff/vth_extractor.toml --only drc,lvs` on the working tree of the commit adding this text.
 
 ## Not run
 
 - The clock is not yet placed in the top cell vth_extractor, so no bench runs it together with sbcs. Its loads in the bench are the extracted modes and 100 fF on each analog node of modes.
-- With the schematic modes as the load (tests/test_clock_bench.py, tt, 27 C, 3.3 V, POL = 1), TI reaches 0.33 V over VDD as SN closes at CLK's rise, because the channels of the ties, whose gates are on TI, rise with NWS. With the extracted modes it stays under each point's forward_v in Results (0.15 V at tt, 27 C, 3.6 V, POL = 1, in a scratch 3 ms run). The margin therefore rests on the speed of NWS's edges in modes.
+- With the schematic modes as the load (tests/test_clock_bench.py, tt, 27 C, 3.3 V, POL = 1), TI reaches 0.33 V over VDD as SN closes at CLK's rise, because the channels of the ties, whose gates are on TI, rise with NWS. With the extracted modes it stays under each point's forward_v in Results. The margin therefore rests on the speed of NWS's edges in modes.
 - The bench judges CLK, EN, TI, SNB and NL for the order. ENB, TIB, T0 and T1B follow through one gate each and are judged only for their junctions.
 - The power-up was run with CLK high only. CLK edges slower than 100 ns, a change of POL, and mismatch were not run.
 - The stage test drives the stage from an ideal source with 20 ns edges, not from the logic.
