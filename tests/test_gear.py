@@ -64,7 +64,7 @@ def phase_decks(tmp_path, monkeypatch):
 
 
 def clock_decks(tmp_path, monkeypatch):
-    return [clock.deck(signoff(tmp_path), Path("modes.spice"), clock.RUNS)]
+    return [clock.deck(signoff(tmp_path), Path("modes.spice"), clock.RUNS, cellnet.read_cell(clock.SCHEMATIC, clock.CELL))]
 
 
 def clocked_decks(tmp_path, monkeypatch):
