@@ -123,7 +123,9 @@ def deck(title, header, path, lines, nodes, probes=(), runs=RUNS, max_step=MAX_S
             "bclk CLK 0 v = v(VDD) * v(CLKS)",
             "bpol POL 0 v = v(VDD) * v(POLS)",
             *lines,
-            f"iload VG VSS dc {LOAD_A:g}",
+            # The load's current comes up with the supply. Sunk from t = 0 it is a solution with every supply at
+            # 0 V in which the 1 nA has forward-biased the substrate junctions by 0.3 to 0.47 V before the ramp.
+            f"iload VG VSS pwl(0 0 {RAMP_S:g} {LOAD_A:g})",
             ".control",
             "set num_threads=1",
             "set numdgt=12",

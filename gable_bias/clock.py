@@ -292,6 +292,10 @@ def groups(table, units):
     device("GNN3", NFET, "GN2", "DSN2", "VSS", wn, short)
     inverter("IN", "NLB", "NL")
 
+    # While the supply ramps through the span where no gate switches, every node sits near a fixed share of
+    # VDD, and NL's share held SNL half on beside a half-on SN. One capacitor unit holds NL near VSS then.
+    device("INC", NFET, "VSS", "NL", "VSS", table["cap_w"], table["cap_l"])
+
     # the gate holds of each polarity; TIB's pfet is short, so its edge leaves little charge on T0
     for index, a in enumerate(("TIB", "POL"), 1):
         device(f"G0N{index}", NFET, "T0", a, "VSS", wn, l)

@@ -18,7 +18,7 @@ REQUIRED = {
                 "bleed_w", "bleed_l"),
     "cut": ("device", "w", "l"),
     "park": ("p_device", "n_device", "w", "l"),
-    "caps": ("device", "swing_v", "cascode_ratio"),
+    "caps": ("device", "bias_device", "swing_v", "cascode_ratio"),
     "nws_switch": ("device", "l", "drop_mv", "max_finger_um"),
     "nws_pull": ("device", "w", "l"),
     "transmission": ("n_device", "p_device", "w", "l", "min_overdrive_mv"),
@@ -104,6 +104,10 @@ def load(path):
     if not caps.endswith(THICK) or kit.device(caps)["polarity"] != "n":
         raise DesignError(f"{path} [caps] device = {caps!r}: the capacitors hold nodes up to VDD with their "
                           f"channels on VSS, so they must be nfet {THICK} devices")
+    bias = data["caps"]["bias_device"]
+    if not bias.endswith(THICK) or kit.device(bias)["polarity"] != "p":
+        raise DesignError(f"{path} [caps] bias_device = {bias!r}: the capacitors of PB and PS sit in VDD's well "
+                          f"with their gates near VDD, so they must be pfet {THICK} devices")
     loop = data["loop"]
     if loop["if3"] <= loop["if1"]:
         raise DesignError(f"{path} [loop] if3 = {loop['if3']} must exceed if1 = {loop['if1']} for R12 > R34")

@@ -111,7 +111,7 @@ def live_current(groups, parameters):
     """Current of the start-up switches MS and MS2 in the live state, by the UICM.
 
     The sense copy holds SG at EN there, so each switch sits at VSG = 0 and F(if) = -VTH/(n*phi_t). The
-    always-on chain MSC and the diode MSD below them drop almost nothing at this current, so the switches
+    always-on chains MSC and MSV below them drop almost nothing at this current, so the switches
     alone set it.
     """
     total = 0.0

@@ -263,8 +263,10 @@ def size(design, k=1.0, cache=extract.CACHE, currents=None):
     groups["MSC"] = Group("MSC", start["device"], "Y6", "VSS", "SY6", "VDD", start["w"], start["l"],
                           levels=levels_y6)
 
-    # VBN stops about one pfet threshold below EN
-    groups["MSD"] = Group("MSD", start["device"], "VBN", "VBN", "SVBN", "VDD", start["w"], start["l"])
+    # MS2 takes the same chain as MS, so VBN's start-up current is bounded by the loop's current too.
+    # A diode in its place turned off as SG rose and lifted SVBN 0.29 V over VDD.
+    groups["MSV"] = Group("MSV", start["device"], "VBN", "VSS", "SVBN", "VDD", start["w"], start["l"],
+                          levels=levels_y6)
     groups["MSR"] = Group("MSR", start["device"], "EN", "EN", "SG", "VDD", start["reset_w"], start["reset_l"])
     groups["MPS"] = Group("MPS", finger.model, "PS", "GW", "VDD", "VDD", finger.w, finger.l)
     groups["MCPS"] = Group("MCPS", cp["device"], "SG", "Y5", "PS", "VDD", cp["w"], cp["l"])
@@ -307,11 +309,13 @@ def size(design, k=1.0, cache=extract.CACHE, currents=None):
             cap = "MCAP" + node.replace("_", "")
             groups[cap] = Group(cap, caps["device"], "VSS", node, "VSS", "VSS", sides[name], sides[name])
 
-    # PB and PS float until the loop starts, so VBN's rise couples them over VDD through the cascodes
+    # PB and PS float until the loop starts, so VBN's rise couples them over VDD through the cascodes.
+    # Their capacitors go to VDD: to VSS they held PB and PS down while VDD ramped on, 2.1 V under VDD.
     cascode_gate = cp["w"] * cp["l"] * 1e-12 * kit.cox(cp["device"], kit_name)
-    bias_side = square_side(caps["cascode_ratio"] * cascode_gate, cap_cox)
+    bias_side = square_side(caps["cascode_ratio"] * cascode_gate, kit.cox(caps["bias_device"], kit_name))
     for node in ("PB", "PS"):
-        groups[f"MCAP{node}"] = Group(f"MCAP{node}", caps["device"], "VSS", node, "VSS", "VSS", bias_side, bias_side)
+        groups[f"MCAP{node}"] = Group(f"MCAP{node}", caps["bias_device"], "VDD", node, "VDD", "VDD",
+                                      bias_side, bias_side)
 
     notes = dict(levels, ish_sensor=ish, ish_wilson=ish_w, ish_mirror=ish_m,
                  s1=s1, s2=s2, s3_uicm=s3, s4_uicm=s4)
@@ -321,7 +325,7 @@ def size(design, k=1.0, cache=extract.CACHE, currents=None):
                             f"{CHAIN_POINT[0]} {CHAIN_POINT[1]:g} C {CHAIN_POINT[2]:g} V, is at most (N + 1 + J + K) I",
                  mirror_n=mirror_n,
                  cap_rule=f"sink capacitor C = units W L Cox n phi_t (sqrt(1 + if) - 1) / {caps['swing_v']:g} V "
-                          f"for one level of its group; PB and PS {caps['cascode_ratio']:g} times the gate of MCPB",
+                          f"for one level of its group; PB and PS {caps['cascode_ratio']:g} times the gate of MCPB, to VDD",
                  **{f"cap_{name.lower()}_um": side for name, side in sides.items()}, cap_bias_um=bias_side)
     return Sizing(design["name"], groups, current, k, notes)
 

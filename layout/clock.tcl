@@ -35,7 +35,7 @@ foreach part [list $first $second] {
 
 # caps
 lappend rows [groups {DECP DTCP}] [groups {DECN DTCN}]
-lappend rows [groups {DSCP BNCP BSCP BSRP}] [groups {DSCN BNCN BSCN DSRN}]
+lappend rows [groups {DSCP BNCP BSCP BSRP}] [groups {DSCN BNCN BSCN DSRN INC}]
 
 # gap stages, each switch beside its chain, nmos chains in two halves
 foreach stage {DE DT DS} {

@@ -95,12 +95,13 @@ def test_committed_sink_capacitors_follow_their_rule(committed):
     assert groups["MCAPMN41"].w > 2.5 * groups["MCAPM71"].w
 
 
-def test_committed_bias_capacitors_are_twice_the_cascode_gate(committed):
+def test_committed_bias_capacitors_are_four_cascode_gates_to_vdd(committed):
     cascode = committed.groups["MCPB"]
     for node in ("PB", "PS"):
         cap = committed.groups[f"MCAP{node}"]
         ratio = cap.w * cap.l * kit.cox(cap.model) / (cascode.w * cascode.l * kit.cox(cascode.model))
-        assert ratio == pytest.approx(2.0, abs=0.01)
+        assert ratio == pytest.approx(4.0, abs=0.01)
+        assert (cap.model, cap.d, cap.g, cap.s, cap.b) == ("sky130_fd_pr__pfet_g5v0d10v5", "VDD", node, "VDD", "VDD")
 
 
 # the start-up chain into Y6
@@ -153,7 +154,8 @@ def test_committed_startup_and_parks(committed):
     groups = committed.groups
     assert (groups["MS"].d, groups["MS"].g, groups["MS"].s, groups["MS"].l) == ("SY6", "SG", "EN", 0.5)
     assert (groups["MSC"].d, groups["MSC"].g, groups["MSC"].s) == ("Y6", "VSS", "SY6")
-    assert (groups["MS2"].d, groups["MSD"].d, groups["MSD"].g, groups["MSD"].s) == ("SVBN", "VBN", "VBN", "SVBN")
+    assert (groups["MS2"].d, groups["MSV"].d, groups["MSV"].g, groups["MSV"].s) == ("SVBN", "VBN", "VSS", "SVBN")
+    assert groups["MSV"].levels == groups["MSC"].levels
     assert "MQVBN" not in groups
     assert (groups["MQY6"].d, groups["MQY6"].g, groups["MQY6"].s) == ("Y6", "ENB", "N8")
     assert (groups["MQY5"].d, groups["MQY5"].g, groups["MQY5"].s) == ("Y5", "EN", "VDD")
@@ -232,7 +234,9 @@ def test_sg1_conductance_against_an_op_of_the_drawn_fingers(tmp_path, committed,
 
 @pytest.mark.parametrize("old, new, message", [
     ("swing_v = 0.5", "swing_v = 0", "[caps] swing_v must be a finite number above 0, got 0"),
-    ("cascode_ratio = 2\n", "", "[caps] has no cascode_ratio"),
+    ("cascode_ratio = 4\n", "", "[caps] has no cascode_ratio"),
+    ('bias_device = "sky130_fd_pr__pfet_g5v0d10v5"', 'bias_device = "sky130_fd_pr__nfet_g5v0d10v5"',
+     "[caps] bias_device = 'sky130_fd_pr__nfet_g5v0d10v5': the capacitors of PB and PS"),
     ('[caps]\ndevice = "sky130_fd_pr__nfet_g5v0d10v5"', '[caps]\ndevice = "sky130_fd_pr__pfet_g5v0d10v5"',
      "[caps] device = 'sky130_fd_pr__pfet_g5v0d10v5': the capacitors"),
     ('[caps]\ndevice = "sky130_fd_pr__nfet_g5v0d10v5"', '[caps]\ndevice = "sky130_fd_pr__nfet_01v8"',
@@ -241,7 +245,7 @@ def test_sg1_conductance_against_an_op_of_the_drawn_fingers(tmp_path, committed,
     ("switch_l = 0.5", "switch_l = true", "[startup] switch_l must be a finite number above 0, got True"),
     ("switch_l = 0.5", "switch_l = 0.5\nlevels = 1", "[startup] has unknown keys levels"),
     ("swing_v = 0.5", "swing = 0.5", "[caps] has no swing_v"),
-], ids=["swing-zero", "no-ratio", "pfet-caps", "thin-caps", "margin-negative", "switch-boolean", "unknown-key",
+], ids=["swing-zero", "no-ratio", "nfet-bias-caps", "pfet-caps", "thin-caps", "margin-negative", "switch-boolean", "unknown-key",
         "misspelt-key"])
 def test_design_new_fields_refused(tmp_path, old, new, message):
     path = edited_design(tmp_path, old, new)
@@ -256,8 +260,8 @@ def test_design_unknown_key_refused_in_any_table(tmp_path):
 
 
 def test_design_without_a_caps_table_refused(tmp_path):
-    path = edited_design(tmp_path, '[caps]\ndevice = "sky130_fd_pr__nfet_g5v0d10v5"\nswing_v = 0.5\ncascode_ratio = 2\n',
-                         "")
+    path = edited_design(tmp_path, '[caps]\ndevice = "sky130_fd_pr__nfet_g5v0d10v5"\n'
+                         'bias_device = "sky130_fd_pr__pfet_g5v0d10v5"\nswing_v = 0.5\ncascode_ratio = 4\n', "")
     with pytest.raises(design.DesignError, match=r"has no \[caps\] table"):
         design.load(path)
 
