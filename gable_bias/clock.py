@@ -270,7 +270,9 @@ def groups(table, units):
     device("GTP1", PFET, "GT2", "R", "VDD", wp, short)
     device("GTP2", PFET, "TIB", "DSNB", "GT2", wp, short)
     device("GTP3", PFET, "TIB", "DENB", "VDD", wp, short)
-    inverter("IT", "TIB", "TI")
+    # TI's track lies beside NWS's in modes, and NWS's return at CLK's rise lifted TI 0.39 V over VDD through a
+    # logic-size driver, so TI's driver is four times as strong
+    inverter("IT", "TIB", "TI", 4 * wn, 4 * wp)
 
     # SN's gate: high (SN open) a gap after TI rises with POL high, held until NL has been low a while
     device("GSN1", NFET, "GS1", "R", "GS2", wn, short)
