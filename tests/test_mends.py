@@ -95,12 +95,12 @@ def test_committed_sink_capacitors_follow_their_rule(committed):
     assert groups["MCAPMN41"].w > 2.5 * groups["MCAPM71"].w
 
 
-def test_committed_bias_capacitors_are_four_cascode_gates_to_vdd(committed):
+def test_committed_bias_capacitors_are_eight_cascode_gates_to_vdd(committed):
     cascode = committed.groups["MCPB"]
     for node in ("PB", "PS"):
         cap = committed.groups[f"MCAP{node}"]
         ratio = cap.w * cap.l * kit.cox(cap.model) / (cascode.w * cascode.l * kit.cox(cascode.model))
-        assert ratio == pytest.approx(4.0, abs=0.01)
+        assert ratio == pytest.approx(8.0, abs=0.02)
         assert (cap.model, cap.d, cap.g, cap.s, cap.b) == ("sky130_fd_pr__pfet_g5v0d10v5", "VDD", node, "VDD", "VDD")
 
 
@@ -234,7 +234,7 @@ def test_sg1_conductance_against_an_op_of_the_drawn_fingers(tmp_path, committed,
 
 @pytest.mark.parametrize("old, new, message", [
     ("swing_v = 0.5", "swing_v = 0", "[caps] swing_v must be a finite number above 0, got 0"),
-    ("cascode_ratio = 4\n", "", "[caps] has no cascode_ratio"),
+    ("cascode_ratio = 8\n", "", "[caps] has no cascode_ratio"),
     ('bias_device = "sky130_fd_pr__pfet_g5v0d10v5"', 'bias_device = "sky130_fd_pr__nfet_g5v0d10v5"',
      "[caps] bias_device = 'sky130_fd_pr__nfet_g5v0d10v5': the capacitors of PB and PS"),
     ('[caps]\ndevice = "sky130_fd_pr__nfet_g5v0d10v5"', '[caps]\ndevice = "sky130_fd_pr__pfet_g5v0d10v5"',
@@ -261,7 +261,7 @@ def test_design_unknown_key_refused_in_any_table(tmp_path):
 
 def test_design_without_a_caps_table_refused(tmp_path):
     path = edited_design(tmp_path, '[caps]\ndevice = "sky130_fd_pr__nfet_g5v0d10v5"\n'
-                         'bias_device = "sky130_fd_pr__pfet_g5v0d10v5"\nswing_v = 0.5\ncascode_ratio = 4\n', "")
+                         'bias_device = "sky130_fd_pr__pfet_g5v0d10v5"\nswing_v = 0.5\ncascode_ratio = 8\n', "")
     with pytest.raises(design.DesignError, match=r"has no \[caps\] table"):
         design.load(path)
 

@@ -8,13 +8,13 @@ SCM12 (M1, M2) and SCM34 (M3, M4) are sky130_fd_pr__pfet_g5v0d10v5 sensors with 
 
 The nmos cascodes take their gates from VBN, a wide-swing bias, and not from a stack of mirror gate voltages. MPB, one finger of M5 with its source on VDD instead of VX, carries about 4.3/9 of the loop current (VX sits 1.47 phi_t below NWS), and MCPB cascodes it into MBN, five series levels of 0.5/20 um. VBN then puts the drains of M7, M8, MN2 and MN4 at VBN - VGS(MC), 170 to 190 mV at -40 C and 3.0 V. The mirror gates sit on Y6, the drain of MC8, so M8's drain is set by its cascode like the others and all four bottom devices see the same vds. The drop VBN - VGS(MC) grows with temperature while the mirror's VGS falls, so MBN's length trades M8's headroom at -40 C against MC8's at 100 C. Six levels left MC8 with 95.8 mV at sf, 100 C, and five levels balance the two.
 
-The start-up feeds Y6 and VBN from EN while its gate SG is low, so the start-up current passes through the cascodes into every branch of the loop. Each feed is a short switch on SG (MS and MS2, pfet_g5v0d10v5 0.42/0.5 um, sources on EN) in series with long devices that never turn off. MS drives Y6 through MSC, a chain of four always-on levels of 0.42/20 um with their gates on VSS, which limits the current into the mirror diode to the loop's own. MS2 drives VBN through MSD, a diode-connected 0.42/20 um pfet, so VBN cannot rise past about one pfet threshold below EN. Only the short switches turn off, so no long channel traps charge when SG rises. SG starts at VSS at power-up and is held there by MCS, a 10/10 um nmos gate capacitor. Once M5 conducts, MPS, a second one-finger copy of M5 cascoded by MCPS, lifts SG to VDD and both switches sit at VSG = 0. The sense copy is taken on the pmos side because a copy of the nmos mirror also carries the start-up's own current. In a scratch run of an earlier draft with that sense, the start-up turned itself off before the VX branch conducted, and at sf, -40 C, 3.0 V the loop took 1.5 ms to recover. EN low removes the switches' supply, and MSR, a pmos diode from SG to EN, then pulls SG down to about one threshold above EN, so the next rising edge of EN re-arms the start-up. No start-up current is drawn from a sensor gate.
+The start-up feeds Y6 and VBN from EN while its gate SG is low, so the start-up current passes through the cascodes into every branch of the loop. Each feed is a short switch on SG (MS and MS2, pfet_g5v0d10v5 0.42/0.5 um, sources on EN) in series with long devices that never turn off. MS drives Y6 through MSC, a chain of four always-on levels of 0.42/20 um with their gates on VSS, which limits the current into the mirror diode to the loop's own. MS2 drives VBN through MSV, a chain of the same four levels, so VBN's start-up current is bounded in the same way and MBN holds VBN near 2.2 V at most while the start-up is on. A diode-connected 0.42/20 um pfet in MSV's place held VBN lower, but it turned off as SG rose and lifted the node between it and MS2 0.29 V over VDD. Only the short switches turn off, so no long channel traps charge when SG rises. SG starts at VSS at power-up and is held there by MCS, a 10/10 um nmos gate capacitor. Once M5 conducts, MPS, a second one-finger copy of M5 cascoded by MCPS, lifts SG to VDD and both switches sit at VSG = 0. The sense copy is taken on the pmos side because a copy of the nmos mirror also carries the start-up's own current. In a scratch run of an earlier draft with that sense, the start-up turned itself off before the VX branch conducted, and at sf, -40 C, 3.0 V the loop took 1.5 ms to recover. EN low removes the switches' supply, and MSR, a pmos diode from SG to EN, then pulls SG down to about one threshold above EN, so the next rising edge of EN re-arms the start-up. No start-up current is drawn from a sensor gate.
 
 MSL, an off nfet_g5v0d10v5 of 4/0.5 um from SG to VSS, bleeds SG. With EN high and the loop dead, the sense path MPS and MCPS is off and leaks less than MSL, so SG falls and the start-up fires. The zero-current state is therefore no DC solution while EN is high, and an .op of the cell cannot land on it. In the live loop MSL takes a few pA from the sense copy's tens of nA, and SG stays within a few mV of VDD. Without MSL, the .op of the extracted cell found the dead loop at sf, 100 C and at ff, 100 C, and the line bench's .dc sweeps did at tt, ff and sf, 100 C, although the power-up runs at those points reached the live loop.
 
 ## Loop cut and parks
 
-M5 and M6 take their sources from S5 and S6. The equal pfet_g5v0d10v5 switches MK5 (S5 to VX) and MK6 (S6 to VR), 4/0.5 um with their gates on ENB, carry I and K*I, so their drops cancel in VX - VR. When EN is low, the parks hold every node of a 1.8 V device near a rail, and the ties hold the sensors' inner nodes on NWS. Every park is a 0.42/0.5 um device, small so that it injects little charge at EN's edges.
+M5 and M6 take their sources from S5 and S6. The equal pfet_g5v0d10v5 switches MK5 (S5 to VX) and MK6 (S6 to VR), 0.42/2 um with their gates on ENB, carry I and K*I, so their drops cancel in VX - VR. They are weak on purpose. While the supply ramps up, EN and ENB both sit near half of it, the parks pull S5 and S6 toward VDD and the cut switches pass that into VX and VR, while NWS, held only by SN, lags. With 4/0.5 um switches VR rose 0.45 to 0.50 V over NWS at 4 to 5 us into the ramp (POL = 1, -40 C), and with 0.42/2 um switches no junction passed 0.3 V. When EN is low, the parks hold every node of a 1.8 V device near a rail, and the ties hold the sensors' inner nodes on NWS. Every park is a 0.42/0.5 um device, small so that it injects little charge at EN's edges.
 
 | device | from | to | gate | effect while EN is low |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ When Y6 rises at a restart, the sinks' channels form level by level, and the cha
 
 C = units W L Cox n phi_t (sqrt(1 + if) - 1) / swing_v
 
-with the mirror's design level (if = 4), its n from its extraction at tt, 27 C (1.429), swing_v = 0.5 V, and Cox = 3.9 epsilon_0 / toxe, where toxe is read from the PDK's tt model file of each device (4.148 nm for nfet_01v8, 11.6 nm for nfet_g5v0d10v5). The capacitors on PB and PS hold twice the gate capacitance of their cascodes MCPB and MCPS (the [caps] cascode_ratio). PB floats from EN's rise until the loop starts, while MPB and MCPB are both off, and VBN's rise couples it over VDD through MCPB.
+with the mirror's design level (if = 4), its n from its extraction at tt, 27 C (1.429), swing_v = 0.5 V, and Cox = 3.9 epsilon_0 / toxe, where toxe is read from the PDK's tt model file of each device (4.148 nm for nfet_01v8, 11.6 nm for nfet_g5v0d10v5). The capacitors on PB and PS are pfet_g5v0d10v5 devices in VDD's well, with drain, source and bulk on VDD and the gate on the node, and hold eight times the gate capacitance of their cascodes MCPB and MCPS (the [caps] cascode_ratio and bias_device). PB floats from EN's rise until the loop starts, while MPB and MCPB are both off, and EN's edge and VBN's rise couple it over VDD. The capacitors go to VDD because PB and PS follow VDD: to VSS they held PB and PS near 1.5 V while VDD ramped on from a low supply, 2.1 V under VDD across MPB and MPS, whenever EN rose early in the ramp.
 
 | capacitor | nodes | side (um) | capacitance (fF) |
 |---|---|---|---|
@@ -77,7 +77,7 @@ with the mirror's design level (if = 4), its n from its extraction at tt, 27 C (
 | MCAPN8, MCAPM81, MCAPM82 | N8, M8_1, M8_2 | 3.92 | 45.7 |
 | MCAPN2, MCAPMN21, MCAPMN22 | N2, MN2_1, MN2_2 | 3.92 | 45.7 |
 | MCAPN4, MCAPMN41, MCAPMN42 | N4, MN4_1, MN4_2 | 11.08 | 365 |
-| MCAPPB, MCAPPS | PB, PS | 6.28 | 117 |
+| MCAPPB, MCAPPS | PB, PS | 12.65 | 470 |
 
 The sizing file's notes give every figure of both rules (chain_1_na to chain_8_na, chain_levels, mirror_n, cap_*_um). tests/test_mends.py holds the rules against hand values and the chain's currents against 1/levels.
 
