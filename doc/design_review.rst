@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the project's design review of the plan has one row here. The findings are those of "Design review of the plan" (R1 to R16), of its section "Review after the first core landed" (R17 to R26) and of its section "Review of the step-3 design" (R27 onwards). A row gives the case that would fail in the circuit or the tool if the finding were not mended, taken from the finding's description in that review, with its severity, the fix in this project and the test or run that covers it. "Pending" names the step that will cover a row and the row of signoff/pending that holds it open. R20, R21, R26 and R35 have no row yet.
+Each finding of the project's design review of the plan has one row here. The findings are those of "Design review of the plan" (R1 to R16), of its section "Review after the first core landed" (R17 to R26) and of its section "Review of the step-3 design" (R27 to R35), of its section "Review of the switched extractor in clocked operation" (R36 to R43) and of that section's "Review of the plan for steps 3d-3g" (R44 to R46). A row gives the case that would fail in the circuit or the tool if the finding were not mended, taken from the finding's description in that review, with its severity, the fix in this project and the test or run that covers it. "Pending" names the step that will cover a row and the row of signoff/pending that holds it open. R20, R21, R26 and R35 have no row yet.
 
 Severity
 --------
@@ -18,6 +18,8 @@ Severity
      - A figure or a check is wrong or missing, but the circuit misses no limit.
    * - low
      - Cost, run time or form.
+   * - study
+     - A question that a study of the design answers, with no limit missed.
 
 Findings
 --------
@@ -197,9 +199,9 @@ Findings
    * - R29
      - Floating mirror drains spike at power-up in simulation. On a plain 10 us power-up of the schematic at ff, 100 C, 3.6 V, N7, N2 and N4 sit at 1.3 to 1.74 V and reach 8.1 to 8.25 V for about 1 us at 13.4 us, which the soa row reads as a voltage across the 1.8 V devices on those nodes.
      - high
-     - None yet. The drains are to get a DC path during the ramp before the clocked soa row.
-     - The phase bench runs a 1 ms power-up into the extraction state at ff, 100 C, 3.6 V and at ss, -40 C, 3.0 V on the extracted top cell, from a discharged cell (every node at 0 V), and prints powerup_thin_oxide_v and powerup_forward_v.
-     - real on the layout and unmet. MN4 sees 3.11 V (N4 to VSS) at ff, 100 C, 3.6 V and 2.12 V at ss, -40 C, 3.0 V (signoff run of c08afe1) while the start-up lifts VBN to about 2.3 V ("modes: mode switches, and the top cell vth_extractor", section Power-up). Pending with spec:thin_oxide_voltage, to be mended before the clocked soa row.
+     - The drains were real on the layout (3.11 V across MN4 at ff, 100 C, 3.6 V in the phase bench's power-up at a863b50), and R36's mends cover them: the bounded start-up chains and the capacitors on every node of the sink stacks.
+     - The phase bench's power-up at ff, 100 C, 3.6 V and ss, -40 C, 3.0 V (powerup_thin_oxide_v, 1.58 and 1.14 V in the signoff run of `make` at b0ac993), the soa bench's power-ups at every point, and tests/test_hazards.py on the cut of tests/cases/hazards (9.19 V on the cells of c4ca55a, 1.39 V on the committed ones).
+     - covered
    * - R30
      - CI has no room for the clocked benches. CI took 1645 s on two cores for the static rows alone, each ngspice start loads the kit's models in about 3 s, and about 90 clocked runs of 3 ms are still to come.
      - low
@@ -211,7 +213,7 @@ Findings
      - high
      - SN has its own gate input SNB apart from SNL's NL. The gate holds SG0 and SG1 take T0 and T1B, which hold G12 and G34 for the whole of TI.
      - The cell clock makes the order of events, and its bench (benches/clock.py) fails an overlap of SN and SNL and prints every gap, at every corner, both supplies and both POL, with the extracted modes as its load. The clock is placed in the top cell, and the soa bench runs the top cell with it through power-up and both phase changes and prints both cases by name: sg1_drain_v, the forward bias of SG1's drains from CLK's rise with POL = 1, and d2_nws_v, D2 over NWS from EN's rise.
-     - partly covered (the clock's order, and the soa bench's two named cases at every point, where d2_nws_v stays 27 to 48 mV below NWS and sg1_drain_v reads 0.97 to 1.19 V); pending, the mend of SG1's drains (R37) and the junction_forward row of signoff/pending
+     - covered (the clock's order, and the soa bench's two named cases at every point: sg1_drain_v at most 0.055 V and d2_nws_v at most 0.015 V in the signoff run of `make` at b0ac993, against 0.97 to 1.19 V for sg1_drain_v before the mends)
    * - R32
      - A single device cannot be SD2 or SD4. At 3.0 V and -40 C with dosed sensors G34 is about 1.18 V, and a pfet_g5v0d10v5 with its gate at 0 V and bulk on VDD sits 0.35 V or more below threshold, so M4 never becomes a diode within the phase. At 3.6 V, ff, 100 C, G12 is about 2.6 V and an nfet alone has no overdrive.
      - high
@@ -221,14 +223,132 @@ Findings
    * - R33
      - The clocked runs overrun CI as the plan counted them. The plan's lists give 150 clocked runs, which at 25 to 50 s for 6 ms take 31 to 62 min on 2 cores, on top of the 27 min measured at the time.
      - low
-     - None yet. Step 3d is to run one clocked deck per point, POL and supply.
-     - One 3 ms clocked run of the extracted top cell is timed in the CI time document.
-     - pending, step 3d (one clocked deck per point, POL and supply)
+     - One ngspice process runs every transient that the soa bench needs at a point (3.6 and 3.0 V, POL 0 and 1, 3 ms each), so the models load once a point (R42).
+     - The soa bench's cost in "CI time" (section "The clocked run of the top cell") and the CI job's time there.
+     - covered for the soa bench; the clocked supply, vo and startup benches are pending with their rows
    * - R34
      - The plan gives two Wilson gains, 5.6 mV per mV of VX - VR in its section 2 and 7.7 in its section 5. At 2 mV of VX - VR the budget term differs by 4 mV between them.
      - medium
      - The tool's ideal-sink figure 4.74 is the one the predictions carry.
      - The UICM's 7.71 stays a listed miss in tests/misses.txt.
+     - covered
+   * - R36
+     - The 1.8 V sinks are overstressed at every EN rise and at power-up. The start-up lifts VBN to 1.6 to 3.0 V within 0.8 to 2.4 us while Y6 needs 2.8 to 30 us, so the cascodes conduct over sinks that are still off and N2, N4 and N7 have no path down: 2.33 V held for over 1 us on MN4 at fs, 100 C, 3.0 V, 3.16 V at ff, 100 C, 3.6 V, 2.49 V at power-up at sf, -40 C, 3.6 V, and 4.29 V from MN2's inner node to N2 at sf, -40 C, 3.6 V in the soa bench.
+     - high
+     - Both start-up sources are a short switch on SG over an always-on chain of four 0.42/20 um levels, sized by the tool so that the chain's current is at most the loop's 11 I; a single source drove about 1.5 uA into the mirror, and the loop's start surge then fed VBN to 3.4 V through MPB. A MOS capacitor on the drain and every inner node of M7, M8, MN2 and MN4, sized by the tool from one level's inversion charge over 0.5 V, holds the charge wave that runs up the stack as Y6 turns the sinks on ("sbcs", section Sizing).
+     - tests/test_hazards.py::test_r36 (the cut of sbcs and modes in tests/cases/hazards: 9.19 V on the cells of c4ca55a, 1.39 V on the committed ones); the soa bench's thin_oxide_v, at most 1.608 V (fs, 100 C) at 3.6 V and 1.371 V at 3.0 V over the 15 points of the signoff run of `make` at b0ac993.
+     - covered
+   * - R37
+     - SG1's drain junction is forward-biased by up to 1.19 V as NWS returns. POL = 1, CLK rising: SN lifts NWS from 0 to VDD in about 14 ns, and the sensors' oxide kicks G12 and G34 above VDD while SG1 (1/0.5 um) holds them.
+     - high
+     - The tool sizes SG1G12 and SG1G34 (4 x 19.33/0.5 and 5 x 19.74/0.5 um) for the sensors' oxide current at the fastest NWS edge SN can make, with at most 0.3 V across them. Because so wide a hold turns the sensors off within nanoseconds at TI's rise, their gates take T1B through an always-on chain of two levels, sized by the tool from the sensors' channel charge and the ties' conductance ("modes", section Sizing).
+     - tests/test_hazards.py::test_r37 (1.05 V on the cells of c4ca55a, 0.03 V on the committed ones); the soa bench's sg1_drain_v, at most 0.055 V over the 15 points of the signoff run at b0ac993.
+     - covered
+   * - R38
+     - The inner nodes of the sensors' series stacks float in PGI irradiation: M3_1 and M4_1 sit 0.99 V above NWS at NL's rise at ss, -40 C, 3.0 V, POL = 1, and 0.52 V above it at the phase's end.
+     - medium
+     - Every inner node of every sensor group is tied to NWS by a transmission gate inside sbcs, nfet on ENB and pfet on EN (MTM31, MTM41), so the ports are unchanged and the nodes are tied over the whole of TI's window.
+     - tests/test_hazards.py::test_r38 (0.83 V on the cells of c4ca55a, 0.08 V on the committed ones); the soa bench's forward_v covers every sensor node.
+     - covered
+   * - R39
+     - Parked nodes go below VSS at EN's fall and as NWS falls: N2 reaches -0.56 V and holds -0.26 V, and MN2's inner node -0.44 V at EN's fall, where fast parks of Y6 and VBN turned the long sink and bias stacks off faster than their channels drain.
+     - medium
+     - No park on VBN, which MBN discharges slowly enough for its inner nodes to follow; Y6 parks on N8, so M8 discharges its own gate and every sink turns off at its own pace; Y5 parks high so that MCPB, MC6 and MCPS stay off with VBN unparked; every park is 0.42/0.5 um; the sink stacks' capacitors.
+     - tests/test_hazards.py::test_r39 (-0.55 V on the cells of c4ca55a, -0.10 V on the committed ones); the soa bench's forward_v, at most 0.225 V over the 15 points of the signoff run at b0ac993.
+     - covered
+   * - R40
+     - The clock's pmos stacks lift their inner nodes 0.75 to 1.03 V above VDD when their gates rise, and its nmos stacks put theirs 0.5 to 0.79 V below VSS.
+     - medium
+     - Each delay stage is a short switch at its node over an always-on chain; stage outputs are buffered; the logic's stacks are ordered so that no device turns off beside a floating inner node, at a quarter of the channel area; NL carries a capacitor unit and TI's driver is four times the logic size ("clock", sections Circuit and Results).
+     - tests/test_clock_stage.py (the stage of c4ca55a 0.53 V, the committed stage 0.03 V); the clock bench's row clock_forward, at most 0.217 V over the 15 points of the signoff run at b0ac993, and the soa bench over the clock in the top cell.
+     - covered
+   * - R41
+     - Trapezoidal integration rings in the clocked runs: one of twenty schematic runs alternated the supply current by +-3 uA and put VO 7.4 mV off.
+     - medium
+     - Every transient deck of the benches uses gear integration.
+     - tests/test_gear.py holds every transient deck the benches write to method=gear, and fails for a bench that writes one without being listed.
+     - covered
+   * - R42
+     - A clocked run costs 13 to 20 s, not 6 to 7 s.
+     - low
+     - One ngspice process runs the four transients of a point, with a 5 us step ceiling and reltol 3e-4 chosen by a run at several settings.
+     - The recorded runs in "CI time" (section "The clocked run of the top cell"): 6.7 to 7.0 s a 3 ms transient on one core with the model load shared out, against the goal of 8 s.
+     - covered
+   * - R43
+     - The temperature slope is the kit's middle nodes of both sensor pairs, and no lever tried reaches 5 mV: +15.86, -0.06 and -13.44 mV at -40, 27 and 100 C from ideal-sink runs at tt.
+     - study
+     - None here. The committed design keeps the specification's 25 mV with about 6 mV to spare.
+     - None yet.
+     - pending, step 3g (the temperature study)
+   * - R44
+     - The clocked rows cost about 240 runs a signoff run, not 90, and break the 60 minutes at 13 to 20 s a run.
+     - high
+     - The cost work came first (R42), and the soa bench shares one process among the four transients of a point.
+     - The CI times in "CI time", with the soa bench built.
+     - partly covered; the clocked supply, vo and startup benches and the fault m1_twice_wide's re-run of vo are to come with their rows (vth_extractor:spec:supply_current and design:bench:vo_clocked in signoff/pending)
+   * - R45
+     - Two hazard requirements were narrower than their own failing cases: the sink bound named 3.6 V at ff and ss only, and the park requirement named the NWS edges only.
+     - medium
+     - The soa bench judges every junction and 1.8 V device of every cell over power-up, both EN edges and both NWS edges, at 3.6 and 3.0 V, both POL, every corner and temperature. The rows soa_thin_oxide_3v0 and soa_forward_3v0 of the project hold the 3.0 V figures.
+     - The soa rows in the signoff run at b0ac993: thin_oxide_v_3v0 at most 1.371 V and forward_v_3v0 at most 0.214 V.
+     - covered
+   * - R46
+     - The area budget left out the clock, which alone exceeds the area row: the whole top cell near 69,000 um2 against 30,000 um2.
+     - low
+     - None yet. The top cell with the clock and the mends measures 106,183 um2; the compaction is step 4.
+     - The stretch row area, printed in every signoff run.
+     - pending, step 4 (design:stretch:area)
+
+Found while mending the clocked hazards
+----------------------------------------
+
+The first signoff run of the merged mends failed junction_forward at 10 of the 15 points during the power-up, and the clock bench's overlap check at ss, -40 C. Each row was found in that run and tried in scratch runs of the soa bench's decks before it was built ("modes: mode switches, and the top cell vth_extractor", section "Power-up faults found while mending").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 22 12
+
+   * - \#
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - M1
+     - The soa deck's DC solution with every source at 0 V let the 1 nA load pull VG 0.32 to 0.47 V under VSS before the ramp began.
+     - medium
+     - The load's current ramps up with VDD in benches/clocked.py.
+     - The soa bench's runs (VG at 0 V at t = 0).
+     - covered
+   * - M2
+     - With EN and ENB both near half of a ramping VDD, the parks of S5 and S6 and the cut switches lifted VR and VX 0.45 to 0.50 V over NWS, POL = 1, -40 C.
+     - high
+     - MK5 and MK6 are 0.42/2 um.
+     - The soa bench's forward_v at every point.
+     - covered
+   * - M3
+     - The diode from MS2 to VBN turned off as SG rose and lifted the node between them 0.29 V over VDD.
+     - medium
+     - MS2 feeds VBN through the same always-on chain as MS.
+     - The soa bench's forward_v; tests/test_mends.py holds MSV to MSC's levels.
+     - covered
+   * - M4
+     - Capacitors from PB and PS to VSS held them near 1.5 V while VDD ramped on, 2.12 V across MPS, when EN rose early in the ramp.
+     - high
+     - PB's and PS's capacitors are pfets in VDD's well, eight cascode gates each.
+     - The soa bench's thin_oxide_v; tests/test_mends.py holds the capacitors' form and size.
+     - covered
+   * - M5
+     - During the ramp NL sat near half of VDD beside a half-on SN (0.53 V and VDD - V(SNB) 0.51 V at ss, -40 C, 3.0 V), which the clock bench's overlap check fails.
+     - medium
+     - One capacitor unit from NL to VSS.
+     - The clock bench at every point.
+     - covered
+   * - M6
+     - NWS's return lifted TI 0.39 V over VDD in the clock bench, through 18 fF of track beside it in modes and a logic-size driver.
+     - medium
+     - TI's driver is four times the logic size.
+     - The clock bench's clock_forward at every point.
      - covered
 
 Trial as a new user

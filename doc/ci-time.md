@@ -97,6 +97,18 @@ The thin-oxide worst sets the choice. It is a peak of well under 1 us as EN rest
 
 The chosen setting costs 26.7 and 27.9 s a point on one core, 6.7 to 7.0 s for each 3 ms transient with the model load shared out, inside the goal of 8 s. One transient a process with a 1 us ceiling at the default tolerance cost 14.4 to 17.7 s (section "The top cell with its clock"). In this deck the 1 us ceiling costs 10.2 to 10.5 s a transient at reltol 3e-4 and 9.1 s at 1e-3.
 
+The choice was run again on the mended design, at commit b0ac993, with the same command on the extracted netlists and model headers of that commit's signoff run, at tt, 27 C and at fs, 100 C (the point of the worst thin-oxide and forward figures), each point on a core of its own (`taskset -c 6` and `-c 7`, side by side) with the cache moved aside. SIGNOFF_NETLIST and the rest were set as signoff sets them, without signoff's own ngspice start-up file, so these runs read thin_oxide_v 2.6 mV above the signoff run at fs, 100 C.
+
+| step ceiling | reltol | time, tt, 27 C | time, fs, 100 C | thin_oxide_v, tt / fs | thin_oxide_v_3v0, tt / fs | forward_v, tt / fs | forward_v_3v0, tt / fs |
+|---|---|---|---|---|---|---|---|
+| 1 us | 3e-4 | 45.6 s | 46.1 s | 1.4751 / 1.6101 V | 1.2504 / 1.3709 V | 0.2056 / 0.2248 V | 0.1745 / 0.1779 V |
+| 2 us | 3e-4 | 34.9 s | 35.9 s | 1.4751 / 1.6101 V | 1.2537 / 1.3709 V | 0.2056 / 0.2248 V | 0.1746 / 0.1779 V |
+| 5 us | 3e-4 | 33.4 s | 28.6 s | 1.4751 / 1.6101 V | 1.2537 / 1.3709 V | 0.2056 / 0.2248 V | 0.1746 / 0.1779 V |
+| 10 us | 3e-4 | 30.6 s | 28.6 s | 1.4751 / 1.6101 V | 1.2537 / 1.3709 V | 0.2056 / 0.2248 V | 0.1746 / 0.1779 V |
+| 5 us | 1e-4 | 39.5 s | 33.7 s | 1.4795 / 1.6116 V | 1.2550 / 1.3732 V | 0.2058 / 0.2248 V | 0.1747 / 0.1779 V |
+
+From 1 to 10 us at reltol 3e-4 every figure stays within 3.3 mV (thin_oxide_v_3v0 at tt, 27 C, between 1 and 2 us) and the others within 0.1 mV, sg1_drain_v and d2_nws_v within 0.4 mV. Against reltol 1e-4 the 5 us runs read at most 4.5 mV low. The nearest figure to its limit, forward_v at 0.225 V, lies 75 mV under it, so the 5 us ceiling at 3e-4 stands. A point costs 28.6 to 33.4 s on one core with the other core busy, 7.2 to 8.4 s a transient with the model load shared out, at or just past the goal of 8 s.
+
 The whole bench over its 15 points (`signoff sim signoff/vth_extractor.toml soa`, held to two cores with `taskset -c 4,5`, working tree of 1aaebac, cache empty) took 252 s of wall time and 453 s of processor time. Each point took 24.1 to 33.2 s, 6.0 to 8.3 s a transient, with two points running at once. The runs are kept in build/clocked under a hash of the deck with the header and netlist it includes, about 6 MB a point.
 
 The signoff run of `make` at commit 47abe84, with everything before it up to date and the cache empty, held to two cores (`taskset -c 4,5`) while the machine's load average stood near 10, took 1042 s: spec 877 s, faults 162 s, drc, lvs and pex about 35 s each. The soa bench's 15 points took 28.2 to 40.5 s each in that run, 7.1 to 10.1 s a transient, 502 s of its processes' wall time in all, beside the other benches on the same two cores. It ended SIGNOFF OPEN, with thin_oxide_voltage, junction_forward and supply_current failing in spec, all three pending, and soa_loop met at 0.975 or more. `make test` on the same tree and cores before it took 320 s, 754 passed and 8 listed misses. The whole CI job was not run on a clean clone.

@@ -48,6 +48,8 @@ The logic gates are 0.5/2 um nfets and 1/2 um pfets, the W/L of the 1/4 and 2/4 
 - TIB's and SNBB's gates, whose inner nodes float through the extraction phase and take the edges of the power-up, are 0.5/1 and 1/1 um, and so is NL's gate except POL's device. T0's pfet on TIB is 1/1 um and sits at T0 with POL's pfet at VDD, so that TIB's edge leaves little charge on T0 and none on a floating G01.
 - The stage outputs reach the logic through the buffers only.
 
+Two more devices serve the power-up and the load. NL carries one capacitor unit to VSS (INC). While the supply ramps through the span where no gate switches, every node of the cell sits near a fixed share of VDD, and NL sat near half of it while SN was half on, which the bench's overlap check failed at ss, -40 C (NL 0.53 V at 3.9 us). With the unit NL stays under 0.4 V there. TI's driver IT is four times the logic size (2/2 and 4/2 um), because TI's track lies beside NWS's in modes, 18 fF, and NWS's return at CLK's rise lifted TI 0.39 V over VDD through a logic-size driver in the bench. Against the bench's figures in this document at commit 5d3bfa5, before them, the gaps moved by at most 0.02 us and the breaks by at most 6 ns. The tool's prediction leaves both devices out.
+
 ## Pins
 
 | pin | direction | function |
@@ -82,28 +84,28 @@ The figure is written by `gable-bias schematic xschem/clock.sch --svg --into doc
 
 The clock bench (benches/clock.py) runs the extracted clock with the extracted modes as its load at VDD = 3.0 and 3.6 V and POL = 0 and 1, four transients in one ngspice process with gear integration. Each transient starts with a power-up, VDD rising from 0 in 10 us with CLK high, and then runs two periods of CLK at 500 Hz (falling at 1 and 3 ms and rising at 2 and 4 ms, edges of 100 ns). The bench fails when EN and TI are both above VDD/2, when SN and SNL are both on (V(VDD) - V(SNB) and V(NL) both above 0.5 V), when a state is wrong 200 us after the start, and when an event is missing or comes twice. forward_v is the largest forward bias of any drain or source junction of the clock cell against its own well or substrate over the four transients, clamped at 0, and the run's log names the junction, the device and the time of the worst.
 
-The figures come from `signoff sim signoff/vth_extractor.toml clock --corner X` for each corner on the working tree that became the commit adding this table. Each is the worst of the four transients at its point.
+The figures come from the signoff run of `make` at commit b0ac993, with NL's capacitor and the stronger TI driver below, and with the mended modes as the load. Each is the worst of the four transients at its point.
 
 | corner, temperature | gap_min (us) | gap_max (us) | bbm (ns) | clock_idd (nA) | forward_v (V) |
 |---|---|---|---|---|---|
-| tt, -40 C | 3.33 | 5.12 | 586 | 20.0 | 0.190 |
-| tt, 27 C | 4.52 | 6.31 | 735 | 22.4 | 0.159 |
-| tt, 100 C | 5.41 | 7.65 | 874 | 25.7 | 0.162 |
-| ss, -40 C | 3.84 | 5.90 | 673 | 19.3 | 0.211 |
-| ss, 27 C | 5.15 | 7.24 | 841 | 21.7 | 0.168 |
-| ss, 100 C | 6.15 | 8.74 | 997 | 24.8 | 0.166 |
-| ff, -40 C | 2.93 | 4.49 | 516 | 20.7 | 0.171 |
-| ff, 27 C | 4.01 | 5.56 | 649 | 23.3 | 0.164 |
-| ff, 100 C | 4.81 | 6.78 | 774 | 26.8 | 0.166 |
-| sf, -40 C | 3.26 | 5.30 | 602 | 20.1 | 0.181 |
-| sf, 27 C | 4.53 | 6.50 | 752 | 22.6 | 0.180 |
-| sf, 100 C | 5.49 | 7.54 | 890 | 26.0 | 0.161 |
-| fs, -40 C | 3.41 | 4.95 | 571 | 19.9 | 0.194 |
-| fs, 27 C | 4.44 | 6.14 | 719 | 22.4 | 0.159 |
-| fs, 100 C | 5.34 | 7.88 | 859 | 25.6 | 0.165 |
+| tt, -40 C | 3.33 | 5.12 | 590 | 21.0 | 0.194 |
+| tt, 27 C | 4.53 | 6.31 | 740 | 23.5 | 0.181 |
+| tt, 100 C | 5.42 | 7.67 | 879 | 26.9 | 0.174 |
+| ss, -40 C | 3.85 | 5.89 | 677 | 20.3 | 0.217 |
+| ss, 27 C | 5.16 | 7.24 | 847 | 22.8 | 0.178 |
+| ss, 100 C | 6.16 | 8.76 | 1003 | 25.9 | 0.179 |
+| ff, -40 C | 2.93 | 4.49 | 519 | 21.7 | 0.186 |
+| ff, 27 C | 4.01 | 5.56 | 653 | 24.4 | 0.184 |
+| ff, 100 C | 4.81 | 6.80 | 779 | 28.0 | 0.178 |
+| sf, -40 C | 3.27 | 5.30 | 606 | 21.1 | 0.189 |
+| sf, 27 C | 4.54 | 6.50 | 757 | 23.7 | 0.186 |
+| sf, 100 C | 5.49 | 7.54 | 896 | 27.2 | 0.180 |
+| fs, -40 C | 3.42 | 4.95 | 575 | 21.0 | 0.200 |
+| fs, 27 C | 4.45 | 6.14 | 724 | 23.5 | 0.177 |
+| fs, 100 C | 5.35 | 7.89 | 864 | 26.8 | 0.180 |
 | limit | at least 1 | at most 20 | at least 100 | at most 50 | at most 0.3 |
 
-No order was broken, no overlap was found and no event was missing at any point. The largest forward bias, 0.211 V at ss, -40 C, is GT1 under VSS at CLK's first fall (1000.06 us) at 3.0 V with POL = 1. GT1 is the inner node of TIB's gate, which floats through extraction. At every point the worst is GT1 at that edge, TIB under VSS, CK at a CLK edge or BNX, the node of the stage BN, from 0.159 to 0.211 V. The mean supply current over a period at 3.6 V is greatest at ff, 100 C (26.8 nA), against 50 nA. The chains, whose gates no longer switch, took away the charge of the stacks' gates, and the logic's gates are a quarter of their former area.
+No order was broken, no overlap was found and no event was missing at any point. The largest forward bias, 0.217 V at ss, -40 C, is GT1 under VSS at CLK's first fall. GT1 is the inner node of TIB's gate, which floats through extraction. forward_v runs from 0.174 to 0.217 V over the 15 points. The mean supply current over a period at 3.6 V is greatest at ff, 100 C (28.0 nA), against 50 nA. The chains, whose gates no longer switch, took away the charge of the stacks' gates, and the logic's gates are a quarter of their former area.
 
 In the four settled states (CLK high and low, POL = 0 and 1), a scratch .op of the extracted cell alone at 100 C and 3.6 V gives a static current of 0.13 to 0.31 nA, greatest at sf, against 0.11 to 0.14 nA for the cell of c4ca55a. The difference is the leakage of the shorter logic and of the off switches.
 

@@ -109,12 +109,12 @@ SN's drop adds 0.21 to 0.36 mV to VO. At -40 C and 27 C, where VO lies above VTH
 
 At ff, 100 C the phase bench also ramps VDD and CLK together from 0 to 3.6 V in 10 us with POL at 0, and at ss, -40 C to 3.0 V, starting from a discharged cell (`uic`, every node at 0 V), so the clock comes up into extraction. The DC solution with every source at 0 leaves the isolated sensor nodes a few hundred mV below VSS, which a discharged cell never shows, so the run does not start from it. Over the 1 ms run it prints the worst of each 1.8 V device pair and each junction of every cell.
 
-| point | powerup_thin_oxide_v | device | powerup_forward_v | junction |
-|---|---|---|---|---|
-| ff, 100 C, 3.6 V | 1.34 V | MN4, N4 to VSS | 0.46 V | DESN_5 of the clock under VSS |
-| ss, -40 C, 3.0 V | 1.19 V | MPB, VDD to PB | 0.75 V | the same |
+| point | powerup_thin_oxide_v | powerup_forward_v |
+|---|---|---|
+| ff, 100 C, 3.6 V | 1.58 V | 0.10 V |
+| ss, -40 C, 3.0 V | 1.14 V | 0.20 V |
 
-The figures come from the signoff run of `make` at commit 352942c, and the device and junction of each worst were read from its log in the pair order of benches/soa.py. Before the clocked-hazard mends (signoff run of a863b50) the same run gave 3.11 V and 2.08 V across MN4, because the start-up lifted VBN to about 2.3 V before Y6 had turned the sinks on, and N4 rose far past VBN less a threshold. The bounded start-up, the capacitors on the sink stacks and the PB and PS capacitors hold every 1.8 V device within 1.34 V now. The clock brings a junction of its own. The inner nodes of the DE stage's ten-level nmos stack (DESN), whose gates are ENB, fell up to 0.75 V below VSS during the ramp at ss, -40 C and 0.46 V at ff, 100 C, a forward-biased junction in the p-well. No row holds the phase bench's power-up figures. The specification's thin_oxide_voltage and junction_forward rows, which cover power-up, are judged by the soa bench below.
+The figures come from the signoff run of `make` at commit b0ac993. The bench's log gives the two figures and not the device of each. Before the clocked-hazard mends (signoff run of a863b50) the same run gave 3.11 V and 2.08 V across MN4, because the start-up lifted VBN to about 2.3 V before Y6 had turned the sinks on, and N4 rose far past VBN less a threshold, and the inner nodes of the clock's DE stage fell up to 0.75 V below VSS during the ramp. No row holds the phase bench's power-up figures. The specification's thin_oxide_voltage and junction_forward rows, which cover power-up, are judged by the soa bench below.
 
 ### Clocked runs and device safety
 
@@ -130,29 +130,34 @@ The soa bench (benches/soa.py, on the deck that benches/clocked.py writes) drive
 | FIGURE_3v6_pol0 and so on | each figure of one run |
 | loop_current_ratio | least loop current at the end of each extraction phase (CLK's fall at 1 ms and the end at 3 ms) of the four runs, from the sensors' currents into NWS less the 1 nA load over N + 1 + J + K, as a share of the tool's prediction i_cal_na |
 
-The bench's log names the device, the two nets and the time of every worst. The rows thin_oxide_voltage (at most 1.95 V) and junction_forward (at most 0.3 V) read thin_oxide_v and forward_v, and the project's row soa_loop holds loop_current_ratio at 0.5 or more, so that a dead loop cannot pass the clocked runs. The figures below, in V, come from `signoff sim signoff/vth_extractor.toml soa` on the extracted netlists of commit 1aaebac (its last points ran with cd1a7c9, which changes only the deck's title line).
+The bench's log names the device, the two nets and the time of every worst. The rows thin_oxide_voltage (at most 1.95 V) and junction_forward (at most 0.3 V) read thin_oxide_v and forward_v, and the project's row soa_loop holds loop_current_ratio at 0.5 or more, so that a dead loop cannot pass the clocked runs. The figures below, in V, come from the signoff run of `make` at commit b0ac993, with every mend of the clocked hazards (R36 to R40 of the design review, "Review of the switched extractor in clocked operation") and of the power-up faults found while mending them.
 
-| point | thin_oxide_v | forward_v | thin_oxide_v_3v0 | forward_v_3v0 | sg1_drain_v | d2_nws_v |
-|---|---|---|---|---|---|---|
-| ff, -40 C | 4.063 | 1.191 | 3.398 | 1.153 | 1.191 | -0.032 |
-| ff, 27 C | 3.980 | 1.093 | 3.260 | 1.056 | 1.093 | -0.036 |
-| ff, 100 C | 3.665 | 0.973 | 2.988 | 0.936 | 0.973 | -0.044 |
-| fs, -40 C | 3.290 | 1.185 | 2.744 | 1.148 | 1.185 | -0.033 |
-| fs, 27 C | 3.223 | 1.088 | 2.642 | 1.050 | 1.088 | -0.038 |
-| fs, 100 C | 3.066 | 0.967 | 2.589 | 0.929 | 0.967 | -0.042 |
-| sf, -40 C | 4.291 | 1.188 | 3.637 | 1.151 | 1.188 | -0.027 |
-| sf, 27 C | 4.198 | 1.092 | 3.480 | 1.056 | 1.092 | -0.034 |
-| sf, 100 C | 3.845 | 0.972 | 3.181 | 0.936 | 0.972 | -0.048 |
-| ss, -40 C | 3.584 | 1.183 | 3.009 | 1.146 | 1.183 | -0.029 |
-| ss, 27 C | 3.526 | 1.087 | 2.902 | 1.050 | 1.087 | -0.035 |
-| ss, 100 C | 3.269 | 0.967 | 2.696 | 0.930 | 0.967 | -0.041 |
-| tt, -40 C | 3.755 | 1.187 | 3.170 | 1.149 | 1.187 | -0.031 |
-| tt, 27 C | 3.688 | 1.090 | 3.050 | 1.053 | 1.090 | -0.036 |
-| tt, 100 C | 3.413 | 0.970 | 2.816 | 0.933 | 0.970 | -0.042 |
+| point | thin_oxide_v | forward_v | thin_oxide_v_3v0 | forward_v_3v0 | sg1_drain_v | d2_nws_v | loop_current_ratio |
+|---|---|---|---|---|---|---|---|
+| ff, -40 C | 1.507 | 0.210 | 1.152 | 0.186 | 0.053 | 0.015 | 0.991 |
+| ff, 27 C | 1.481 | 0.213 | 1.259 | 0.179 | 0.055 | 0.011 | 0.991 |
+| ff, 100 C | 1.591 | 0.218 | 1.357 | 0.172 | 0.054 | 0.002 | 0.982 |
+| fs, -40 C | 1.546 | 0.216 | 1.161 | 0.214 | 0.052 | 0.014 | 0.991 |
+| fs, 27 C | 1.493 | 0.208 | 1.267 | 0.178 | 0.053 | 0.009 | 0.991 |
+| fs, 100 C | 1.608 | 0.225 | 1.371 | 0.178 | 0.053 | 0.001 | 0.985 |
+| sf, -40 C | 1.357 | 0.209 | 1.167 | 0.187 | 0.053 | 0.015 | 0.990 |
+| sf, 27 C | 1.455 | 0.213 | 1.232 | 0.182 | 0.054 | 0.013 | 0.990 |
+| sf, 100 C | 1.562 | 0.206 | 1.326 | 0.173 | 0.054 | 0.002 | 0.978 |
+| ss, -40 C | 1.386 | 0.200 | 1.138 | 0.212 | 0.051 | 0.014 | 0.990 |
+| ss, 27 C | 1.472 | 0.198 | 1.247 | 0.169 | 0.053 | 0.010 | 0.991 |
+| ss, 100 C | 1.586 | 0.209 | 1.347 | 0.172 | 0.053 | 0.004 | 0.984 |
+| tt, -40 C | 1.445 | 0.201 | 1.145 | 0.198 | 0.052 | 0.014 | 0.990 |
+| tt, 27 C | 1.477 | 0.206 | 1.254 | 0.175 | 0.054 | 0.011 | 0.991 |
+| tt, 100 C | 1.589 | 0.214 | 1.350 | 0.172 | 0.053 | 0.004 | 0.984 |
+| limit | at most 1.95 | at most 0.3 | at most 1.95 | at most 0.3 | | | at least 0.5 |
 
-Both rows fail at every point. At 14 of the 15 points the thin-oxide worst is MN2's inner node against N2 (xcore_mn2_1 to xcore_n2) with POL = 0, 4 to 8 us after CLK's rise, as EN restarts the loop (R36). At fs, 100 C it is N4 against VSS across MN4 at power-up (3.07 V at 15.1 us), and the same pair gives the worst of most POL = 1 runs, at power-up or about 18 us after CLK's rise. The forward worst is G34 over VDD at SG1's drain, 0.7 to 1.7 us after CLK's rise with POL = 1, at every point (R37), and VG follows it closely. With POL = 0 the worst junction lies in the clock, where the inner node of the DT pmos stack (xclock_dtsp_2) rises 0.76 to 1.03 V over VDD about 6 us after CLK's fall, and that of DE (xclock_desp_2) at three of the 100 C points (R40). D2 stays 27 to 48 mV below NWS from EN's rise on, so the second case named in R31 holds at every point. The loop restarts after both phase changes: loop_current_ratio is 0.975 to 0.990 at the 15 points of the signoff run of `make` at commit 47abe84, which gave the same thin_oxide_v and forward_v as the table.
+Every row is met at every point: the greatest voltage across a 1.8 V device is 1.608 V and the greatest forward bias 0.225 V, both at fs, 100 C. The thin-oxide worst is N4 or N2 against VSS (the drain of MN4 or of MN2's top level) 14 to 29 us into the power-up, as the start-up brings the loop up. The forward worst lies at EN's rise after CLK's rise: N2 under VSS at -40 and 27 C, as D2 is joined to VG, and SG1G, the gate net of SG1's holds, over VDD at 100 C, as T1B rises through its chain. At fs, -40 C it is N8 under VSS 6 us into the power-up, and at ss, -40 C M4_1 over NWS at EN's rise with POL = 1. Both cases named in R31 hold: SG1's drains stay within 55 mV of VDD as NWS returns, and D2 stays within 15 mV of NWS from EN's rise on.
+
+Before the mends, `signoff sim signoff/vth_extractor.toml soa` on the extracted netlists of commit 1aaebac gave thin_oxide_v 3.07 to 4.29 V and forward_v 0.97 to 1.19 V at the 15 points. The worst voltage across a 1.8 V device was MN2's inner node against N2 at sf, -40 C, POL = 0, 4.8 us after CLK's rise (R36), and the worst junction G34 over VDD at SG1's drain at ff, -40 C, POL = 1, 0.7 us after CLK's rise (R37). With POL = 0 the inner node of the clock's DT pmos stack rose 0.76 to 1.03 V over VDD (R40).
 
 ### Clocked runs after the clocked-hazard mends
+
+The runs of this section were made on the first form of the mends, before the power-up faults below were found and mended, and they left the clock's nodes out. The table of the previous section, from the signoff run, supersedes them for every figure it holds.
 
 Twenty 3 ms clocked runs of the extracted top cell were made outside the signoff run, on the netlists that `signoff extract signoff/vth_extractor.toml vth_extractor` wrote at commits 352942c (the first ten rows) and a6837e0 (the other ten), whose layouts are the same: a 10 us power-up ramp with CLK high, CLK falling at 1 ms and rising at 2 ms with 100 ns edges, POL held at 0 or 1, 1 nA sunk at VG, gear integration, a 1 us step ceiling and a discharged start (`uic`), with the PDK's model library. Every device of sbcs and modes was judged at every time step after the first microsecond: no two terminals of a 1.8 V device may lie more than 1.95 V apart, and no drain or source may lie more than 0.3 V forward of its own bulk or well. The clock's own devices (those with a terminal on an inner net of the clock, and its 4 um logic) were left out, because their stacks are mended apart. settle is the time from CLK's rise at 2 ms until VO stays within 1 mV of its value at 2.99 ms.
 
@@ -184,6 +189,21 @@ Every point meets both limits, with 0.59 V to spare across the 1.8 V devices and
 The same runs started from the DC solution with every source at 0, in place of the discharged start, put at most 0.06 V more across the 1.8 V devices. Their worst junction at tt, sf and ss was MN2_1 under VSS at 1.2 to 1.3 us, 0.223 to 0.339 V (ss, -40 C, 3.0 V), and at ff and fs the one of the table. That solution holds VG at -0.435 V with the 1 nA sunk there, and the sinks' capacitors keep MN2_1 near its starting voltage while the supply is still below 0.4 V. A discharged cell never starts there, and the phase bench's power-up starts discharged for the same reason.
 
 In the first layout of the mended modes cell, VR's track lay between those of TIB and SG1G along the whole 175 um row, coupled to them by 18.6 and 9.6 fF, and VR rose 0.357 V over NWS at TI's fall (sf, -40 C, 3.6 V, POL = 1). layout/modes.tcl now orders the row so that VX, VR, D4 and D2 take tracks between quiet nets (VSS, NWS, VG and one another), and no junction passed 0.226 V in the twenty runs of the table, VR's included.
+
+### Power-up faults found while mending
+
+The first signoff run of the merged mends (the clocked soa bench on the top cell with the mended clock) failed junction_forward at 10 of the 15 points, and the clock bench failed at ss, -40 C. Each fault below was found in that run and tried in scratch runs of the soa bench's own decks on copies of its extracted netlist, with devices edited in, before it was built into the cells. The scratch figures come from those runs, not from signoff.
+
+| fault | figure before | mend | figure in the scratch runs |
+|---|---|---|---|
+| With every source at 0 V the deck's DC solution let the 1 nA load pull VG 0.32 to 0.47 V under VSS before the ramp began | 0.47 V at t = 0 (fs, -40 C) | the load's current ramps up with VDD (benches/clocked.py) | VG at 0 V at t = 0 |
+| While VDD ramps, EN and ENB both sit near half of it, so the parks pull S5 and S6 up and the cut switches pass that into VR and VX, while NWS, held by a half-on SN, lags | VR 0.45 to 0.50 V over NWS at 4 to 5 us, POL = 1, -40 C | MK5 and MK6 0.42/2 um in place of 4/0.5 um | VR within 0.3 V of NWS |
+| The diode MSD from MS2 to VBN turned off as SG rose and lifted the node between them over VDD | 0.29 V | MS2 feeds VBN through a chain of the same four always-on levels as MS | not among the worst |
+| With their capacitors on VSS, PB and PS stayed near 1.5 V while VDD ramped on from about 1.8 V, whenever EN rose early in the ramp | 2.12 V across MPS (VDD to PS), in a run with an earlier EN | PB's and PS's capacitors in VDD's well, eight cascode gates each | at most 1.61 V across any 1.8 V device |
+| While VDD ramps through the span where no gate switches, every node of the clock sits near a fixed share of VDD, and NL sat near half of it beside a half-on SN | NL 0.53 V with VDD - V(SNB) 0.51 V at 3.9 us, ss, -40 C, 3.0 V | one capacitor unit (5/5 um) from NL to VSS | NL 0.39 V at most |
+| In modes TI's track lies beside NWS's (18 fF), and NWS's return at CLK's rise lifted TI over VDD through its logic-size driver, in the clock bench, whose load has only 100 fF on each analog node | 0.39 V | TI's driver IT four times as strong | 0.19 V |
+
+Three tries that did not serve are left out of the cells. Pfet capacitors on the outputs of the clock's restoring inverters, to start the stage outputs low, and capacitors of the stages' nodes to VSS only, each left VR 0.31 to 0.38 V over NWS and the second put 2.2 V across MPS. An nfet from VDD to NWS with its gate on T1B left 0.32 V. Skewed drivers of SNB and of DTI's gate made VR worse (0.67 V), because EN then rose before SN had closed. Putting TI's track between VX's and VR's in modes in place of beside NWS's lifted TI 0.55 V in the clock bench.
 
 ## Schematics
 
