@@ -23,7 +23,9 @@ Every pfet has its bulk on VDD and every nfet on VSS. Only the sensors and SN's 
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | CLK | in | 500 Hz from outside, high for extraction and low for irradiation |
 | POL | in | irradiation polarity, 0 for NGI and 1 for PGI, static |
-| VG | inout | the output, the sensor gate G12, whose voltage below VDD is VO in extraction |
+| VG | inout | the output, the sensor gate G12, whose voltage below VDD is VO in extraction, loaded by at most 1 nA DC, sunk or sourced, and 0.2 pF to VSS |
+
+The capacitance at VG is bounded by device safety at power-up and at the restart after PGI irradiation (section "Clocked runs and device safety").
 
 The nets VX, VR, NWS, G34, D2, D4, EN and TI are labelled in the top cell's layout as well, so the benches probe them as v(xdut.NET) on the extracted cell.
 
@@ -130,7 +132,7 @@ The soa bench (benches/soa.py, on the deck that benches/clocked.py writes) drive
 | FIGURE_3v6_pol0 and so on | each figure of one run |
 | loop_current_ratio | least loop current at the end of each extraction phase (CLK's fall at 1 ms and the end at 3 ms) of the four runs, from the sensors' currents into NWS less the 1 nA load over N + 1 + J + K, as a share of the tool's prediction i_cal_na |
 
-The bench's log names the device, the two nets and the time of every worst. The rows thin_oxide_voltage (at most 1.95 V) and junction_forward (at most 0.3 V) read thin_oxide_v and forward_v, and the project's row soa_loop holds loop_current_ratio at 0.5 or more, so that a dead loop cannot pass the clocked runs. The figures below, in V, come from the signoff run of `make` at commit b0ac993, with every mend of the clocked hazards (R36 to R40 of the design review, "Review of the switched extractor in clocked operation") and of the power-up faults found while mending them.
+The bench's log names the device, the two nets and the time of every worst. The rows thin_oxide_voltage (at most 1.95 V) and junction_forward (at most 0.3 V) read thin_oxide_v and forward_v, and the project's row soa_loop holds loop_current_ratio at 0.5 or more, so that a dead loop cannot pass the clocked runs. The figures below, in V, come from the signoff run of `make` at commit b0ac993, with no capacitance at VG besides the cell's own and with every mend of the clocked hazards (R36 to R40 of the design review, "Review of the switched extractor in clocked operation") and of the power-up faults found while mending them.
 
 | point | thin_oxide_v | forward_v | thin_oxide_v_3v0 | forward_v_3v0 | sg1_drain_v | d2_nws_v | loop_current_ratio |
 |---|---|---|---|---|---|---|---|
@@ -151,7 +153,30 @@ The bench's log names the device, the two nets and the time of every worst. The 
 | tt, 100 C | 1.589 | 0.214 | 1.350 | 0.172 | 0.053 | 0.004 | 0.984 |
 | limit | at most 1.95 | at most 0.3 | at most 1.95 | at most 0.3 | | | at least 0.5 |
 
-Every row is met at every point: the greatest voltage across a 1.8 V device is 1.608 V and the greatest forward bias 0.225 V, both at fs, 100 C. The thin-oxide worst is N4 or N2 against VSS (the drain of MN4 or of MN2's top level) 14 to 29 us into the power-up, as the start-up brings the loop up. The forward worst lies at EN's rise after CLK's rise: N2 under VSS at -40 and 27 C, as D2 is joined to VG, and SG1G, the gate net of SG1's holds, over VDD at 100 C, as T1B rises through its chain. At fs, -40 C it is N8 under VSS 6 us into the power-up, and at ss, -40 C M4_1 over NWS at EN's rise with POL = 1. Both cases named in R31 hold: SG1's drains stay within 55 mV of VDD as NWS returns, and D2 stays within 15 mV of NWS from EN's rise on.
+With no capacitance at VG besides the cell's own, every row is met at every point: the greatest voltage across a 1.8 V device is 1.608 V and the greatest forward bias 0.225 V, both at fs, 100 C. The thin-oxide worst is N4 or N2 against VSS (the drain of MN4 or of MN2's top level) 14 to 29 us into the power-up, as the start-up brings the loop up. The forward worst lies at EN's rise after CLK's rise: N2 under VSS at -40 and 27 C, as D2 is joined to VG, and SG1G, the gate net of SG1's holds, over VDD at 100 C, as T1B rises through its chain. At fs, -40 C it is N8 under VSS 6 us into the power-up, and at ss, -40 C M4_1 over NWS at EN's rise with POL = 1. Both cases named in R31 hold: SG1's drains stay within 55 mV of VDD as NWS returns, and D2 stays within 15 mV of NWS from EN's rise on.
+
+VG may carry 0.2 pF to VSS besides its DC load. One run of the soa bench outside CI held that capacitor at VG at the 15 points: `signoff sim signoff/vth_extractor.toml soa` on a copy of commit d56ebce whose benches/clocked.py adds `cvg VG VSS 200f` to the deck. Every row is met at every point in that run, in V:
+
+| point | thin_oxide_v | forward_v | thin_oxide_v_3v0 | forward_v_3v0 | loop_current_ratio |
+|---|---|---|---|---|---|
+| ff, -40 C | 1.510 | 0.248 | 1.151 | 0.246 | 0.991 |
+| ff, 27 C | 1.481 | 0.221 | 1.259 | 0.197 | 0.991 |
+| ff, 100 C | 1.590 | 0.213 | 1.360 | 0.175 | 0.982 |
+| fs, -40 C | 1.547 | 0.257 | 1.162 | 0.255 | 0.991 |
+| fs, 27 C | 1.493 | 0.207 | 1.269 | 0.198 | 0.991 |
+| fs, 100 C | 1.610 | 0.220 | 1.371 | 0.174 | 0.985 |
+| sf, -40 C | 1.357 | 0.254 | 1.167 | 0.252 | 0.990 |
+| sf, 27 C | 1.455 | 0.221 | 1.231 | 0.214 | 0.990 |
+| sf, 100 C | 1.562 | 0.216 | 1.326 | 0.181 | 0.978 |
+| ss, -40 C | 1.388 | 0.263 | 1.138 | 0.261 | 0.990 |
+| ss, 27 C | 1.473 | 0.222 | 1.247 | 0.220 | 0.991 |
+| ss, 100 C | 1.582 | 0.205 | 1.347 | 0.172 | 0.984 |
+| tt, -40 C | 1.447 | 0.255 | 1.145 | 0.253 | 0.990 |
+| tt, 27 C | 1.477 | 0.214 | 1.253 | 0.209 | 0.991 |
+| tt, 100 C | 1.590 | 0.209 | 1.353 | 0.173 | 0.984 |
+| limit | at most 1.95 | at most 0.3 | at most 1.95 | at most 0.3 | at least 0.5 |
+
+Against the table above, the thin-oxide figures move by 4 mV at most, and the forward bias rises most at -40 C, by 38 to 63 mV, where the worst junction at every corner becomes M4_1 over NWS 4.3 to 5.6 us into the power-up with POL = 1 (0.263 V at ss, -40 C, 3.6 V). Runs of the same bench with more capacitance at VG failed. With 0.5 pF, M4_1 rose 0.310 V over NWS at ss, -40 C, 3.6 V, POL = 1, 4.7 us into the power-up, which fails junction_forward. With 3 pF, thin_oxide_voltage failed across MN2 at the restart after PGI irradiation at 3.6 V: 2.04 V from N2 to VSS 24 us after CLK's rise at ss, -40 C and 2.20 V 29 us after it at ff, 100 C. Through PGI irradiation SG1 holds VG at VDD, and at the restart the loop pulls VG down through SD2 and MN2. With 3 pF that took tens of microseconds, VBN reached 3.59 V while VG was still falling, and MCN2 let N2 follow VBN.
 
 Before the mends, `signoff sim signoff/vth_extractor.toml soa` on the extracted netlists of commit 1aaebac gave thin_oxide_v 3.07 to 4.29 V and forward_v 0.97 to 1.19 V at the 15 points. The worst voltage across a 1.8 V device was MN2's inner node against N2 at sf, -40 C, POL = 0, 4.8 us after CLK's rise (R36), and the worst junction G34 over VDD at SG1's drain at ff, -40 C, POL = 1, 0.7 us after CLK's rise (R37). With POL = 0 the inner node of the clock's DT pmos stack rose 0.76 to 1.03 V over VDD (R40).
 
@@ -232,4 +257,4 @@ All four are clean in DRC (Magic full rules and the kit's KLayout deck) and LVS 
 
 ## Not run
 
-The clocked vo, startup and supply benches of the top cell are not built, so VO at the end of each phase and the supply current over a period are not judged by signoff, and supply_current stays pending. The soa bench runs at 3.6 and 3.0 V only, with the nominal 10 us ramp and 100 ns CLK edges, and without mismatch. The clocked runs after the mends that were made outside signoff cover five corners and temperatures at 3.0 and 3.6 V, both POL, and left the clock's own nodes out. The phase bench's power-up is run at two points only, and no row holds its figures.
+The clocked vo, startup and supply benches of the top cell are not built, so VO at the end of each phase and the supply current over a period are not judged by signoff, and supply_current stays pending. The soa bench runs at 3.6 and 3.0 V only, with the nominal 10 us ramp and 100 ns CLK edges, and without mismatch. In CI it has no capacitance at VG besides the cell's own. The 0.2 pF at VG was run once outside CI, without mismatch, and capacitances between 0.2 and 0.5 pF were not run. The clocked runs after the mends that were made outside signoff cover five corners and temperatures at 3.0 and 3.6 V, both POL, and left the clock's own nodes out. The phase bench's power-up is run at two points only, and no row holds its figures.

@@ -14,7 +14,7 @@ MSL, an off nfet_g5v0d10v5 of 4/0.5 um from SG to VSS, bleeds SG. With EN high a
 
 ## Loop cut and parks
 
-M5 and M6 take their sources from S5 and S6. The equal pfet_g5v0d10v5 switches MK5 (S5 to VX) and MK6 (S6 to VR), 0.42/2 um with their gates on ENB, carry I and K*I, so their drops cancel in VX - VR. They are weak on purpose. While the supply ramps up, EN and ENB both sit near half of it, the parks pull S5 and S6 toward VDD and the cut switches pass that into VX and VR, while NWS, held only by SN, lags. With 4/0.5 um switches VR rose 0.45 to 0.50 V over NWS at 4 to 5 us into the ramp (POL = 1, -40 C), and with 0.42/2 um switches no junction passed 0.3 V. When EN is low, the parks hold every node of a 1.8 V device near a rail, and the ties hold the sensors' inner nodes on NWS. Every park is a 0.42/0.5 um device, small so that it injects little charge at EN's edges.
+M5 and M6 take their sources from S5 and S6. The equal pfet_g5v0d10v5 switches MK5 (S5 to VX) and MK6 (S6 to VR), 0.42/2 um with their gates on ENB, carry I and K*I, so their drops cancel in VX - VR. They are weak on purpose. While the supply ramps up, EN and ENB both sit near half of it, the parks pull S5 and S6 toward VDD and the cut switches pass that into VX and VR, while NWS, held only by SN, lags. With 4/0.5 um switches VR rose 0.45 to 0.50 V over NWS at 4 to 5 us into the ramp (POL = 1, -40 C), and with 0.42/2 um switches no junction passed 0.3 V, in runs of the top cell with CLK high at power-up and no capacitance at VG besides the cell's own. When EN is low, the parks hold every node of a 1.8 V device near a rail, and the ties hold the sensors' inner nodes on NWS. Every park is a 0.42/0.5 um device, small so that it injects little charge at EN's edges.
 
 | device | from | to | gate | effect while EN is low |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ VBN has no park. MBN discharges it slowly enough for its own inner nodes and tho
 |---|---|
 | VDD, VSS | supply, 3.0 to 3.6 V |
 | NWS | sensor sources and their n-well; the whole loop current, 11*I, returns through it |
-| VG | sensor gate of SCM12 (G12), the output: VO = V(VDD) - V(VG) |
+| VG | sensor gate of SCM12 (G12), the output: VO = V(VDD) - V(VG), loaded by at most 1 nA DC, sunk or sourced, and 0.2 pF to VSS |
 | D2 | drain of M2 and the N*I sink |
 | G34 | sensor gate of SCM34 |
 | D4 | drain of M4 and the J*I sink |
@@ -39,7 +39,7 @@ VBN has no park. MBN discharges it slowly enough for its own inner nodes and tho
 | EN | extraction enable: high arms and supplies the start-up and releases the parks, low parks the cell |
 | ENB | complement of EN: low closes the loop cut MK5 and MK6 |
 
-Y5, Y6, GW, VBN, SG, N7, N8, S5 and S6 are labelled in the layout for probing. The largest DC load at VG is 1 nA, sunk or sourced, and the vo bench applies it both ways.
+Y5, Y6, GW, VBN, SG, N7, N8, S5 and S6 are labelled in the layout for probing. The vo bench applies the 1 nA both ways, and the soa bench's run with 0.2 pF at VG met thin_oxide_voltage and junction_forward at every point ("modes: mode switches, and the top cell vth_extractor", section "Clocked runs and device safety").
 
 ## Schematic
 
