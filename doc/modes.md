@@ -155,7 +155,7 @@ The bench's log names the device, the two nets and the time of every worst. The 
 
 With no capacitance at VG besides the cell's own, every row is met at every point: the greatest voltage across a 1.8 V device is 1.608 V and the greatest forward bias 0.225 V, both at fs, 100 C. The thin-oxide worst is N4 or N2 against VSS (the drain of MN4 or of MN2's top level) 14 to 29 us into the power-up, as the start-up brings the loop up. The forward worst lies at EN's rise after CLK's rise: N2 under VSS at -40 and 27 C, as D2 is joined to VG, and SG1G, the gate net of SG1's holds, over VDD at 100 C, as T1B rises through its chain. At fs, -40 C it is N8 under VSS 6 us into the power-up, and at ss, -40 C M4_1 over NWS at EN's rise with POL = 1. Both cases named in R31 hold: SG1's drains stay within 55 mV of VDD as NWS returns, and D2 stays within 15 mV of NWS from EN's rise on.
 
-VG may carry 0.2 pF to VSS besides its DC load. One run of the soa bench outside CI held that capacitor at VG at the 15 points: `signoff sim signoff/vth_extractor.toml soa` on a copy of commit d56ebce whose benches/clocked.py adds `cvg VG VSS 200f` to the deck. Every row is met at every point in that run, in V:
+One run of the soa bench outside CI held 0.2 pF, the bound in the pin table, from VG to VSS at the 15 points: `signoff sim signoff/vth_extractor.toml soa` on a copy of commit d56ebce whose benches/clocked.py adds `cvg VG VSS 200f` to the deck. Every row is met at every point in that run, in V:
 
 | point | thin_oxide_v | forward_v | thin_oxide_v_3v0 | forward_v_3v0 | loop_current_ratio |
 |---|---|---|---|---|---|
